@@ -1,0 +1,34 @@
+TUSK headroom bench: tail current of the steering pair with its branch held conducting
+vdd vdd 0 {vdd}
+vhs vhs 0 {vhs}
+ibias vdd ibias 10u
+xbias ibias nbias vdd 0 tusk_bias
+vdriver vdriver 0 {vdd}
+
+* d high, latch held disagreeing (lp low, ln high)
+xdrive_high vdriver 0 0 vdriver vdriver d_high sky130_fd_sc_hd__buf_2
+xsteer_high d_high ca_high cb_high nbias vdd tail_high tusk_steer
+vtail_high tail_high 0 0
+xmirror_high ca_high cb_high lp_high ln_high vhs 0 tusk_mirror
+vlp_high lp_high 0 0
+vln_high ln_high 0 {vhs}
+
+* d low, latch held disagreeing (lp high, ln low)
+vlow low 0 0
+xdrive_low low 0 0 vdriver vdriver d_low sky130_fd_sc_hd__buf_2
+xsteer_low d_low ca_low cb_low nbias vdd tail_low tusk_steer
+vtail_low tail_low 0 0
+xmirror_low ca_low cb_low lp_low ln_low vhs 0 tusk_mirror
+vlp_low lp_low 0 {vhs}
+vln_low ln_low 0 0
+
+.control
+set num_threads=1
+op
+let tail_high_ua = i(vtail_high) * 1e6
+let tail_low_ua = i(vtail_low) * 1e6
+echo "tail_high_ua = $&tail_high_ua"
+echo "tail_low_ua = $&tail_low_ua"
+echo "nbias_v = $&v(nbias)"
+.endc
+.end

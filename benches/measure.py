@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+"""Figures of the TUSK benches, read from the tables that the decks write with wrdata.
+
+Usage: measure.py BENCH FOLDER [options]. Prints one "name = value" line a figure and
+exits non-zero when a figure cannot be measured.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# tables
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line is not a header starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line") from None
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {len(names)} finite numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    table = {name.lower(): data[:, column] for column, name in enumerate(names)}
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the table has no column {name}") from None
+
+
+# waveform primitives
+
+def crossings(time, signal, level, edge="both"):
+    """Times where signal crosses level, interpolated; edge is rise, fall or both."""
+    above = signal > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        rising = bool(above[index + 1])
+        if edge == "rise" and not rising or edge == "fall" and rising:
+            continue
+        v0, v1 = signal[index], signal[index + 1]
+        t0, t1 = time[index], time[index + 1]
+        found.append(float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)))
+    return found
+
+
+def crossing(time, signal, level, edge, after=-math.inf, before=math.inf):
+    """The first crossing in the window; a missing one is an error."""
+    for when in crossings(time, signal, level, edge):
+        if after <= when <= before:
+            return when
+    raise MeasureError(f"no {edge} crossing of {level:.4g} between {after:.4g} and {before:.4g} s")
+
+
+def transition(time, signal, low, high, edge, after=-math.inf):
+    """10 to 90% style transition time between the levels low and high."""
+    if edge == "rise":
+        start = crossing(time, signal, low, "rise", after)
+        return crossing(time, signal, high, "rise", start) - start
+    start = crossing(time, signal, high, "fall", after)
+    return crossing(time, signal, low, "fall", start) - start
+
+
+def integral(time, signal, start, stop):
+    """Trapezoidal integral of signal from start to stop, with the ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
+def level_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run")
+    return float(np.interp(when, time, signal))
+
+
+# benches
+
+def edge_figures(table, charge_window=300e-9):
+    """Rise, fall and delays at the row line for one pulse on d, and the charge from vhs during the fall."""
+    time = column(table, "time")
+    d, row, vhs_current = column(table, "v(d)"), column(table, "v(row)"), column(table, "i(vhs)")
+    vdd, vhs = level_at(time, column(table, "v(vdd)"), time[-1]), level_at(time, column(table, "v(vhs)"), time[-1])
+    d_rise = crossing(time, d, vdd / 2, "rise")
+    d_fall = crossing(time, d, vdd / 2, "fall", d_rise)
+    row_rise = crossing(time, row, vhs / 2, "rise", d_rise, d_fall)
+    row_fall = crossing(time, row, vhs / 2, "fall", d_fall)
+    start = d_fall - 5e-9
+    return {
+        "rise_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "rise", d_rise) * 1e9,
+        "fall_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "fall", d_fall) * 1e9,
+        "delay_rise_ns": (row_rise - d_rise) * 1e9,
+        "delay_fall_ns": (row_fall - d_fall) * 1e9,
+        # ngspice gives a source's current into its positive node
+        "fall_charge_pc": -integral(time, vhs_current, start, start + charge_window) * 1e12,
+    }
+
+
+def width_error(table):
+    """Row-line width minus input width, both at their 50% crossings."""
+    time = column(table, "time")
+    d, row = column(table, "v(d)"), column(table, "v(row)")
+    vdd, vhs = level_at(time, column(table, "v(vdd)"), time[-1]), level_at(time, column(table, "v(vhs)"), time[-1])
+    d_rise = crossing(time, d, vdd / 2, "rise")
+    d_fall = crossing(time, d, vdd / 2, "fall", d_rise)
+    row_rise = crossing(time, row, vhs / 2, "rise", d_rise)
+    row_fall = crossing(time, row, vhs / 2, "fall", row_rise)
+    return {"error_ns": ((row_fall - row_rise) - (d_fall - d_rise)) * 1e9,
+            "input_ns": (d_fall - d_rise) * 1e9}
+
+
+def idle_currents(table, settle=1e-6, span=200e-9):
+    """Mean vhs current of the channel holding each level, taken settle after each edge of d."""
+    time = column(table, "time")
+    d, vhs_current = column(table, "v(d)"), column(table, "i(vhs)")
+    vdd = level_at(time, column(table, "v(vdd)"), time[-1])
+    d_rise = crossing(time, d, vdd / 2, "rise")
+    d_fall = crossing(time, d, vdd / 2, "fall", d_rise)
+
+    def mean(start):
+        return -integral(time, vhs_current, start, start + span) / span * 1e6
+
+    return {"hs_high_ua": mean(d_rise + settle), "hs_low_ua": mean(d_fall + settle)}
+
+
+def walk_slots(table, slots, tolerance=25e-9, margin=0.1):
+    """Count the slots in which the selected row pulses at its polarity with its own width.
+
+    slots: list of (start, stop, selected, pol, widths), pol a sequence of 0/1 a channel and
+    widths the width of each channel's wid pulse in seconds. Every other row must stay on its
+    idle side of 50% through the slot and end it within margin of its idle rail.
+    """
+    time = column(table, "time")
+    vhs = level_at(time, column(table, "v(vhs)"), time[-1])
+    rows = [column(table, f"v(row{channel})") for channel in range(4)]
+    good, notes = 0, []
+    for number, (start, stop, selected, pol, widths) in enumerate(slots):
+        faults = []
+        for channel, row in enumerate(rows):
+            idle = vhs if pol[channel] else 0.0
+            found = [when for when in crossings(time, row, vhs / 2) if start < when < stop]
+            ends_idle = abs(level_at(time, row, stop - 5e-9) - idle) <= margin * vhs
+            if channel != selected:
+                if found or not ends_idle:
+                    faults.append(f"row {channel} left its idle level")
+                continue
+            if len(found) != 2 or not ends_idle:
+                faults.append(f"row {channel} made {len(found)} crossings")
+                continue
+            away = "fall" if pol[channel] else "rise"
+            if found[0] not in crossings(time, row, vhs / 2, away):
+                faults.append(f"row {channel} pulsed at the wrong polarity")
+                continue
+            width = found[1] - found[0]
+            if abs(width - widths[channel]) > tolerance:
+                faults.append(f"row {channel} pulse {width * 1e9:.1f} ns, expected {widths[channel] * 1e9:.0f} ns")
+        good += not faults
+        notes.append(f"slot {number}: " + ("good" if not faults else "; ".join(faults)))
+    return good, notes
+
+
+def power_figures(table, start, stop, resistance=20.0, edges_per_us=2.0):
+    """Supply power less the load's own energy, over the window start to stop.
+
+    The load term is vhs times the charge that the row lines take while their resistor current
+    flows into them, which holds the driver's loss during the charge as well.
+    """
+    time = column(table, "time")
+    vdd_level, vhs_level = column(table, "v(vdd)"), column(table, "v(vhs)")
+    energy = integral(time, -column(table, "i(vdd)") * vdd_level, start, stop)
+    energy += integral(time, -column(table, "i(vhs)") * vhs_level, start, stop)
+    charge, edges = 0.0, 0
+    vhs = level_at(time, vhs_level, stop)
+    for channel in range(4):
+        out, row = column(table, f"v(out{channel})"), column(table, f"v(row{channel})")
+        current = (out - row) / resistance
+        charge += integral(time, np.clip(current, 0, None), start, stop)
+        edges += sum(start < when < stop for when in crossings(time, row, vhs / 2))
+    span = stop - start
+    expected = round(edges_per_us * span * 1e6)
+    if edges != expected:
+        raise MeasureError(f"{edges} row-line edges in {span * 1e6:.3g} us, expected {expected}")
+    load = vhs * charge
+    return {"power_mw": (energy - load) / span * 1e3, "raw_mw": energy / span * 1e3,
+            "load_mw": load / span * 1e3, "edges": edges}
+
+
+def startup_outputs(table, groups, when):
+    """Rows at their idle level at time when: groups is a list of (prefix, pol)."""
+    time = column(table, "time")
+    good = 0
+    for prefix, pol in groups:
+        vhs = level_at(time, column(table, f"v({prefix}vhs)"), when)
+        for channel in range(4):
+            level = level_at(time, column(table, f"v({prefix}row{channel})"), when)
+            good += abs(level - (vhs if pol[channel] else 0.0)) <= 0.1 * vhs
+    return good
+
+
+# command line
+
+WALK_SLOT = 400e-9
+WALK_FIRST_EDGE = 300e-9
+WALK_WIDTHS = (100e-9, 150e-9, 200e-9, 250e-9)
+WALK_FORWARD_POL = (1, 1, 0, 0)
+WALK_REVERSE_POL = (1, 0, 1, 0)
+
+
+def walk_schedule():
+    """Forward through channels 0 to 3, one empty slot, then reverse from 3 to 0."""
+    slots = []
+    for number, selected in zip((0, 1, 2, 3, 5, 6, 7, 8), (0, 1, 2, 3, 3, 2, 1, 0)):
+        start = WALK_FIRST_EDGE + number * WALK_SLOT
+        pol = WALK_FORWARD_POL if number < 4 else WALK_REVERSE_POL
+        slots.append((start, start + WALK_SLOT, selected, pol, WALK_WIDTHS))
+    return slots
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("edge", "width", "idle", "walk", "power", "startup"))
+    parser.add_argument("folder")
+    args = parser.parse_args(argv)
+    table = read_table(Path(args.folder) / f"{args.bench}.txt")
+    if args.bench == "edge":
+        figures = edge_figures(table)
+    elif args.bench == "width":
+        figures = width_error(table)
+    elif args.bench == "idle":
+        figures = idle_currents(table)
+    elif args.bench == "walk":
+        good, notes = walk_slots(table, walk_schedule())
+        print("\n".join(notes))
+        figures = {"good_slots": good}
+    elif args.bench == "power":
+        figures = power_figures(table, 2e-6, 6e-6)
+    else:
+        figures = {"good_outputs": startup_outputs(table, [("a", (1, 0, 1, 0)), ("b", (0, 1, 0, 1))], column(table, "time")[-1]),
+                   **{f"nodd_row{channel}_v": level_at(column(table, "time"), column(table, f"v(brow{channel})"), 5e-6)
+                      for channel in range(4)}}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,40 @@
+.subckt tusk_buffer a out vhs vss
+
+* input stage
+XMinp a_n a vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the weak latch
+XMinn a_n a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the weak latch
+
+* separate drivers for the two final predrivers
+XMpdp pdrive a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of four into the nand
+XMpdn pdrive a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of four into the nand
+XMndp ndrive a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of four into the nor
+XMndn ndrive a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of four into the nor
+
+* pmos gate, low only while ng is low
+XMpgp pg pdrive vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ turns the output pmos off fast
+XMpgh pg ng_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds pg high, never switches it
+XMpgs pg ng_n pg_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ late input next to the output
+XMpgn pg_stack pdrive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ series pair matches the pull-up
+
+* nmos gate, high only while pg is high
+XMngp ng_stack ndrive vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=25.16 ps=49.16 $ series pair turns the nmos on
+XMngs ng pg_n ng_stack vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=25.16 ps=49.16 $ late input next to the output
+XMngn ng ndrive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns the output nmos off fast
+XMngh ng pg_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ng low, never switches it
+
+* gate sensing
+* The ng sense trips low and the pg sense trips high, so each output device is off before the other is released.
+XMsnp ng_n ng vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-up, trips near ground
+XMsnn ng_n ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-down, trips near ground
+XMspp pg_n pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong pull-up, trips near vhs
+XMspn pg_n pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down, trips near vhs
+
+* output pair
+XMoutp out pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=211.6 ps=231.6 $ 22 mA at sf, 125 C, 3 V
+XMoutn out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=102.96 ps=118.96 $ fall delay matches the rise at fs
+
+* estimated wire loads
+cwire_pg pg vss 50f
+cwire_ng ng vss 50f
+
+.ends

@@ -1,0 +1,64 @@
+Channel design
+==============
+
+A channel is a current-mirror level shifter with an adjustment pair, followed by a weak latch and a tapered output buffer. The token register and the bias block are shared by the four channels of a slice.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports
+     - supply
+     - function
+   * - tusk_bias
+     - ibias nbias vdd vss
+     - vdd
+     - 10 uA reference under a cascode whose gate is made inside, so the reference drain sits at 0.29 to 0.49 V, close to the common source of a steering pair. nbias feeds the four tails through an always-on device that keeps the tail kickback off the reference node.
+   * - tusk_steer
+     - d ca cb nbias vdd vss
+     - vdd
+     - 20 uA long-L tail, steering pair on d and its local inverse, and one nfet_g5v0d10v5 cascode a side with its gate on vdd. ca conducts while d is high, cb while d is low.
+   * - tusk_mirror
+     - ca cb lp ln vhs vss
+     - vhs
+     - For each branch, a series NMOS (the adjustment pair), a PMOS diode, a 10x output that pulls its own latch node up (200 uA) and a 2x output into a small NMOS mirror that pulls the other node down (80 uA).
+   * - tusk_regen
+     - lp ln vhs vss
+     - vhs
+     - Weak cross-coupled inverters of 0.42/4 devices that hold the state while both branches are cut.
+   * - tusk_buffer
+     - a out vhs vss
+     - vhs
+     - Input inverter, two separate drivers, a NAND-type final predriver for the PMOS gate and a NOR-type one for the NMOS gate, each gated by the sensed state of the other gate, and the output pair (200 um PMOS, 96 um NMOS, L = 0.5 um).
+   * - tusk_channel
+     - d out nbias vdd vhs vss
+     - both
+     - Steer, mirror, latch and buffer of one channel, with estimated wire loads.
+   * - tusk_slice
+     - vdd vss vhs ibias clk rst_n dir tok tok_rev pol0..3 wid0..3 out0..3 tok_out tok_rev_out
+     - both
+     - Bias, token register and four channels.
+   * - tusk_token
+     - clk rst_n dir tok tok_rev pol0..3 wid0..3 d0..3 tok_out tok_rev_out vdd vss
+     - vdd
+     - rtl/tusk_token.sv synthesised to 16 sky130_fd_sc_hd cells and converted to SPICE by scripts/verilog_to_spice.py (generated in build/token).
+
+Adjustment pair
+---------------
+
+The series device of branch A has its gate on ln and that of branch B on lp. A branch therefore conducts only while the latch still disagrees with d. Once the latch has flipped, the series device cuts the branch and the tail is starved, so an idle channel draws only leakage from vhs. The other branch is then armed with its nodes settled and takes over at the next edge. A latch that powers up in the wrong state is flipped by the armed branch as soon as vdd and ibias are present.
+
+While a branch is cut, the steering drain on its armed side floats up towards vdd less the cascode's subthreshold gate-source voltage. It reaches 1.14 to 1.17 V at ss_cold, about 1.6 V at vdd 1.8 V and 1.94 V at ff, 125 C and vdd 1.98 V (shifter bench, schematic). This is above the 1.2 V that the plan aimed at, but never above vdd, so the 1.8 V devices stay within their rating. Holding it lower would need microamps in the armed branch.
+
+Output buffer
+-------------
+
+The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (buffer DC bench, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
+
+Known margins
+-------------
+
+At 5.5 V the latch nodes bounce back after an edge. After a rise, lp dips to about 3.0 V at ff_cold before it settles, 0.25 V above vhs/2, and after a fall it comes back up to about 1.9 V (shifter bench with the buffer's input inverter as load, schematic). Neither crosses the buffer's input threshold in any sign-off run, but the margin is small at ff and is watched in the corner work.

@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry gives what was seen in simulation, its cause and the fix that is in the design now.
+
+Re-armed branch undoing the flip
+--------------------------------
+
+As lp rose, the newly armed branch's cascode drain charged from 0 V through its mirror diode, and the falling ln pulled that diode node down through the gate-drain capacitance of the 20 um mirror output. Both fired the wrong mirror, so lp rose to about 2.4 V and fell back, and 3.5 pC was drawn from vhs. A cross-coupled pair of 4/0.5 PMOS devices in tusk_mirror now holds the idle diode node at vhs while the other branch conducts.
+
+Idle current of 1.6 to 8 uA
+---------------------------
+
+A mirror diode node left near threshold leaked through its outputs, whose drains sit several volts lower, and drain-induced barrier lowering multiplied the leakage. The cross-coupled pair could also latch a diode node there. An always-on 0.42/10 PMOS on each diode node now supplies the leakage of the armed branch, so the mirrors stay off, and the idle current of one shifter fell to 2 to 21 nA at 125 C.
+
+Branch cut before lp had risen
+------------------------------
+
+With 200 uA pulling ln down, ln reached the cut level of the series device (about 1.3 V) while lp was still near 1 V, so the latch was left half flipped. The NMOS pull-down mirror was cut to 2x the diode (80 uA), and the rising and falling shifter delays still agree within 0.61 ns at sf_hot and fs_hot.
+
+Gate kick on the steering drain
+-------------------------------
+
+The d edge coupled through the steering device onto its floating drain and took it to 2.07 V with vdd at 1.62 V. The steering devices were shrunk from 2/1 to 1/0.5, which brings the peak to 1.62 V.
+
+Token netlist outputs reported as undriven
+------------------------------------------
+
+Yosys's check flagged the register's outputs as undriven, because the kit cells were unknown to it and it could not tell their outputs. The synthesis script now reads the Liberty file with read_liberty -lib first. It also splits nets before the final clean-up, because an alias assign of two register bits was left in the netlist otherwise.

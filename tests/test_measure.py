@@ -1,0 +1,247 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+STEP = 0.1e-9
+VDD, VHS = 1.8, 5.0
+RC = 20.0 * 100e-12
+
+
+def timebase(stop):
+    return np.arange(0, stop, STEP)
+
+
+def pulse(time, start, stop, level, edge=1e-9):
+    """Trapezoid from 0 to level, rising at start and falling at stop (50% points)."""
+    return level * np.clip(np.minimum((time - start) / edge + 0.5, (stop - time) / edge + 0.5), 0, 1)
+
+
+def rc_follow(time, start, stop, level, tau=RC):
+    """Row line charged from start and discharged from stop through tau."""
+    row = np.zeros_like(time)
+    on = (time >= start) & (time < stop)
+    row[on] = level * (1 - np.exp(-(time[on] - start) / tau))
+    peak = level * (1 - math.exp(-(stop - start) / tau))
+    off = time >= stop
+    row[off] = peak * np.exp(-(time[off] - stop) / tau)
+    return row
+
+
+def write(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC):
+    return {"time": time, "v(d)": pulse(time, d_start, d_stop, VDD), "v(row)": rc_follow(time, row_start, row_stop, VHS, tau),
+            "v(vdd)": np.full_like(time, VDD), "v(vhs)": np.full_like(time, VHS),
+            "i(vhs)": np.zeros_like(time) if vhs_current is None else vhs_current}
+
+
+# primitives
+
+def test_crossings_separate_edges():
+    time = timebase(100e-9)
+    signal = pulse(time, 20e-9, 60e-9, 1.0)
+    assert measure.crossings(time, signal, 0.5, "rise") == pytest.approx([20e-9], abs=1e-12)
+    assert measure.crossings(time, signal, 0.5, "fall") == pytest.approx([60e-9], abs=1e-12)
+
+
+def test_transition_of_rc_edge():
+    time = timebase(1e-6)
+    row = rc_follow(time, 10e-9, 500e-9, VHS)
+    assert measure.transition(time, row, 0.1 * VHS, 0.9 * VHS, "rise") == pytest.approx(math.log(9) * RC, rel=1e-3)
+    assert measure.transition(time, row, 0.1 * VHS, 0.9 * VHS, "fall") == pytest.approx(math.log(9) * RC, rel=1e-3)
+
+
+def test_missing_crossing_fails():
+    time = timebase(100e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, np.zeros_like(time), 0.5, "rise")
+
+
+def test_window_outside_run_fails():
+    time = timebase(100e-9)
+    with pytest.raises(MeasureError):
+        measure.integral(time, np.ones_like(time), 50e-9, 200e-9)
+
+
+# edge
+
+def test_edge_known_answer():
+    time = timebase(1e-6)
+    current = np.zeros_like(time)
+    current[(time > 360e-9) & (time < 370e-9)] = -0.5e-3  # 5 pC drawn during the fall
+    current[(time > 60e-9) & (time < 70e-9)] = -1e-3      # 10 pC during the rise is not counted
+    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9, current))
+    assert figures["rise_ns"] == pytest.approx(math.log(9) * RC * 1e9, rel=2e-3)
+    assert figures["fall_ns"] == pytest.approx(math.log(9) * RC * 1e9, rel=2e-3)
+    assert figures["delay_rise_ns"] == pytest.approx(12 + math.log(2) * RC * 1e9, abs=0.05)
+    assert figures["delay_fall_ns"] == pytest.approx(20 + math.log(2) * RC * 1e9, abs=0.05)
+    assert figures["fall_charge_pc"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_edge_slow_line_reads_twice_the_time():
+    time = timebase(2e-6)
+    figures = measure.edge_figures(channel_table(time, 50e-9, 850e-9, 60e-9, 860e-9, tau=2 * RC))
+    assert figures["rise_ns"] == pytest.approx(2 * math.log(9) * RC * 1e9, rel=2e-3)
+
+
+def test_edge_without_response_fails():
+    time = timebase(1e-6)
+    table = channel_table(time, 50e-9, 350e-9, 60e-9, 360e-9)
+    table["v(row)"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        measure.edge_figures(table)
+
+
+# width
+
+@pytest.mark.parametrize("early, late, error", [(10e-9, 15e-9, 5.0), (15e-9, 10e-9, -5.0)])
+def test_width_error_sign(early, late, error):
+    time = timebase(1e-6)
+    figures = measure.width_error(channel_table(time, 50e-9, 250e-9, 50e-9 + early, 250e-9 + late))
+    assert figures["input_ns"] == pytest.approx(200, abs=0.05)
+    assert figures["error_ns"] == pytest.approx(error, abs=0.05)
+
+
+# idle
+
+@pytest.mark.parametrize("high, low", [(0.3e-6, 1.2e-6), (1.2e-6, 0.3e-6)])
+def test_idle_currents_both_orders(high, low):
+    time = timebase(3e-6)
+    current = np.where((time > 100e-9) & (time < 1.6e-6), -high, -low)
+    figures = measure.idle_currents(channel_table(time, 100e-9, 1.6e-6, 110e-9, 1.61e-6, current))
+    assert figures["hs_high_ua"] == pytest.approx(high * 1e6, rel=1e-3)
+    assert figures["hs_low_ua"] == pytest.approx(low * 1e6, rel=1e-3)
+
+
+# walk
+
+def walk_table(selected_width=None, extra=None, invert=None):
+    """Ideal rows following the walk schedule, with optional faults."""
+    time = timebase(4.0e-6)
+    rows = []
+    for channel in range(4):
+        level = np.zeros_like(time)
+        for start, stop, selected, pol, widths in measure.walk_schedule():
+            idle = pol[channel]
+            level[(time >= start) & (time < stop)] = idle
+            if channel == selected or channel == extra:
+                width = widths[channel] if selected_width is None else selected_width[channel]
+                on = (time >= start + 60e-9) & (time < start + 60e-9 + width)
+                level[on] = 1 - idle if channel != invert else idle
+        rows.append(level)
+    first, change = measure.walk_schedule()[0][0], measure.walk_schedule()[4][0]
+    for channel, row in enumerate(rows):
+        row[time < first] = measure.WALK_FORWARD_POL[channel]
+        gap = (time >= measure.walk_schedule()[3][1]) & (time < change)
+        row[gap] = measure.WALK_FORWARD_POL[channel]
+        row[gap & (time >= change - 300e-9)] = measure.WALK_REVERSE_POL[channel]
+        row[time >= measure.walk_schedule()[-1][1]] = measure.WALK_REVERSE_POL[channel]
+    table = {"time": time, "v(vhs)": np.full_like(time, VHS)}
+    for channel, level in enumerate(rows):
+        table[f"v(row{channel})"] = VHS * level
+    return table
+
+
+def test_walk_all_good():
+    good, notes = measure.walk_slots(walk_table(), measure.walk_schedule())
+    assert good == 8, notes
+
+
+def test_walk_exchanged_widths_fail():
+    widths = list(measure.WALK_WIDTHS)
+    widths[1], widths[2] = widths[2], widths[1]
+    good, _ = measure.walk_slots(walk_table(selected_width=widths), measure.walk_schedule())
+    assert good == 4
+
+
+def test_walk_second_row_pulsing_fails():
+    good, _ = measure.walk_slots(walk_table(extra=0), measure.walk_schedule())
+    assert good == 2  # the two slots where channel 0 is selected anyway
+
+
+def test_walk_row_held_is_not_a_pulse():
+    good, _ = measure.walk_slots(walk_table(invert=3), measure.walk_schedule())
+    assert good == 6
+
+
+# power
+
+def power_table(edges=True, overhead=0.0):
+    """A token ring: row c high from 1 + c + 4k us for 1 us, each charged from an ideal vhs through 20 ohm into 100 pF."""
+    time = timebase(7e-6)
+    table = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vhs)": np.full_like(time, VHS),
+             "i(vdd)": np.full_like(time, -overhead / VDD), "i(vhs)": np.zeros_like(time)}
+    for channel in range(4):
+        row, out = np.zeros_like(time), np.zeros_like(time)
+        for start in np.arange(1e-6 + channel * 1e-6, 7e-6, 4e-6) if edges else []:
+            high = (time >= start) & (time < start + 1e-6)
+            row[high] = VHS * (1 - np.exp(-(time[high] - start) / RC))
+            out[high] = VHS
+            low = time >= start + 1e-6
+            row[low] = row[high][-1] * np.exp(-(time[low] - start - 1e-6) / RC)
+        table["i(vhs)"] -= np.clip((out - row) / 20.0, 0, None)
+        table[f"v(out{channel})"], table[f"v(row{channel})"] = out, row
+    return table
+
+
+def test_power_of_ideal_switch_is_zero():
+    figures = measure.power_figures(power_table(), 2.5e-6, 6.5e-6)
+    half_cv2 = 0.5 * 100e-12 * VHS ** 2 * 4 / 4e-6 * 1e3  # four rises in 4 us, in mW
+    assert figures["edges"] == 8
+    # the sampled step of out adds about 2% to both supply and load charge
+    assert figures["load_mw"] == pytest.approx(4 * 100e-12 * VHS ** 2 / 4e-6 * 1e3, rel=0.03)
+    assert abs(figures["power_mw"]) < 0.01 * half_cv2
+    assert abs(figures["raw_mw"] - figures["load_mw"] / 2) > 0.5 * half_cv2  # the half-CV^2 reading is wrong
+
+
+def test_power_counts_overhead():
+    figures = measure.power_figures(power_table(overhead=0.1e-3), 2.5e-6, 6.5e-6)
+    assert figures["power_mw"] == pytest.approx(0.1, rel=0.02)
+
+
+def test_power_without_edges_fails():
+    with pytest.raises(MeasureError):
+        measure.power_figures(power_table(edges=False), 2.5e-6, 6.5e-6)
+
+
+# tables
+
+def test_table_round_trip(tmp_path):
+    time = timebase(10e-9)
+    write(tmp_path / "edge.txt", {"time": time, "v(d)": time * 2})
+    table = measure.read_table(tmp_path / "edge.txt")
+    assert table["v(d)"][-1] == pytest.approx(2 * time[-1])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "edge.txt").write_text("time v(d)\n0 1\n1e-9 nonsense\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "edge.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    time = timebase(10e-9)
+    write(tmp_path / "edge.txt", {"time": time, "v(d)": time})
+    with pytest.raises(MeasureError):
+        measure.edge_figures(measure.read_table(tmp_path / "edge.txt"))
+
+
+def test_command_line_fails_on_missing_table(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        measure.main(["edge", str(tmp_path)])
