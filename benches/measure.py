@@ -173,8 +173,11 @@ def walk_slots(table, slots, tolerance=25e-9, margin=0.1):
                 if found or not ends_idle:
                     faults.append(f"row {channel} left its idle level")
                 continue
-            if len(found) != 2 or not ends_idle:
+            if len(found) != 2:
                 faults.append(f"row {channel} made {len(found)} crossings")
+                continue
+            if not ends_idle:
+                faults.append(f"row {channel} did not end at its idle level")
                 continue
             away = "fall" if pol[channel] else "rise"
             if found[0] not in crossings(time, row, vhs / 2, away):

@@ -86,4 +86,4 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - With pol 0000 then 1111 and every wid held high, the slice passes with its pol or wid bus reversed.
      - moderate
      - The walk runs pol 0011 forward and 0101 in reverse, so every pair of channels differs in one of them, and all four wid pins pulse in every slot with widths of 100, 150, 200 and 250 ns. A slot is good only when its row pulses with its own width and the other rows hold.
-     - Walk bench, and the known-answer tests of the slot judgement (exchanged widths, a second pulsing row, a held row).
+     - Walk bench, the planted fault slice_pol_crossed (pol1 and pol2 exchanged in the slice, caught by walk_corners), and the known-answer tests of the slot judgement (exchanged widths, a second pulsing row, a held row).
