@@ -108,7 +108,8 @@ def level_at(time, signal, when):
 def edge_figures(table, charge_window=300e-9):
     """Rise, fall and delays at the row line for one pulse on d, and the charge from vhs during the fall."""
     time = column(table, "time")
-    d, row, vhs_current = column(table, "v(d)"), column(table, "v(row)"), column(table, "i(vhs)")
+    d, latch, row = column(table, "v(d)"), column(table, "v(xchannel.lp)"), column(table, "v(row)")
+    vhs_current = column(table, "i(vhs)")
     vdd, vhs = level_at(time, column(table, "v(vdd)"), time[-1]), level_at(time, column(table, "v(vhs)"), time[-1])
     d_rise = crossing(time, d, vdd / 2, "rise")
     d_fall = crossing(time, d, vdd / 2, "fall", d_rise)
@@ -120,6 +121,10 @@ def edge_figures(table, charge_window=300e-9):
         "fall_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "fall", d_fall) * 1e9,
         "delay_rise_ns": (row_rise - d_rise) * 1e9,
         "delay_fall_ns": (row_fall - d_fall) * 1e9,
+        "latch_rise_ns": transition(time, latch, 0.1 * vhs, 0.9 * vhs, "rise", d_rise) * 1e9,
+        "latch_fall_ns": transition(time, latch, 0.1 * vhs, 0.9 * vhs, "fall", d_fall) * 1e9,
+        "shift_rise_ns": (crossing(time, latch, vhs / 2, "rise", d_rise) - d_rise) * 1e9,
+        "shift_fall_ns": (crossing(time, latch, vhs / 2, "fall", d_fall) - d_fall) * 1e9,
         # ngspice gives a source's current into its positive node
         "fall_charge_pc": -integral(time, vhs_current, start, start + charge_window) * 1e12,
     }

@@ -41,17 +41,17 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - A latch node pulled up by the mirror but pulled down only by the weak latch gives edges 2.8 to 5.6 ns apart.
      - moderate
      - Each branch pulls its own node up through the PMOS mirror and the other node down through a small NMOS mirror.
-     - Edge and width benches at every corner.
+     - Edge bench at every corner, which prints the latch node's rise and fall times and the shifter's delay each way beside the row-line figures, and the width rows.
    * - R7
      - Sizing the output pair by on-resistance from 2.2 RC misses the 60 ns and 40 ns rows, because the device starts in saturation.
      - moderate
      - The output pair is sized by saturation current (12 mA or more at 3.0 V at the skew corner of its type) and checked on the simulated edge.
-     - Edge bench at sf_hot and fs_hot, 3.0 V.
+     - Drive bench at every corner and 3.0 V: saturation current of 12 mA or more and on-resistance of 90 ohm or less for each output device (project rows drive_pmos_idsat, drive_nmos_idsat, drive_pmos_ron, drive_nmos_ron), beside the edge rows.
    * - R8
      - The fall-charge budget left out the final PMOS's own turn-off and the re-armed branch.
      - moderate
      - Budget restated at 6.3 pC.
-     - fall_charge at every corner, 5.5 V.
+     - fall_charge at every corner, 5.5 V. The edge bench does not split the charge into its gate and overlap parts.
    * - R9
      - Edge, delay and fall-charge rows belong to the extracted core, but kind models judges the schematic until a layout key is set, so the rows could pass and leave the lists while layout moves them most.
      - serious

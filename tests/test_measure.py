@@ -41,7 +41,8 @@ def write(path, table):
 
 
 def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC):
-    return {"time": time, "v(d)": pulse(time, d_start, d_stop, VDD), "v(row)": rc_follow(time, row_start, row_stop, VHS, tau),
+    return {"time": time, "v(d)": pulse(time, d_start, d_stop, VDD), "v(xchannel.lp)": pulse(time, d_start + 2e-9, d_stop + 3e-9, VHS, 2e-9),
+            "v(row)": rc_follow(time, row_start, row_stop, VHS, tau),
             "v(vdd)": np.full_like(time, VDD), "v(vhs)": np.full_like(time, VHS),
             "i(vhs)": np.zeros_like(time) if vhs_current is None else vhs_current}
 
@@ -87,6 +88,9 @@ def test_edge_known_answer():
     assert figures["delay_rise_ns"] == pytest.approx(12 + math.log(2) * RC * 1e9, abs=0.05)
     assert figures["delay_fall_ns"] == pytest.approx(20 + math.log(2) * RC * 1e9, abs=0.05)
     assert figures["fall_charge_pc"] == pytest.approx(5.0, abs=0.05)
+    assert figures["latch_rise_ns"] == pytest.approx(1.6, abs=0.05)
+    assert figures["shift_rise_ns"] == pytest.approx(2.0, abs=0.05)
+    assert figures["shift_fall_ns"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_edge_slow_line_reads_twice_the_time():

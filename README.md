@@ -35,9 +35,13 @@ Every figure below comes from the schematic (hand-written SPICE of every analog 
 | idle current on vhs, output high (stretch) | 2 uA | 0.18 uA | sf_hot, 125 C, 5.5 V | schematic, idle bench |
 | idle current on vhs, output low (stretch) | 2 uA | 0.04 uA | ff, 125 C, 5.5 V | schematic, idle bench |
 | width error with mismatch at the worst corner, 30 samples | ±8 ns | 1.36 ns | fs_hot, 3.0 V | schematic, width bench |
+| output PMOS saturation current, 3.0 V | 12 mA or more | 21.9 mA | sf_hot | schematic, drive bench |
+| output NMOS saturation current, 3.0 V | 12 mA or more | 22.4 mA | fs_hot | schematic, drive bench |
+| output PMOS on-resistance, 3.0 V | 90 ohm | 49.9 ohm | sf_hot | schematic, drive bench |
+| output NMOS on-resistance, 3.0 V | 90 ohm | 34.8 ohm | fs_hot | schematic, drive bench |
 | tail current with its branch conducting | 19 to 21 uA | 20.11 to 20.18 uA | ss_cold, 3.0 and 5.5 V | schematic, headroom bench |
 
-The last two rows are the project's own, from the design review: the width error with mismatch at the corner where it is largest, and the tail current at the headroom corner with the latch held against d.
+The last six rows are the project's own, from the design review: the width error with mismatch at the corner where it is largest, the output pair's saturation current and on-resistance, and the tail current at the headroom corner with the latch held against d.
 
 Two faults are planted in copies of the project by the sign-off run. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8, so walk_corners catches it. Feeding both final predrivers of tusk_buffer from one node raises the fall charge from 4.5 to 5.0 pC to only 6.0 to 6.5 pC at 5.5 V, under the 10 pC limit, so fall_charge does not catch it. That miss stays on the open-items list.
 
