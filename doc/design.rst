@@ -51,14 +51,14 @@ Adjustment pair
 
 The series device of branch A has its gate on ln and that of branch B on lp. A branch therefore conducts only while the latch still disagrees with d. Once the latch has flipped, the series device cuts the branch and the tail is starved, so an idle channel draws only leakage from vhs. The other branch is then armed with its nodes settled and takes over at the next edge. A latch that powers up in the wrong state is flipped by the armed branch as soon as vdd and ibias are present.
 
-While a branch is cut, the steering drain on its armed side floats up towards vdd less the cascode's subthreshold gate-source voltage. It reaches 1.14 to 1.17 V at ss_cold, about 1.6 V at vdd 1.8 V and 1.94 V at ff, 125 C and vdd 1.98 V (shifter bench, schematic). This is above the 1.2 V that the plan aimed at, but never above vdd, so the 1.8 V devices stay within their rating. Holding it lower would need microamps in the armed branch.
+While a branch is cut, the steering drain on its armed side floats up towards vdd less the cascode's subthreshold gate-source voltage. It reaches 1.14 to 1.17 V at ss_cold, about 1.6 V at vdd 1.8 V and 1.94 V at ff, 125 C and vdd 1.98 V (schematic, from a design-time shifter deck that is not kept in the project). This is above the 1.2 V that the plan aimed at, but never above vdd, so the 1.8 V devices stay within their rating. Holding it lower would need microamps in the armed branch.
 
 Output buffer
 -------------
 
-The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (buffer DC bench, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
+The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
 
 Known margins
 -------------
 
-At 5.5 V the latch nodes bounce back after an edge. After a rise, lp dips to about 3.0 V at ff_cold before it settles, 0.25 V above vhs/2, and after a fall it comes back up to about 1.9 V (shifter bench with the buffer's input inverter as load, schematic). Neither crosses the buffer's input threshold in any sign-off run, but the margin is small at ff and is watched in the corner work.
+At 5.5 V the latch nodes bounce back after an edge. After a rise, lp dips to about 3.0 V at ff_cold before it settles, 0.25 V above vhs/2, and after a fall it comes back up to about 1.9 V (schematic, from a design-time shifter deck with the buffer's input inverter as load, not kept in the project). The edge bench of the sign-off run shows the same effect as a 10 to 90% latch rise of 6.7 ns at ff_cold and 5.5 V. Neither crosses the buffer's input threshold in any sign-off run, but the margin is small at ff and is watched in the corner work.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what was seen in simulation, its cause and the fix that is in the design now.
+Each entry gives what was seen in simulation, its cause and the fix that is in the design now. The level-shifter entries were seen in design-time decks of the shifter alone (schematic), which are not kept in the project. The sign-off benches run the fixed design.
 
 Re-armed branch undoing the flip
 --------------------------------
