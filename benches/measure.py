@@ -105,14 +105,19 @@ def level_at(time, signal, when):
 
 # benches
 
+def input_pulse(table):
+    """Time base, supply levels at the end of the run, and the 50% edges of the pulse on d."""
+    time = column(table, "time")
+    vdd, vhs = (level_at(time, column(table, name), time[-1]) for name in ("v(vdd)", "v(vhs)"))
+    d = column(table, "v(d)")
+    d_rise = crossing(time, d, vdd / 2, "rise")
+    return time, vdd, vhs, d_rise, crossing(time, d, vdd / 2, "fall", d_rise)
+
+
 def edge_figures(table, charge_window=300e-9):
     """Rise, fall and delays at the row line for one pulse on d, and the charge from vhs during the fall."""
-    time = column(table, "time")
-    d, latch, row = column(table, "v(d)"), column(table, "v(xchannel.lp)"), column(table, "v(row)")
-    vhs_current = column(table, "i(vhs)")
-    vdd, vhs = level_at(time, column(table, "v(vdd)"), time[-1]), level_at(time, column(table, "v(vhs)"), time[-1])
-    d_rise = crossing(time, d, vdd / 2, "rise")
-    d_fall = crossing(time, d, vdd / 2, "fall", d_rise)
+    time, vdd, vhs, d_rise, d_fall = input_pulse(table)
+    latch, row, vhs_current = column(table, "v(xchannel.lp)"), column(table, "v(row)"), column(table, "i(vhs)")
     row_rise = crossing(time, row, vhs / 2, "rise", d_rise, d_fall)
     row_fall = crossing(time, row, vhs / 2, "fall", d_fall)
     start = d_fall - 5e-9
@@ -132,11 +137,8 @@ def edge_figures(table, charge_window=300e-9):
 
 def width_error(table):
     """Row-line width minus input width, both at their 50% crossings."""
-    time = column(table, "time")
-    d, row = column(table, "v(d)"), column(table, "v(row)")
-    vdd, vhs = level_at(time, column(table, "v(vdd)"), time[-1]), level_at(time, column(table, "v(vhs)"), time[-1])
-    d_rise = crossing(time, d, vdd / 2, "rise")
-    d_fall = crossing(time, d, vdd / 2, "fall", d_rise)
+    time, vdd, vhs, d_rise, d_fall = input_pulse(table)
+    row = column(table, "v(row)")
     row_rise = crossing(time, row, vhs / 2, "rise", d_rise)
     row_fall = crossing(time, row, vhs / 2, "fall", row_rise)
     return {"error_ns": ((row_fall - row_rise) - (d_fall - d_rise)) * 1e9,
@@ -145,11 +147,8 @@ def width_error(table):
 
 def idle_currents(table, settle=1e-6, span=200e-9):
     """Mean vhs current of the channel holding each level, taken settle after each edge of d."""
-    time = column(table, "time")
-    d, vhs_current = column(table, "v(d)"), column(table, "i(vhs)")
-    vdd = level_at(time, column(table, "v(vdd)"), time[-1])
-    d_rise = crossing(time, d, vdd / 2, "rise")
-    d_fall = crossing(time, d, vdd / 2, "fall", d_rise)
+    time, _, _, d_rise, d_fall = input_pulse(table)
+    vhs_current = column(table, "i(vhs)")
 
     def mean(start):
         return -integral(time, vhs_current, start, start + span) / span * 1e6
