@@ -89,6 +89,7 @@ def test_edge_known_answer():
     assert figures["delay_fall_ns"] == pytest.approx(20 + math.log(2) * RC * 1e9, abs=0.05)
     assert figures["fall_charge_pc"] == pytest.approx(5.0, abs=0.05)
     assert figures["latch_rise_ns"] == pytest.approx(1.6, abs=0.05)
+    assert figures["latch_fall_ns"] == pytest.approx(1.6, abs=0.05)
     assert figures["shift_rise_ns"] == pytest.approx(2.0, abs=0.05)
     assert figures["shift_fall_ns"] == pytest.approx(3.0, abs=0.05)
 
