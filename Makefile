@@ -3,6 +3,7 @@ PYTHON ?= python3
 WALK_TABLE := build/signoff/tusk.sim.walk/spec/walk/tt/walk.txt
 
 include mk/token.mk
+include mk/runs.mk
 
 .PHONY: all deps sim test unit signoff pending clean
 

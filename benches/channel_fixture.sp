@@ -1,9 +1,11 @@
 * bias and one channel on its row line, d from a kit buffer fed by dsrc
 .include ../cells/tusk_channel.spice
+.include ibias_mirror.sp
 
 vdd vdd 0 {vdd}
 vhs vhs 0 {vhs}
-ibias vdd ibias 10u
+iref ref 0 10u
+xsource ref ibias vdd ibias_mirror
 xbias ibias nbias vdd 0 tusk_bias
 
 vdriver vdriver 0 {vdd}

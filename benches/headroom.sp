@@ -1,7 +1,9 @@
 TUSK headroom bench: tail current of the steering pair with its branch held conducting
+.include ibias_mirror.sp
 vdd vdd 0 {vdd}
 vhs vhs 0 {vhs}
-ibias vdd ibias 10u
+iref ref 0 10u
+xsource ref ibias vdd ibias_mirror
 xbias ibias nbias vdd 0 tusk_bias
 vdriver vdriver 0 {vdd}
 

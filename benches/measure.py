@@ -233,6 +233,57 @@ def startup_outputs(table, groups, when):
     return good
 
 
+def settling(time, signal, start, stop, tolerance):
+    """Time from start until signal stays within tolerance of its level 2 ns before start, judged up to 2 ns before stop."""
+    base = level_at(time, signal, start - 2e-9)
+    inside = (time > start) & (time <= stop - 2e-9)
+    away = np.nonzero(np.abs(signal[inside] - base) > tolerance)[0]
+    if away.size == 0:
+        return 0.0
+    last = time[inside][away[-1]]
+    if last >= time[inside][-1]:
+        raise MeasureError(f"no settling within {tolerance:.3g} of {base:.4g} before {stop:.4g} s")
+    return float(last - start)
+
+
+def neighbour_figures(table, tolerance=1e-3):
+    """Victim delays beside a neighbour switching earlier, less the same delays alone, and nbias settling."""
+    time = column(table, "time")
+    vdd, vhs = (level_at(time, column(table, name), time[-1]) for name in ("v(vdd)", "v(vhs)"))
+
+    def delays(pin, row_name):
+        d, row = column(table, pin), column(table, row_name)
+        d_rise = crossing(time, d, vdd / 2, "rise")
+        d_fall = crossing(time, d, vdd / 2, "fall", d_rise)
+        return (crossing(time, row, vhs / 2, "rise", d_rise, d_fall) - d_rise,
+                crossing(time, row, vhs / 2, "fall", d_fall) - d_fall, d_rise, d_fall)
+
+    pair_rise, pair_fall, _, _ = delays("v(d_victim)", "v(row_victim)")
+    alone_rise, alone_fall, d_rise, d_fall = delays("v(d_alone)", "v(row_alone)")
+    nbias = column(table, "v(nbias_alone)")
+    settle = max(settling(time, nbias, d_rise, d_fall, tolerance), settling(time, nbias, d_fall, time[-1], tolerance))
+    return {"delay_shift_rise_ns": (pair_rise - alone_rise) * 1e9, "delay_shift_fall_ns": (pair_fall - alone_fall) * 1e9,
+            "nbias_settle_ns": settle * 1e9}
+
+
+def pulse_peaks(table, widths):
+    """Peak of the row line for each short pulse on d, in percent of vhs; widths are the nominal ones in order."""
+    time = column(table, "time")
+    vdd, vhs = (level_at(time, column(table, name), time[-1]) for name in ("v(vdd)", "v(vhs)"))
+    d, row = column(table, "v(d)"), column(table, "v(row)")
+    rises, falls = crossings(time, d, vdd / 2, "rise"), crossings(time, d, vdd / 2, "fall")
+    if len(rises) != len(widths) or len(falls) != len(widths):
+        raise MeasureError(f"{len(rises)} pulses on d, expected {len(widths)}")
+    figures = {}
+    for number, (width, rise, fall) in enumerate(zip(widths, rises, falls)):
+        if abs((fall - rise) - width) > 1e-9:
+            raise MeasureError(f"pulse {number} on d is {(fall - rise) * 1e9:.2f} ns wide, expected {width * 1e9:g} ns")
+        stop = rises[number + 1] if number + 1 < len(rises) else time[-1]
+        window = (time >= rise) & (time < stop)
+        figures[f"peak_{width * 1e9:g}ns_pct"] = float(np.max(row[window])) / vhs * 100
+    return figures
+
+
 # command line
 
 WALK_SLOT = 400e-9
@@ -240,6 +291,7 @@ WALK_FIRST_EDGE = 300e-9
 WALK_WIDTHS = (100e-9, 150e-9, 200e-9, 250e-9)
 WALK_FORWARD_POL = (1, 1, 0, 0)
 WALK_REVERSE_POL = (1, 0, 1, 0)
+PULSE_WIDTHS = (3e-9, 8e-9, 15e-9, 30e-9, 50e-9)
 
 
 def walk_schedule():
@@ -254,7 +306,7 @@ def walk_schedule():
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("edge", "width", "idle", "walk", "power", "startup"))
+    parser.add_argument("bench", choices=("edge", "width", "idle", "walk", "power", "startup", "neighbour", "pulse"))
     parser.add_argument("folder")
     args = parser.parse_args(argv)
     table = read_table(Path(args.folder) / f"{args.bench}.txt")
@@ -268,6 +320,10 @@ def main(argv=None):
         good, notes = walk_slots(table, walk_schedule())
         print("\n".join(notes))
         figures = {"good_slots": good}
+    elif args.bench == "neighbour":
+        figures = neighbour_figures(table)
+    elif args.bench == "pulse":
+        figures = pulse_peaks(table, PULSE_WIDTHS)
     elif args.bench == "power":
         figures = power_figures(table, 2e-6, 6e-6)
     else:

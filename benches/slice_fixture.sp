@@ -1,10 +1,12 @@
 * the whole slice on its four row lines, every input from a kit buffer
 .include ../cells/tusk_channel.spice
 .include ../cells/tusk_slice.spice
+.include ibias_mirror.sp
 
 vdd vdd 0 {vdd}
 vhs vhs 0 {vhs}
-ibias vdd ibias 10u
+iref ref 0 10u
+xsource ref ibias vdd ibias_mirror
 
 * input drivers on a supply of their own, so vdd carries the slice alone
 vdriver vdriver 0 {vdd}

@@ -1,11 +1,13 @@
 TUSK startup bench: reset held, every latch seeded against its idle level, two supply orders
 .include ../cells/tusk_channel.spice
 .include ../cells/tusk_slice.spice
+.include ibias_mirror.sp
 
 * vdd present while the latches come up, pol 0101
 vavdd avdd 0 {vdd}
 vavhs avhs 0 {vhs}
-iabias avdd aibias 10u
+iaref aref 0 10u
+xasource aref aibias avdd ibias_mirror
 valow alow 0 0
 xapol0 avdd 0 0 avdd avdd apol0 sky130_fd_sc_hd__buf_2
 xapol1 alow 0 0 avdd avdd apol1 sky130_fd_sc_hd__buf_2
@@ -36,7 +38,8 @@ carow3 arow3 0 100p
 * vhs first, vdd and ibias held off for 5 us, pol 1010
 vbvdd bvdd 0 pwl(0 0 5u 0 6u {vdd})
 vbvhs bvhs 0 {vhs}
-ibbias bvdd bibias pwl(0 0 5u 0 6u 10u)
+ibref bref 0 pwl(0 0 5u 0 6u 10u)
+xbsource bref bibias bvdd ibias_mirror
 vblow blow 0 0
 xbpol0 blow 0 0 bvdd bvdd bpol0 sky130_fd_sc_hd__buf_2
 xbpol1 bvdd 0 0 bvdd bvdd bpol1 sky130_fd_sc_hd__buf_2

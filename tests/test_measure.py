@@ -250,3 +250,82 @@ def test_missing_column_fails(tmp_path):
 def test_command_line_fails_on_missing_table(tmp_path, capsys):
     with pytest.raises(MeasureError):
         measure.main(["edge", str(tmp_path)])
+
+
+# neighbour
+
+def decay(time, start, amplitude, tau=10e-9):
+    return np.where(time >= start, amplitude * np.exp(-(time - start) / tau), 0.0)
+
+
+def test_settling_of_exponential():
+    time = timebase(400e-9)
+    signal = 0.75 + decay(time, 100e-9, 10e-3)
+    assert measure.settling(time, signal, 100e-9, 400e-9, 1e-3) == pytest.approx(10e-9 * math.log(10), abs=0.2e-9)
+    assert measure.settling(time, np.full_like(time, 0.75), 100e-9, 400e-9, 1e-3) == 0.0
+
+
+def test_settling_that_never_ends_fails():
+    time = timebase(400e-9)
+    with pytest.raises(MeasureError):
+        measure.settling(time, 0.75 + decay(time, 100e-9, 10e-3, tau=1e-6), 100e-9, 400e-9, 1e-3)
+
+
+def neighbour_table(shift_rise, shift_fall, kick_rise, kick_fall):
+    time = timebase(1.2e-6)
+    tau = 2e-9
+    table = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vhs)": np.full_like(time, VHS)}
+    for name, rise_extra, fall_extra in (("victim", shift_rise, shift_fall), ("alone", 0.0, 0.0)):
+        table[f"v(d_{name})"] = pulse(time, 210e-9, 710e-9, VDD)
+        table[f"v(row_{name})"] = rc_follow(time, 215e-9 + rise_extra, 716e-9 + fall_extra, VHS, tau)
+    table["v(d_neighbour)"] = pulse(time, 200e-9, 700e-9, VDD)
+    table["v(nbias_pair)"] = np.full_like(time, 0.75)
+    table["v(nbias_alone)"] = 0.75 + decay(time, 210e-9, kick_rise) + decay(time, 710e-9, kick_fall)
+    return table
+
+
+@pytest.mark.parametrize("kick_rise, kick_fall", [(10e-3, 100e-3), (100e-3, 10e-3)])
+def test_neighbour_known_answer(kick_rise, kick_fall):
+    figures = measure.neighbour_figures(neighbour_table(0.5e-9, -0.3e-9, kick_rise, kick_fall))
+    assert figures["delay_shift_rise_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["delay_shift_fall_ns"] == pytest.approx(-0.3, abs=0.02)
+    assert figures["nbias_settle_ns"] == pytest.approx(10 * math.log(100), abs=0.2)
+
+
+def test_neighbour_without_victim_fails():
+    table = neighbour_table(0, 0, 10e-3, 10e-3)
+    del table["v(row_victim)"]
+    with pytest.raises(MeasureError):
+        measure.neighbour_figures(table)
+
+
+# short pulses
+
+def pulse_table(widths, tau=10e-9):
+    time = timebase(1.6e-6)
+    d, row = np.zeros_like(time), np.zeros_like(time)
+    for number, width in enumerate(widths):
+        start = 100e-9 + 300e-9 * number
+        d += pulse(time, start, start + width, VDD, edge=0.2e-9)
+        row += rc_follow(time, start + 5e-9, start + 5e-9 + width, VHS, tau)
+    return {"time": time, "v(d)": d, "v(row)": row, "v(vdd)": np.full_like(time, VDD), "v(vhs)": np.full_like(time, VHS)}
+
+
+def test_pulse_peaks_known_answer():
+    widths = measure.PULSE_WIDTHS
+    figures = measure.pulse_peaks(pulse_table(widths), widths)
+    for width in widths:
+        expected = (1 - math.exp(-width / 10e-9)) * 100
+        assert figures[f"peak_{width * 1e9:g}ns_pct"] == pytest.approx(expected, abs=0.5)
+
+
+def test_pulse_peaks_missing_pulse_fails():
+    widths = measure.PULSE_WIDTHS
+    with pytest.raises(MeasureError):
+        measure.pulse_peaks(pulse_table(widths[:-1]), widths)
+
+
+def test_pulse_peaks_wrong_width_fails():
+    widths = measure.PULSE_WIDTHS
+    with pytest.raises(MeasureError):
+        measure.pulse_peaks(pulse_table((3e-9, 16e-9, 15e-9, 30e-9, 50e-9)), widths)

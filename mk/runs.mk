@@ -1,0 +1,31 @@
+# runs kept outside CI, their results are recorded in doc/
+RUNS_DIR := build/runs
+CROSSING_BENCHES := headroom edge width idle pulse startup walk
+SIM := signoff sim -j 4
+
+.PHONY: crossings startup-control
+
+# corner name, process corner borrowed for the models, temperature, vdd, vhs values
+CROSSINGS := fs_cold,fs_hot,-40,1.62,3.0,5.5 sf_cold,sf_hot,-40,1.62,5.5 ff_hot,ff_cold,125,1.62,3.0,5.5
+
+crossings: deps token
+	@mkdir -p $(RUNS_DIR)
+	@set -e; for crossing in $(CROSSINGS); do \
+	    IFS=, read -r name corner temp vdd vhs <<< "$$crossing"; \
+	    for bench in $(CROSSING_BENCHES); do \
+	        samples=0; [ "$$name" = ff_hot ] && [ "$$bench" = width ] && samples=30; \
+	        echo "== $$name $$bench"; \
+	        $(SIM) --out $(RUNS_DIR)/$$name.$$bench --corner $$corner --at temp=$$temp --at vdd=$$vdd \
+	            --at vhs=$$vhs --samples $$samples signoff/tusk.toml $$bench \
+	            > $(RUNS_DIR)/$$name.$$bench.log 2>&1 || echo "$$name $$bench: signoff sim exited $$?"; \
+	        grep -E '^(row|[a-z]+ [a-z_]+ )' $(RUNS_DIR)/$$name.$$bench.log || echo "$$name $$bench: no figures"; \
+	    done; \
+	done | tee $(RUNS_DIR)/crossings.log
+
+# startup with both reference currents held at 0: the seeded latches must stay wrong
+startup-control: deps token
+	@mkdir -p $(RUNS_DIR)/control
+	sed -e 's/^\(i[ab]ref [ab]ref 0\) .*/\1 0/' -e 's|\.\./cells/|../../../cells/|' \
+	    -e 's|^\.include ibias_mirror|.include ../../../benches/ibias_mirror|' benches/startup.sp > $(RUNS_DIR)/control/startup.sp
+	sed -e 's|benches/startup.sp|$(RUNS_DIR)/control/startup.sp|' signoff/tusk.toml > $(RUNS_DIR)/control/tusk_control.toml
+	$(SIM) --out $(RUNS_DIR)/control/sim $(RUNS_DIR)/control/tusk_control.toml startup | tee $(RUNS_DIR)/control/startup.log
