@@ -3,10 +3,11 @@ PYTHON ?= python3
 WALK_TABLE := build/signoff/tusk.sim.walk/spec/walk/tt/walk.txt
 
 include mk/token.mk
+include mk/layout.mk
 
 .PHONY: all deps sim test unit signoff pending clean
 
-all: token
+all: token layout
 
 deps: build/deps.stamp
 
@@ -27,8 +28,9 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: deps token
+signoff: deps token layout
 	signoff run signoff/tusk.toml
+	signoff run signoff/tusk_channel.toml
 
 test: unit pending signoff
 
