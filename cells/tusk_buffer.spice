@@ -33,8 +33,4 @@ XMspn pg_n pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XMoutp out pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=211.6 ps=231.6 $ 22 mA at sf, 125 C, 3 V
 XMoutn out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=102.96 ps=118.96 $ fall delay matches the rise at fs
 
-* estimated wire loads
-cwire_pg pg vss 50f
-cwire_ng ng vss 50f
-
 .ends

@@ -3,6 +3,9 @@ set work [file join $root build layout tusk_bias]
 file mkdir $work [file join $root build gds]
 cd $work
 
+# Magic would load the cell left by the last run and add to it.
+foreach old [glob -nocomplain *.mag] { file delete $old }
+
 # geometry helpers, all coordinates in nm
 
 proc um {value} {
