@@ -308,6 +308,24 @@ proc tie {name track dx} {
     drop $x $y $track
 }
 
+# the ring's metal row widened away from the device, and dropped to a track at
+# the given distances from the row's left end
+proc supply {name track offsets} {
+    lassign [at $name row] r1 r2 r3 r4
+    set ox [at $name x]
+    set oy [at $name y]
+    set up [at $name up]
+    set y1 [expr {$up > 0 ? $oy + $r2 - 200 : $oy + $r2}]
+    set y2 [expr {$up > 0 ? $oy + $r4 : $oy + $r4 + 200}]
+    rect metal1 [expr {$ox + $r1}] $y1 [expr {$ox + $r3}] $y2
+    set y [expr {($y1 + $y2) / 2}]
+    foreach offset $offsets {
+        set x [expr {$ox + $r1 + $offset}]
+        square via1 $x $y 260
+        drop $x $y $track
+    }
+}
+
 # a gate to its track, dx from the gate's centre
 proc gate {name track {dx 0}} {
     set x [expr {[centre $name] + $dx}]
@@ -489,7 +507,7 @@ track vss1 vss $t(2) $west [expr {[left M13] + 2000}]
 track na na $t(3) [left M6] [expr {$axis - 400}]
 track dn dn $t(3) [expr {$axis + 400}] [expr {[right S1] + 600}]
 track d d $t(4) $west [expr {[right S1] + 600}]
-track vdd vdd $t(5) $west [expr {[right S1] + 600}]
+track vdd vdd $t(5) $west $east
 track pa pa $t(6) [left M13] [right M15]
 track pb pb $t(7) [left M16] [right M14]
 track ln ln $t(8) [left R1] [right R3]
@@ -512,10 +530,11 @@ track vss4 vss [expr {$row4 + 300}] $west $east 1600
 track vhs vhs [expr {($row2 + $row3) / 2}] $west $east 1600
 rect metal1 [left S3] -300 [right S2] 170
 rect metal1 [left inn] [expr {$row4 - 170}] [right outn] [expr {$row4 + 300}]
-rect metal1 [left M13] [expr {$row2 - 170}] [right M14] [expr {$row3 + 170}]
+rect metal1 [left M13] [expr {$row2 - 170}] [right M14] [expr {$row2 + 300}]
+rect metal1 [left M13] [expr {$row2 - 170}] [expr {[left outp] + 100}] [expr {$row3 + 170}]
 for {set x [expr {[left S3] + 600}]} {$x < [right S2] - 400} {incr x 4000} { stack $x -65 vss }
 for {set x [expr {[left inn] + 600}]} {$x < [right outn] - 400} {incr x 4000} { stack $x [expr {$row4 + 65}] vss }
-for {set x [expr {[left M13] + 600}]} {$x < [right M14] - 400} {incr x 3000} {
+for {set x [expr {[left M13] + 600}]} {$x < [left outp] - 400} {incr x 3000} {
     if {abs($x - $riser) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
 }
 rect metal3 $west -1100 [expr {$west + 1600}] [expr {$row4 + 1100}] vss
@@ -528,8 +547,9 @@ foreach name {S2 S3 M5 M6 M11 M12 R1 R3 inn pdn ndn pgn ngn ngh snn spn outn} { 
 gate M13 vss1 [expr {[left M13] + 1700 - [centre M13]}]
 gate M14 vss0 [expr {[right M14] - 1700 - [centre M14]}]
 
-# vhs: sources of the pmos
+# vhs: sources of the pmos, the output pmos on a strap of its own
 foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 inp pdp ndp pgp pgh ngp snp spp outp} { ring $name s }
+supply outp vhs {400 4840 6840 8840 10840 12840}
 
 # inverse of d, tail, steering pair, cascodes
 gate S1 d
