@@ -36,7 +36,7 @@ Blocks
    * - tusk_channel
      - d out nbias vdd vhs vss
      - both
-     - Steer, mirror, latch and buffer of one channel, with estimated wire loads.
+     - Steer, mirror, latch and buffer of one channel, drawn as one flat layout and simulated from its extraction.
    * - tusk_slice
      - vdd vss vhs ibias clk rst_n dir tok tok_rev pol0..3 wid0..3 out0..3 tok_out tok_rev_out
      - both
@@ -57,6 +57,79 @@ Output buffer
 -------------
 
 The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
+
+Layout
+------
+
+tusk_bias and tusk_channel are drawn by the Magic scripts in layout/, which place the kit's device generators, strap them with straight metal and label the ports on metal in the top cell. ``make layout`` writes build/gds/tusk_bias.gds and build/gds/tusk_channel.gds, and ``make layout-png`` renders doc/tusk_bias_layout.png and doc/tusk_channel_layout.png. The sign-off configuration of the drawn core is signoff/tusk_channel.toml, and the models configuration simulates both cells from their extracted layouts.
+
+Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. The output pair is at the right edge beside the out bus and the vhs track, and the output PMOS has its own strap onto the vhs track. One n-well covers rows 2 and 3 and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 12 um from that well.
+
+Nets run on metal4 tracks between the rows and reach the devices on metal3, so every net's wiring is written out in the script. A device's size and its placement are one line each, and straps are found from the terminals read back from the generated cell. Before writing the cell, the script checks the spacing between nets on metal2 to metal4 and stops on a fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - DRC (Magic, KLayout)
+     - LVS
+   * - tusk_bias
+     - 472 um2
+     - clean
+     - 7 devices and 4 ports match
+   * - tusk_channel
+     - 4069 um2
+     - clean
+     - 47 devices and 6 ports match
+
+The areas and checks come from ``signoff run signoff/tusk_channel.toml --only drc,lvs``. The table below compares the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5``, with ``--schematic`` for the first columns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic, 3.0 V
+     - extracted, 3.0 V
+     - schematic, 5.5 V
+     - extracted, 5.5 V
+   * - rise, ns
+     - 19.18
+     - 19.21
+     - 12.87
+     - 12.88
+   * - fall, ns
+     - 14.51
+     - 14.49
+     - 11.53
+     - 11.53
+   * - delay, rising, ns
+     - 10.48
+     - 12.38
+     - 7.12
+     - 9.14
+   * - delay, falling, ns
+     - 9.93
+     - 13.10
+     - 7.61
+     - 10.31
+   * - shifter delay, rising, ns
+     - 1.06
+     - 2.37
+     - 1.23
+     - 2.85
+   * - shifter delay, falling, ns
+     - 1.60
+     - 3.87
+     - 1.42
+     - 3.47
+   * - charge from vhs during a fall, pC
+     - 2.01
+     - 2.65
+     - 4.01
+     - 5.69
+
+The wiring adds 2 to 3 ns to each delay, most of it in the shifter, whose latch nodes carry about 30 fF of extracted wiring each. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. The extracted core meets every edge row at the other corners too (same command at each corner): the largest fall time is 15.99 ns and the largest falling delay 14.12 ns, both at fs_hot and 3.0 V.
 
 Known margins
 -------------

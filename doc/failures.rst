@@ -27,3 +27,13 @@ Token netlist outputs reported as undriven
 ------------------------------------------
 
 Yosys's check flagged the register's outputs as undriven, because the kit cells were unknown to it and it could not tell their outputs. The synthesis script now reads the Liberty file with read_liberty -lib first. It also splits nets before the final clean-up, because an alias assign of two register bits was left in the netlist otherwise.
+
+Every device placed twice
+-------------------------
+
+The second run of a layout script loaded the top cell that the first run had left in the build folder and placed every device again on top of it, 99 instances in place of 47, and the shifted copies shorted every port to the substrate. The scripts now delete the old cells in their build folder before they start.
+
+Gaps between high-side wells
+----------------------------
+
+The buffer's PMOS are centred over their NMOS partners, which left gaps of 0.2 to 1.4 um between their n-wells, below the 2 um that the kit asks between high-side wells. One n-well rectangle now covers rows 2 and 3, so all high-side PMOS share a single well on vhs.

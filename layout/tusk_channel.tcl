@@ -687,6 +687,10 @@ pin vdd metal4 [expr {$west + 2500}] $t(5)
 pin nbias metal4 [expr {$west + 2500}] $t(0)
 pin out metal3 [expr {$bus + 1900}] [expr {($outhigh + $outlow) / 2}]
 
+# The latch node is named in the top cell, so that benches can probe it in an
+# extraction that does not match the schematic.
+pin lp metal4 [expr {[lindex $::track(lp1) 2] + 500}] [lindex $::track(lp1) 1] 0
+
 set cells {}
 foreach name [array names ::dev] { lappend cells [at $name cell] }
 writeall force {*}[lsort -unique $cells] tusk_channel

@@ -17,7 +17,7 @@ The drive of channel i is d[i] = pol[i] xor (sel[i] and wid[i]), where sel is th
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every analog block and the kit's cell SPICE of the synthesised token register), simulated by the sign-off run `signoff run signoff/tusk.toml` at the corners tt, ss_cold, ff_cold, sf_hot and fs_hot. No block is drawn yet, so the rows that the specification gives for the extracted core are met on the schematic only and stay open for the drawn core.
+Every figure below comes from the schematic (hand-written SPICE of every analog block and the kit's cell SPICE of the synthesised token register), simulated by the sign-off run `signoff run signoff/tusk.toml` at the corners tt, ss_cold, ff_cold, sf_hot and fs_hot. That run was made before the channel was drawn. tusk_channel and tusk_bias are now drawn in Magic (layout/, built by `make layout`), and the rows for the extracted core simulate the extracted channel; its edge figures, DRC and LVS state are in the Layout section of doc/design.rst, and the table below still shows the schematic run.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
