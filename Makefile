@@ -3,11 +3,12 @@ PYTHON ?= python3
 WALK_TABLE := build/signoff/tusk.sim.walk/spec/walk/tt/walk.txt
 
 include mk/token.mk
+include mk/layout.mk
 include mk/runs.mk
 
 .PHONY: all deps sim test unit signoff pending clean
 
-all: token
+all: token layout
 
 deps: build/deps.stamp
 
@@ -28,8 +29,9 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: deps token
+signoff: deps token layout
 	signoff run signoff/tusk.toml
+	signoff run signoff/tusk_channel.toml
 
 test: unit pending signoff
 
