@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Figures of the TUSK benches, read from the tables that the decks write with wrdata.
 
-Usage: measure.py BENCH FOLDER [options]. Prints one "name = value" line a figure and
-exits non-zero when a figure cannot be measured.
+Usage: measure.py BENCH FOLDER. Prints one "name = value" line a figure and exits non-zero
+when a figure cannot be measured. The stress bench reads the run's netlist and rawfile instead
+of a table.
 """
 
 import argparse
 import math
+import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -233,7 +237,220 @@ def startup_outputs(table, groups, when):
     return good
 
 
+# netlists
+
+MOS_MODEL = re.compile(r"sky130_fd_pr__\w*fet\w*$")
+RATINGS = (("lv", re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")),
+           ("hv", re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")))
+GROUNDS = ("0", "gnd")
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    rating: str
+    drain: str
+    gate: str
+    source: str
+
+
+def netlist_lines(path, kit=None, title=True, depth=0):
+    """Logical lines of a SPICE deck and of the files it includes, in lower case.
+
+    Comments and control blocks are dropped. Includes that lie under kit (the PDK) hold
+    models, not the circuit, and are not read.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such netlist")
+    if depth > 20:
+        raise MeasureError(f"{path}: includes nest too deep")
+    physical = path.read_text().split("\n")[1 if title else 0:]
+    joined = []
+    for line in physical:
+        line = re.sub(r"(^|\s)[$;].*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise MeasureError(f"{path}: continuation without a line")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    lines, control = [], False
+    for line in joined:
+        line = re.sub(r"\s*=\s*", "=", line)
+        key = line.split()[0].lower()
+        if key == ".control":
+            control = True
+        elif key == ".endc":
+            control = False
+        elif control:
+            continue
+        elif key in (".include", ".inc", ".lib"):
+            target = Path(line.split(None, 1)[1].split()[0].strip("'\""))
+            target = target if target.is_absolute() else path.parent / target
+            if kit is not None and target.resolve().is_relative_to(Path(kit).resolve()):
+                continue
+            if key == ".lib":
+                raise MeasureError(f"{path}: .lib outside the kit is not read ({target})")
+            lines += netlist_lines(target, kit, False, depth + 1)
+        else:
+            lines.append(line.lower())
+    return lines
+
+
+def mos_devices(lines, within):
+    """Every MOS device under the top-level instances within, with nodes as ngspice names them.
+
+    Subcircuit instances are flattened, so a hierarchy of blocks and a flat extracted netlist
+    read alike. A device is an M element, or an X element whose model is a kit FET.
+    """
+    subcircuits, top, current = {}, [], None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f"subcircuit {words[1]} is defined inside {current[0]}")
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                ports.append(word)
+            current = (words[1], ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends without .subckt")
+            subcircuits[current[0]] = current[1:]
+            current = None
+        elif not words[0].startswith("."):
+            (top if current is None else current[2]).append(words)
+    if current is not None:
+        raise MeasureError(f"subcircuit {current[0]} has no .ends")
+
+    def expand(elements, prefix, ports, depth):
+        if depth > 50:
+            raise MeasureError(f"subcircuits nest too deep at {prefix}")
+        for words in elements:
+            name = words[0]
+            if name[0] not in "xm":
+                continue
+            positional = [word for word in words[1:] if "=" not in word and word != "params:"]
+            if len(positional) < 2:
+                raise MeasureError(f"element {prefix}{name} has no model")
+            model, nodes = positional[-1], positional[:-1]
+            if name[0] == "m":
+                if len(positional) != 5:
+                    raise MeasureError(f"device {prefix}{name} is not drain, gate, source, body and model")
+                model, nodes = positional[4], positional[:4]
+
+            def net(node):
+                return "0" if node in GROUNDS else ports.get(node, prefix + node)
+
+            if name[0] == "m" or MOS_MODEL.match(model):
+                if len(nodes) != 4:
+                    raise MeasureError(f"device {prefix}{name} has {len(nodes)} terminals, not 4")
+                rating = next((rating for rating, pattern in RATINGS if pattern.match(model)), None)
+                if rating is None:
+                    raise MeasureError(f"device {prefix}{name}: no rating known for {model}")
+                yield Device(prefix + name, model, rating, *(net(node) for node in nodes[:3]))
+            elif name[0] == "x":
+                if model not in subcircuits:
+                    raise MeasureError(f"instance {prefix}{name}: no subcircuit {model}")
+                names, body = subcircuits[model]
+                if len(names) != len(nodes):
+                    raise MeasureError(f"instance {prefix}{name} has {len(nodes)} nodes, {model} has {len(names)} ports")
+                yield from expand(body, f"{prefix}{name}.", dict(zip(names, map(net, nodes))), depth + 1)
+
+    devices = []
+    for instance in within:
+        chosen = [words for words in top if words[0] == instance]
+        if len(chosen) != 1:
+            raise MeasureError(f"the netlist has {len(chosen)} top-level instances named {instance}")
+        devices += expand(chosen, "", {}, 0)
+    if not devices:
+        raise MeasureError(f"no MOS device under {', '.join(within)}")
+    return devices
+
+
+# rawfiles
+
+def read_rawfile(path):
+    """Node voltages of an ascii ngspice rawfile with one real plot, by node name, and its time."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such rawfile")
+    header, found, body = path.read_text().partition("\nValues:\n")
+    if not found:
+        raise MeasureError(f"{path}: no values, or not an ascii rawfile")
+    fields, variables, listing = {}, [], False
+    for line in header.split("\n"):
+        if listing:
+            words = line.split()
+            if len(words) < 3 or words[0] != str(len(variables)):
+                raise MeasureError(f"{path}: unreadable variable line {line!r}")
+            variables.append((words[1].lower(), words[2].lower()))
+        elif line.strip() == "Variables:":
+            listing = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if "complex" in fields.get("flags", "").lower() or len(variables) != count or count < 2:
+        raise MeasureError(f"{path}: expected {count} real variables, found {len(variables)}")
+    if variables[0] != ("time", "time"):
+        raise MeasureError(f"{path}: the first variable is not time")
+    words = body.split()
+    if points < 2 or len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: expected {points} points of {count} values")
+    try:
+        data = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed value") from None
+    if np.any(data[:, 0] != np.arange(points)) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: garbled values")
+    time = data[:, 1]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    voltages = {}
+    for column, (name, kind) in enumerate(variables[1:], 2):
+        if kind == "voltage":
+            voltages[re.sub(r"^v\((.*)\)$", r"\1", name)] = data[:, column]
+    return time, voltages
+
+
+def stress_figures(devices, time, voltages):
+    """Largest |vgs|, |vgd| and |vds| over the run for each rating, with the device that sets it."""
+    def voltage(node):
+        if node == "0":
+            return np.zeros_like(time)
+        try:
+            return voltages[node]
+        except KeyError:
+            raise MeasureError(f"the rawfile has no node {node}") from None
+
+    worst = {}
+    for device in devices:
+        drain, gate, source = map(voltage, (device.drain, device.gate, device.source))
+        for pair, difference in (("vgs", gate - source), ("vgd", gate - drain), ("vds", drain - source)):
+            index = int(np.argmax(np.abs(difference)))
+            key = f"{device.rating}_{pair}_max"
+            if key not in worst or abs(difference[index]) > worst[key][0]:
+                worst[key] = (float(abs(difference[index])), device.name, float(time[index]))
+    keys = [f"{rating}_{pair}_max" for rating, _ in RATINGS for pair in ("vgs", "vgd", "vds")]
+    missing = [key for key in keys if key not in worst]
+    if missing:
+        raise MeasureError(f"no device for {', '.join(missing)}")
+    return {key: worst[key][0] for key in keys}, {key: worst[key][1:] for key in keys}
+
+
 # command line
+
+STRESS_BLOCKS = ("xchannel", "xbias")
 
 WALK_SLOT = 400e-9
 WALK_FIRST_EDGE = 300e-9
@@ -254,10 +471,19 @@ def walk_schedule():
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("edge", "width", "idle", "walk", "power", "startup"))
+    parser.add_argument("bench", choices=("edge", "width", "idle", "walk", "power", "startup", "stress"))
     parser.add_argument("folder")
     args = parser.parse_args(argv)
-    table = read_table(Path(args.folder) / f"{args.bench}.txt")
+    folder = Path(args.folder)
+    if args.bench == "stress":
+        devices = mos_devices(netlist_lines(folder / "run.sp", os.environ.get("PDK_ROOT")), STRESS_BLOCKS)
+        figures, worst = stress_figures(devices, *read_rawfile(folder / "stress.raw"))
+        for name, (device, when) in worst.items():
+            print(f"{name} worst: {device} at {when * 1e9:.2f} ns")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+    table = read_table(folder / f"{args.bench}.txt")
     if args.bench == "edge":
         figures = edge_figures(table)
     elif args.bench == "width":
