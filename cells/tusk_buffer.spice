@@ -11,14 +11,19 @@ XMndp ndrive a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 
 XMndn ndrive a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of four into the nor
 
 * pmos gate, low only while ng is low
-XMpgp pg pdrive vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ turns the output pmos off fast
+* The sensed input sits on the rail side of each series pair. Next to the
+* output its channel swings with the output gate and kicks the weakly held
+* sense node past the rails (6.5 V at 5.5 V). On the rail side it turns off
+* into the floating stack node instead, which steps about 0.5 V past its rail
+* at 5.5 V, on the edge that sets no timing.
+XMpgp pg pdrive vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ turns the output pmos off fast
 XMpgh pg ng_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds pg high, never switches it
-XMpgs pg ng_n pg_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ late input next to the output
-XMpgn pg_stack pdrive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ series pair matches the pull-up
+XMpgn pg pdrive pg_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ series pair matches the pull-up
+XMpgs pg_stack ng_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ late input, outer strips on the stack node
 
 * nmos gate, high only while pg is high
-XMngp ng_stack ndrive vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=25.16 ps=49.16 $ series pair turns the nmos on
-XMngs ng pg_n ng_stack vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=25.16 ps=49.16 $ late input next to the output
+XMngp ng ndrive ng_stack vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ series pair turns the nmos on
+XMngs ng_stack pg_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 $ late input, outer strips on the stack node
 XMngn ng ndrive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns the output nmos off fast
 XMngh ng pg_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ng low, never switches it
 
@@ -30,8 +35,8 @@ XMspp pg_n pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=
 XMspn pg_n pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down, trips near vhs
 
 * output pair
-XMoutp out pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=211.6 ps=231.6 $ 22 mA at sf, 125 C, 3 V
-XMoutn out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=102.96 ps=118.96 $ fall delay matches the rise at fs
+XMoutp out pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 22 mA at sf, 125 C, 3 V
+XMoutn out ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ fall delay matches the rise at fs
 
 * estimated wire loads
 cwire_pg pg vss 50f

@@ -51,12 +51,12 @@ Adjustment pair
 
 The series device of branch A has its gate on ln and that of branch B on lp. A branch therefore conducts only while the latch still disagrees with d. Once the latch has flipped, the series device cuts the branch and the tail is starved, so an idle channel draws only leakage from vhs. The other branch is then armed with its nodes settled and takes over at the next edge. A latch that powers up in the wrong state is flipped by the armed branch as soon as vdd and ibias are present.
 
-While a branch is cut, the steering drain on its armed side floats up towards vdd less the cascode's subthreshold gate-source voltage. It reaches 1.14 to 1.17 V at ss_cold, about 1.6 V at vdd 1.8 V and 1.94 V at ff, 125 C and vdd 1.98 V (schematic, from a design-time shifter deck that is not kept in the project). This is above the 1.2 V that the plan aimed at, but never above vdd, so the 1.8 V devices stay within their rating. Holding it lower would need microamps in the armed branch.
+While a branch is cut, the steering drain on its armed side floats up towards vdd less the cascode's subthreshold gate-source voltage, and the next edge of d kicks it higher through the steering device. In the review of the typical slice it reached about 1.68 V at sf_hot with vdd 1.62 V, above vdd, and 1.94 V at ff, 125 C and vdd 1.98 V (schematic, the review's probed copies of the benches). The stress bench of the sign-off configuration shows the same node peaking at 1.60 V at sf_hot and 1.89 V at ff, 125 C and vdd 1.98 V, both at vhs 5.5 V (schematic, `signoff sim signoff/tusk.toml stress`, the second with `--corner ff_cold --at temp=125`). Either way the drain is far above the 1.2 V that the plan aimed at and comes within 0.1 V of vdd or of the 1.98 V rating, so the design does not rely on it staying below vdd. The stress rows hold every 1.8 V device to 1.98 V instead. Holding the drain lower would need microamps in the armed branch.
 
 Output buffer
 -------------
 
-The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
+The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. In each final predriver the sensed input drives the series device on the rail side and the driver's input the one next to the output gate. The opposite order lets the channel of the 20 to 24 um sensed device swing with the output gate while its own gate is held by a 1 to 2 um device, which took the sense nodes to 6.5 V and -0.9 V at vhs 5.5 V. With the sensed device on the rail side, only its turn-off on the edge that sets no timing steps the floating stack node about 0.5 V past its rail at 5.5 V (stress bench, schematic). The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
 
 Known margins
 -------------
