@@ -14,17 +14,19 @@ XMndn ndrive a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 
 * The sensed input sits on the rail side of each series pair. Next to the
 * output its channel swings with the output gate and kicks the weakly held
 * sense node past the rails (6.5 V at 5.5 V). On the rail side it turns off
-* into the floating stack node instead, which steps about 0.5 V past its rail
-* at 5.5 V, on the edge that sets no timing.
+* into the floating stack node instead. A holder on a_n, which switches before
+* either driver, keeps that node within about 0.2 V of its rail at 5.5 V.
 XMpgp pg pdrive vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ turns the output pmos off fast
 XMpgh pg ng_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds pg high, never switches it
 XMpgn pg pdrive pg_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ series pair matches the pull-up
+XMpgk pg_stack a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off before pdrive rises
 XMpgs pg_stack ng_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ late input, outer strips on the stack node
 
 * nmos gate, high only while pg is high
 XMngp ng ndrive ng_stack vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ series pair turns the nmos on
 XMngs ng_stack pg_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 $ late input, outer strips on the stack node
 XMngn ng ndrive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns the output nmos off fast
+XMngk ng_stack a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ off before ndrive falls, larger holds no better
 XMngh ng pg_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ng low, never switches it
 
 * gate sensing
