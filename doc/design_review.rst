@@ -87,3 +87,48 @@ The plan was read by reviewers who had no part in it, each working concrete case
      - moderate
      - The walk runs pol 0011 forward and 0101 in reverse, so every pair of channels differs in one of them, and all four wid pins pulse in every slot with widths of 100, 150, 200 and 250 ns. A slot is good only when its row pulses with its own width and the other rows hold.
      - Walk bench, the planted fault slice_pol_crossed (pol1 and pol2 exchanged in the slice, caught by walk_corners), and the known-answer tests of the slot judgement (exchanged widths, a second pulsing row, a held row).
+
+Review of the typical slice
+---------------------------
+
+The slice as it first landed, with every row met on the schematic at the five corners, was read again from its netlists, and copies of its benches were simulated with more probes, at the sign-off corners, at the crossings and with 30 mismatch samples where stated. The cases below could fail a row, damage a device or hide a slip that no row sees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - T1
+     - At vhs 5.5 V the sense nodes of tusk_buffer were kicked past the rails on every edge (ng_n to 6.51 V, pg_n to -0.92 V), because the 20 to 24 um late-input devices sat next to the output gates and coupled into nodes held by 1 to 2 um devices. The armed steering drain also rose to about vdd.
+     - serious
+     - The sensed input now drives the rail side of each predriver pair, and a holder on a_n keeps the stack node near its rail. The design notes give the steering drain's real level.
+     - Stress bench at every corner and at vhs 3.0 and 5.5 V: largest gate-source, gate-drain and drain-source voltage of the 1.8 V and the 5 V devices against 1.98 V and 5.5 V (rows stress_lv_* and stress_hv_*, with the misses listed in the open items).
+   * - T2
+     - T2_CASE
+     - serious
+     - T2_FIX
+     - T2_RUN
+   * - T3
+     - Sizing the pull-down mirrors for 200 uA slowed the latch rise to 20 ns at sf_hot and 5.5 V, and every row still passed. The planted shared_predriver fault is missed for the same reason.
+     - moderate
+     - The shifter rows of T2 guard the shifter.
+     - T3_RUN
+   * - T4
+     - A pulse on d shorter than the shifter and buffer can follow leaves a runt on the row line (1.53 V peak for 3 ns at tt and 5.0 V). The latch always ends in d's state.
+     - moderate
+     - The minimum width on wid and d is 30 ns, stated in the design notes and the datasheet.
+     - Pulse bench at every corner and at vhs 3.0 and 5.5 V, pulses of 3, 8, 15, 30 and 50 ns: the 30 ns pulse must reach 90% of vhs (row min_pulse_swing).
+   * - T5
+     - Each channel edge dips nbias, and the benches fed ibias from an ideal source of unlimited compliance, so the recovery and the coupling between channels were not seen as they are.
+     - moderate
+     - Every fixture now feeds ibias from a PMOS mirror on vdd.
+     - Neighbour bench at every corner: the delay shift of a channel beside one switching 10 ns earlier (rows neighbour_shift_rise and neighbour_shift_fall, within 1 ns) and the settling of nbias to 1 mV (row nbias_settle, 200 ns).
+   * - T6
+     - The multi-finger devices of tusk_buffer had junction areas of W x 0.29 on both drain and source, twice what a finger layout with shared diffusions gives.
+     - minor
+     - Areas follow the shared-diffusion finger layout, and the drawn core is simulated from its extracted layout.
+     - Schematic against extracted figures in the design notes.
