@@ -7,22 +7,24 @@ xsource ref ibias vdd ibias_mirror
 xbias ibias nbias vdd 0 tusk_bias
 vdriver vdriver 0 {vdd}
 
-* d high, latch held disagreeing (lp low, ln high)
+* d high, latch and buffer input held disagreeing (lp low, ln high, a_n high)
 xdrive_high vdriver 0 0 vdriver vdriver d_high sky130_fd_sc_hd__buf_2
-xsteer_high d_high ca_high cb_high nbias vdd tail_high tusk_steer
+xsteer_high d_high dn_high ca_high cb_high nbias vdd tail_high tusk_steer
 vtail_high tail_high 0 0
-xmirror_high ca_high cb_high lp_high ln_high vhs 0 tusk_mirror
+xmirror_high ca_high cb_high d_high dn_high an_high lp_high ln_high vhs 0 tusk_mirror
 vlp_high lp_high 0 0
 vln_high ln_high 0 {vhs}
+van_high an_high 0 {vhs}
 
-* d low, latch held disagreeing (lp high, ln low)
+* d low, latch and buffer input held disagreeing (lp high, ln low, a_n low)
 vlow low 0 0
 xdrive_low low 0 0 vdriver vdriver d_low sky130_fd_sc_hd__buf_2
-xsteer_low d_low ca_low cb_low nbias vdd tail_low tusk_steer
+xsteer_low d_low dn_low ca_low cb_low nbias vdd tail_low tusk_steer
 vtail_low tail_low 0 0
-xmirror_low ca_low cb_low lp_low ln_low vhs 0 tusk_mirror
+xmirror_low ca_low cb_low d_low dn_low an_low lp_low ln_low vhs 0 tusk_mirror
 vlp_low lp_low 0 {vhs}
 vln_low ln_low 0 0
+van_low an_low 0 0
 
 .control
 set num_threads=1

@@ -23,14 +23,14 @@ class MeasureError(Exception):
 
 # tables
 
-def read_table(path):
+def read_table(path, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the first line is not a header starting with time")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: the first line is not a header starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -46,8 +46,8 @@ def read_table(path):
         raise MeasureError(f"{path}: fewer than two samples")
     data = np.array(rows)
     table = {name.lower(): data[:, column] for column, name in enumerate(names)}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    if np.any(np.diff(table[scale]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return table
 
 
@@ -107,6 +107,34 @@ def level_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
+def settled_extreme(time, signal, start, stop, lowest=True, settle=1e-9, turn=0.02):
+    """Lowest level of signal in start..stop once its edge is over (the highest with lowest=False).
+
+    The edge is over settle after start, or sooner where the signal first turns back by more than
+    turn volts from its running maximum (minimum). A node that stalls just past the threshold
+    thus reads its stall level, and one that dips back reads the bottom of the dip.
+    """
+    if not time[0] <= start and start + settle < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run or is shorter than {settle:.3g} s")
+    sign = 1.0 if lowest else -1.0
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = sign * np.interp(times, time, signal)
+    back = np.nonzero(np.maximum.accumulate(values) - values > turn)[0]
+    over = min(start + settle, times[back[0]]) if len(back) else start + settle
+    rest = values[times >= over]
+    return float(sign * min(np.min(rest, initial=np.inf), sign * level_at(time, signal, over)))
+
+
+def switching_threshold(sweep, output):
+    """Input level at which an inverter's output equals its input, from a DC sweep of its input."""
+    level = column(sweep, "v-sweep")
+    found = crossings(level, column(sweep, output) - level, 0.0, "fall")
+    if len(found) != 1:
+        raise MeasureError(f"{output} meets its input {len(found)} times in the sweep, expected once")
+    return found[0]
+
+
 # benches
 
 def input_pulse(table):
@@ -118,25 +146,46 @@ def input_pulse(table):
     return time, vdd, vhs, d_rise, crossing(time, d, vdd / 2, "fall", d_rise)
 
 
-def edge_figures(table, charge_window=300e-9):
-    """Rise, fall and delays at the row line for one pulse on d, and the charge from vhs during the fall."""
+def latch_figures(time, latch, vhs, d_rise, d_fall, threshold):
+    """Shifter delays, edges and margins against the buffer's input threshold at the latch node lp."""
+    rise = crossing(time, latch, threshold, "rise", d_rise, d_fall)
+    fall = crossing(time, latch, threshold, "fall", d_fall)
+    return {
+        "latch_rise_ns": transition(time, latch, 0.1 * vhs, 0.9 * vhs, "rise", d_rise) * 1e9,
+        "latch_fall_ns": transition(time, latch, 0.1 * vhs, 0.9 * vhs, "fall", d_fall) * 1e9,
+        "shift_rise_ns": (crossing(time, latch, vhs / 2, "rise", d_rise) - d_rise) * 1e9,
+        "shift_fall_ns": (crossing(time, latch, vhs / 2, "fall", d_fall) - d_fall) * 1e9,
+        "threshold_v": threshold,
+        "margin_rise_v": settled_extreme(time, latch, rise, d_fall) - threshold,
+        "margin_fall_v": threshold - settled_extreme(time, latch, fall, time[-1], lowest=False),
+    }
+
+
+def edge_figures(table, sweep, charge_window=300e-9):
+    """Rise, fall and delays at the row line for one pulse on d, the charge from vhs during the fall,
+    and the latch node's figures against the threshold of a spare buffer's input swept in the same run."""
     time, vdd, vhs, d_rise, d_fall = input_pulse(table)
-    latch, row, vhs_current = column(table, "v(xchannel.lp)"), column(table, "v(row)"), column(table, "i(vhs)")
+    row, vhs_current = column(table, "v(row)"), column(table, "i(vhs)")
     row_rise = crossing(time, row, vhs / 2, "rise", d_rise, d_fall)
     row_fall = crossing(time, row, vhs / 2, "fall", d_fall)
     start = d_fall - 5e-9
+    threshold = switching_threshold(sweep, "v(spare_a_n)")
     return {
         "rise_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "rise", d_rise) * 1e9,
         "fall_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "fall", d_fall) * 1e9,
         "delay_rise_ns": (row_rise - d_rise) * 1e9,
         "delay_fall_ns": (row_fall - d_fall) * 1e9,
-        "latch_rise_ns": transition(time, latch, 0.1 * vhs, 0.9 * vhs, "rise", d_rise) * 1e9,
-        "latch_fall_ns": transition(time, latch, 0.1 * vhs, 0.9 * vhs, "fall", d_fall) * 1e9,
-        "shift_rise_ns": (crossing(time, latch, vhs / 2, "rise", d_rise) - d_rise) * 1e9,
-        "shift_fall_ns": (crossing(time, latch, vhs / 2, "fall", d_fall) - d_fall) * 1e9,
+        **latch_figures(time, column(table, "v(xchannel.lp)"), vhs, d_rise, d_fall, threshold),
         # ngspice gives a source's current into its positive node
         "fall_charge_pc": -integral(time, vhs_current, start, start + charge_window) * 1e12,
     }
+
+
+def shifter_figures(table, sweep):
+    """The latch node's figures of the shifter alone, against the threshold of its own input stage's copy."""
+    time, vdd, vhs, d_rise, d_fall = input_pulse(table)
+    threshold = switching_threshold(sweep, "v(spare_a_n)")
+    return latch_figures(time, column(table, "v(lp)"), vhs, d_rise, d_fall, threshold)
 
 
 def width_error(table):
@@ -523,7 +572,7 @@ def walk_schedule():
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("edge", "width", "idle", "walk", "power", "startup", "neighbour", "pulse", "stress"))
+    parser.add_argument("bench", choices=("edge", "shifter", "width", "idle", "walk", "power", "startup", "neighbour", "pulse", "stress"))
     parser.add_argument("folder")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -537,7 +586,9 @@ def main(argv=None):
         return
     table = read_table(folder / f"{args.bench}.txt")
     if args.bench == "edge":
-        figures = edge_figures(table)
+        figures = edge_figures(table, read_table(folder / "threshold.txt", scale="v-sweep"))
+    elif args.bench == "shifter":
+        figures = shifter_figures(table, read_table(folder / "threshold.txt", scale="v-sweep"))
     elif args.bench == "width":
         figures = width_error(table)
     elif args.bench == "idle":

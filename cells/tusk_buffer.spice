@@ -1,4 +1,4 @@
-.subckt tusk_buffer a out vhs vss
+.subckt tusk_buffer a a_n out vhs vss
 
 * input stage
 XMinp a_n a vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the weak latch

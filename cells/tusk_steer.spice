@@ -1,4 +1,4 @@
-.subckt tusk_steer d ca cb nbias vdd vss
+.subckt tusk_steer d dn ca cb nbias vdd vss
 
 * local inverse of d
 XM1 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives one gate

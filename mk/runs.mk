@@ -3,7 +3,7 @@ RUNS_DIR := build/runs
 CROSSING_BENCHES := headroom edge width idle pulse startup walk
 SIM := signoff sim -j 4
 
-.PHONY: crossings startup-control
+.PHONY: crossings startup-control shifter-wire
 
 # corner name, process corner borrowed for the models, temperature, vdd, vhs values
 CROSSINGS := fs_cold,fs_hot,-40,1.62,3.0,5.5 sf_cold,sf_hot,-40,1.62,5.5 ff_hot,ff_cold,125,1.62,3.0,5.5
@@ -29,3 +29,15 @@ startup-control: deps token
 	    -e 's|^\.include ibias_mirror|.include ../../../benches/ibias_mirror|' benches/startup.sp > $(RUNS_DIR)/control/startup.sp
 	sed -e 's|benches/startup.sp|$(RUNS_DIR)/control/startup.sp|' signoff/tusk.toml > $(RUNS_DIR)/control/tusk_control.toml
 	$(SIM) --out $(RUNS_DIR)/control/sim $(RUNS_DIR)/control/tusk_control.toml startup | tee $(RUNS_DIR)/control/startup.log
+
+# shifter with 20 fF more of drawn wiring on each latch node, at the rise corner; its deck
+# holds the channel's blocks one by one, so its configuration lists them as cells
+shifter-wire: deps token
+	@mkdir -p $(RUNS_DIR)/shifter
+	printf '%s\n' 'include = "signoff/tusk.limits.toml"' '[library]' \
+	    'cells = ["tusk_bias", "tusk_steer", "tusk_mirror", "tusk_regen", "tusk_buffer", "tusk_token"]' \
+	    'schematic = "cells/{cell}.spice"' '[[cell]]' 'name = "tusk_token"' 'schematic = "build/token/tusk_token.spice"' \
+	    '[[bench]]' 'name = "shifter_wire"' 'deck = "benches/shifter_wire.sp"' \
+	    'post = "python3 benches/measure.py shifter $$SIGNOFF_DIR"' > $(RUNS_DIR)/shifter/tusk_shifter.toml
+	$(SIM) --out $(RUNS_DIR)/shifter/sim --corner sf_hot --at vhs=3.0 \
+	    $(RUNS_DIR)/shifter/tusk_shifter.toml shifter_wire | tee $(RUNS_DIR)/shifter/shifter_wire.log

@@ -40,6 +40,23 @@ def write(path, table):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
+def inverter_sweep(switching, vhs=VHS, gain=20.0):
+    """DC sweep of an inverter whose output meets its input exactly at switching."""
+    level = np.arange(0, vhs + 1e-9, 0.005)
+    return {"v-sweep": level, "v(spare_a_n)": np.clip(switching - gain * (level - switching), 0, vhs)}
+
+
+def latch_node(time, rise, fall, dips=(), bumps=(), edge=1e-9):
+    """lp rising at rise and falling at fall (50% points), less a triangular dip (when, depth) while high
+    and plus a bump (when, height) while low, each 4 ns wide at its base."""
+    lp = pulse(time, rise, fall, VHS, edge)
+    for when, depth in dips:
+        lp -= depth * np.clip(1 - np.abs(time - when) / 2e-9, 0, None)
+    for when, height in bumps:
+        lp += height * np.clip(1 - np.abs(time - when) / 2e-9, 0, None)
+    return lp
+
+
 def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC):
     return {"time": time, "v(d)": pulse(time, d_start, d_stop, VDD), "v(xchannel.lp)": pulse(time, d_start + 2e-9, d_stop + 3e-9, VHS, 2e-9),
             "v(row)": rc_follow(time, row_start, row_stop, VHS, tau),
@@ -82,7 +99,7 @@ def test_edge_known_answer():
     current = np.zeros_like(time)
     current[(time > 360e-9) & (time < 370e-9)] = -0.5e-3  # 5 pC drawn during the fall
     current[(time > 60e-9) & (time < 70e-9)] = -1e-3      # 10 pC during the rise is not counted
-    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9, current))
+    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9, current), inverter_sweep(2.2))
     assert figures["rise_ns"] == pytest.approx(math.log(9) * RC * 1e9, rel=2e-3)
     assert figures["fall_ns"] == pytest.approx(math.log(9) * RC * 1e9, rel=2e-3)
     assert figures["delay_rise_ns"] == pytest.approx(12 + math.log(2) * RC * 1e9, abs=0.05)
@@ -92,11 +109,15 @@ def test_edge_known_answer():
     assert figures["latch_fall_ns"] == pytest.approx(1.6, abs=0.05)
     assert figures["shift_rise_ns"] == pytest.approx(2.0, abs=0.05)
     assert figures["shift_fall_ns"] == pytest.approx(3.0, abs=0.05)
+    # lp ramps 2.5 V a ns, so it is 2.5 V past the threshold 1 ns after crossing it; low, it is clamped at 0
+    assert figures["threshold_v"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["margin_rise_v"] == pytest.approx(2.5, abs=0.01)
+    assert figures["margin_fall_v"] == pytest.approx(2.2, abs=0.01)
 
 
 def test_edge_slow_line_reads_twice_the_time():
     time = timebase(2e-6)
-    figures = measure.edge_figures(channel_table(time, 50e-9, 850e-9, 60e-9, 860e-9, tau=2 * RC))
+    figures = measure.edge_figures(channel_table(time, 50e-9, 850e-9, 60e-9, 860e-9, tau=2 * RC), inverter_sweep(2.2))
     assert figures["rise_ns"] == pytest.approx(2 * math.log(9) * RC * 1e9, rel=2e-3)
 
 
@@ -105,7 +126,67 @@ def test_edge_without_response_fails():
     table = channel_table(time, 50e-9, 350e-9, 60e-9, 360e-9)
     table["v(row)"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
-        measure.edge_figures(table)
+        measure.edge_figures(table, inverter_sweep(2.2))
+
+
+# latch node against the buffer's threshold
+
+@pytest.mark.parametrize("switching", [1.1, 2.2])
+def test_threshold_of_inverter_sweep(switching):
+    assert measure.switching_threshold(inverter_sweep(switching), "v(spare_a_n)") == pytest.approx(switching, abs=1e-3)
+
+
+def test_sweep_that_never_switches_fails():
+    sweep = inverter_sweep(2.2)
+    sweep["v(spare_a_n)"] = np.zeros_like(sweep["v-sweep"])
+    sweep["v(spare_a_n)"][0] = -0.1
+    with pytest.raises(MeasureError):
+        measure.switching_threshold(sweep, "v(spare_a_n)")
+
+
+def test_margins_known_answer():
+    time = timebase(200e-9)
+    lp = latch_node(time, 20e-9, 100e-9, dips=[(40e-9, 1.8)], bumps=[(120e-9, 0.9)])
+    figures = measure.latch_figures(time, lp, VHS, 19e-9, 99e-9, 2.2)
+    assert figures["margin_rise_v"] == pytest.approx(VHS - 1.8 - 2.2, abs=0.01)
+    assert figures["margin_fall_v"] == pytest.approx(2.2 - 0.9, abs=0.01)
+    assert figures["shift_rise_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["shift_fall_ns"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.6, 0.6), (0.6, 1.6)])
+def test_margins_take_the_worst_dip_in_either_order(first, second):
+    time = timebase(200e-9)
+    lp = latch_node(time, 20e-9, 100e-9, dips=[(40e-9, first), (70e-9, second)],
+                    bumps=[(120e-9, first / 2), (150e-9, second / 2)])
+    figures = measure.latch_figures(time, lp, VHS, 19e-9, 99e-9, 2.2)
+    assert figures["margin_rise_v"] == pytest.approx(VHS - 1.6 - 2.2, abs=0.01)
+    assert figures["margin_fall_v"] == pytest.approx(2.2 - 0.8, abs=0.01)
+
+
+def test_dip_through_the_threshold_reads_negative():
+    time = timebase(200e-9)
+    lp = latch_node(time, 20e-9, 100e-9, dips=[(40e-9, 3.5)], bumps=[(120e-9, 2.7)])
+    figures = measure.latch_figures(time, lp, VHS, 19e-9, 99e-9, 2.2)
+    assert figures["margin_rise_v"] == pytest.approx(VHS - 3.5 - 2.2, abs=0.01)
+    assert figures["margin_fall_v"] == pytest.approx(2.2 - 2.7, abs=0.01)
+
+
+def test_stall_near_the_threshold_is_read():
+    # lp parks 0.2 V past the threshold for 5 ns before the rest of its edge
+    time = timebase(200e-9)
+    lp = np.interp(time, [0, 20e-9, 20.5e-9, 25.5e-9, 27e-9, 100e-9, 100.5e-9, 105.5e-9, 107e-9, 200e-9],
+                   [0, 0, 2.4, 2.4, VHS, VHS, 2.0, 2.0, 0, 0])
+    figures = measure.latch_figures(time, lp, VHS, 19e-9, 99e-9, 2.2)
+    assert figures["margin_rise_v"] == pytest.approx(0.2, abs=0.01)
+    assert figures["margin_fall_v"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_latch_that_never_crosses_fails():
+    time = timebase(200e-9)
+    lp = np.minimum(latch_node(time, 20e-9, 100e-9), 2.0)
+    with pytest.raises(MeasureError):
+        measure.latch_figures(time, lp, VHS, 19e-9, 99e-9, 2.2)
 
 
 # width
@@ -244,7 +325,16 @@ def test_missing_column_fails(tmp_path):
     time = timebase(10e-9)
     write(tmp_path / "edge.txt", {"time": time, "v(d)": time})
     with pytest.raises(MeasureError):
-        measure.edge_figures(measure.read_table(tmp_path / "edge.txt"))
+        measure.edge_figures(measure.read_table(tmp_path / "edge.txt"), inverter_sweep(2.2))
+
+
+def test_command_line_fails_without_threshold_sweep(tmp_path):
+    time = timebase(1e-6)
+    write(tmp_path / "edge.txt", channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9))
+    with pytest.raises(MeasureError):
+        measure.main(["edge", str(tmp_path)])
+    write(tmp_path / "threshold.txt", inverter_sweep(2.2))
+    measure.main(["edge", str(tmp_path)])
 
 
 def test_command_line_fails_on_missing_table(tmp_path, capsys):
