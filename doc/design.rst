@@ -49,14 +49,18 @@ Blocks
 Adjustment pair
 ---------------
 
-The series device of branch A has its gate on ln and that of branch B on lp. A branch therefore conducts only while the latch still disagrees with d. Once the latch has flipped, the series device cuts the branch and the tail is starved, so an idle channel draws only leakage from vhs. The other branch is then armed with its nodes settled and takes over at the next edge. A latch that powers up in the wrong state is flipped by the armed branch as soon as vdd and ibias are present.
+Each branch has two series devices in parallel between its cascode drain and its mirror diode. In branch A, which pulls lp up, one gate is on ln and the other on a_n of the buffer's input inverter, taken through two small inverters (a_p, then a_nn). In branch B, which pulls lp down, one gate is on lp and the other on a_p. A branch therefore conducts while the latch still disagrees with d or the buffer has not yet switched, and it is cut only when both have happened. The cut can no longer come before lp has crossed the buffer's threshold, whatever the wiring on the latch nodes, because the threshold that ends the branch is the buffer's own. Once both series devices are off, the tail is starved, so an idle channel draws only leakage from vhs. The other branch is armed with its nodes settled and takes over at the next edge. A latch that powers up in the wrong state is flipped by the armed branch as soon as vdd and ibias are present (startup bench, and its control run with the bias held off in the recorded runs).
+
+When lp rises, the series device of the newly armed branch B charges its cascode drain from ground to about 4 V through the idle mirror diode. Its pull-down output would then discharge lp against the weak latch. A 0.42/0.5 device on each pull-down diode, gated by d or dn from the steering side, holds the diode of the branch whose steering side is off at ground, so the re-arm charge cannot reach the latch node.
+
+The shifter delay, d 50% to lp 50%, is held to the 5 ns of the delay budget in each direction, and the latch node must settle at least 0.5 V beyond the buffer's input threshold after each edge (rows shift_delay_rise, shift_delay_fall, latch_margin_rise and latch_margin_fall at every corner, with 30 mismatch samples at ff_cold and 5.5 V). The threshold is taken in the same run from a DC sweep of a spare copy of the input inverter. With 20 fF more on each latch node, the shifter alone takes 1.38 ns on the rise and 2.08 ns on the fall at sf_hot and 3.0 V, and lp settles 1.69 V above and 1.25 V below the threshold (schematic, ``make shifter-wire``). The same deck took 13.5 ns on the rise before the repair, in the review of the typical slice.
 
 While a branch is cut, the steering drain on its armed side floats up towards vdd less the cascode's subthreshold gate-source voltage, and the next edge of d kicks it higher through the steering device. In the review of the typical slice it reached about 1.68 V at sf_hot with vdd 1.62 V, above vdd, and 1.94 V at ff, 125 C and vdd 1.98 V (schematic, the review's probed copies of the benches). The stress bench of the sign-off configuration shows the same node peaking at 1.60 V at sf_hot and 1.89 V at ff, 125 C and vdd 1.98 V, both at vhs 5.5 V (schematic, `signoff sim signoff/tusk.toml stress`, the second with `--corner ff_cold --at temp=125`). Either way the drain is far above the 1.2 V that the plan aimed at and comes within 0.1 V of vdd or of the 1.98 V rating, so the design does not rely on it staying below vdd. The stress rows hold every 1.8 V device to 1.98 V instead. Holding the drain lower would need microamps in the armed branch.
 
 Output buffer
 -------------
 
-The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. In each final predriver the sensed input drives the series device on the rail side and the driver's input the one next to the output gate. The opposite order lets the channel of the 20 to 24 um sensed device swing with the output gate while its own gate is held by a 1 to 2 um device, which took the sense nodes to 6.5 V and -0.9 V at vhs 5.5 V. With the sensed device on the rail side, only its turn-off on the edge that sets no timing steps the floating stack node about 0.5 V past its rail at 5.5 V (stress bench, schematic). The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
+The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. In each final predriver the sensed input drives the series device on the rail side and the driver's input the one next to the output gate. The opposite order lets the channel of the 20 to 24 um sensed device swing with the output gate while its own gate is held by a 1 to 2 um device, which took the sense nodes to 6.5 V and -0.9 V at vhs 5.5 V. With the sensed device on the rail side, its turn-off on the rising edge of the row line, together with the rise of ndrive, steps the floating stack node past its rail. A holder gated by a_n, which switches before either driver, keeps that node within about 0.2 V of vhs at 5.5 V (stress bench at ff_cold, schematic). A holder gated by the opposite output gate would hold it tighter but opens a path around the break-before-make and raised the fall charge from 3.8 to 5.3 pC. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
 
 Layout
 ------
@@ -131,7 +135,12 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only dr
 
 The wiring adds 2 to 3 ns to each delay, most of it in the shifter, whose latch nodes carry about 30 fF of extracted wiring each. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. The extracted core meets every edge row at the other corners too (same command at each corner): the largest fall time is 15.99 ns and the largest falling delay 14.12 ns, both at fs_hot and 3.0 V.
 
-Known margins
--------------
+Minimum input width
+-------------------
 
-At 5.5 V the latch nodes bounce back after an edge. After a rise, lp dips to about 3.0 V at ff_cold before it settles, 0.25 V above vhs/2, and after a fall it comes back up to about 1.9 V (schematic, from a design-time shifter deck with the buffer's input inverter as load, not kept in the project). The edge bench of the sign-off run shows the same effect as a 10 to 90% latch rise of 6.7 ns at ff_cold and 5.5 V. Neither crosses the buffer's input threshold in any sign-off run, but the margin is small at ff and is watched in the corner work.
+A pulse on d shorter than the shifter and buffer can follow leaves a runt on the row line. The latch always ends in d's state with both branches cut, so the state is safe, but the row line may not reach its level. The minimum width on wid and d is 30 ns. A 30 ns pulse reaches 97.6% of vhs at sf_hot and 3.0 V, the slowest case, and at least 98.3% elsewhere, while a 15 ns pulse reaches only 79% there (schematic, pulse bench, ``signoff sim signoff/tusk.toml pulse`` at every corner and at vhs 3.0 and 5.5 V). The row min_pulse_swing holds the 30 ns pulse to 90% of vhs.
+
+Bias current and neighbours
+---------------------------
+
+The benches feed ibias from a PMOS mirror of 4/4 devices on vdd, so the bias sees a source with a real compliance. Each channel edge dips nbias by a few millivolts, and it settles within 1 mV in 27 to 38 ns. A channel beside one that switches 10 ns earlier moves its delay by less than 0.2 ns (schematic, neighbour bench at every corner). The mirror's reference branch draws another 10 uA from vdd, which the power bench counts.

@@ -41,4 +41,19 @@ The buffer's PMOS are centred over their NMOS partners, which left gaps of 0.2 t
 Sense nodes of the output buffer past the rails
 -----------------------------------------------
 
-At vhs 5.5 V and every corner, the NMOS-gate sense node of tusk_buffer rose to 6.51 V on a falling edge and the PMOS-gate sense node fell to -0.92 V on a rising edge, so the weak sense inverters saw 6.55 V from gate to drain and their drain junctions were forward-biased (schematic, stress bench on the earlier buffer, which reads 6.54 V at ff_cold). The sensed input of each final predriver drove the 20 to 24 um series device next to the output gate. That device was still on while the output gate swung, and its channel coupled the swing into a sense node held only by a 1 to 2 um device. The series pairs now have the sensed device on the rail side and the driver's input next to the output gate, so the sensed channel stays at its rail. At 5.5 V the stress bench now shows the buffer's devices (its input inverter aside, whose gate is the latch node) at 5.54 to 5.60 V from gate to source or drain at every corner, and no sense node more than about 50 mV past a rail, with the edge figures unchanged or faster and the fall charge 0.06 to 0.10 pC lower. The sensed device now turns off into the floating stack node on the edge that sets no timing, which steps that node about 0.5 V past its rail (6.05 V from drain to source on XMngp at ff_cold and 5.5 V). Holders on a_n bring the step to 0.2 V but slow the delays by 0.03 to 0.09 ns (schematic, edge bench at sf_hot, fs_hot, ff_cold and tt), so they were left out.
+At vhs 5.5 V and every corner, the NMOS-gate sense node of tusk_buffer rose to 6.51 V on a falling edge and the PMOS-gate sense node fell to -0.92 V on a rising edge, so the weak sense inverters saw 6.55 V from gate to drain and their drain junctions were forward-biased (schematic, stress bench on the earlier buffer, which reads 6.54 V at ff_cold). The sensed input of each final predriver drove the 20 to 24 um series device next to the output gate. That device was still on while the output gate swung, and its channel coupled the swing into a sense node held only by a 1 to 2 um device. The series pairs now have the sensed device on the rail side and the driver's input next to the output gate, so the sensed channel stays at its rail. At 5.5 V the stress bench now shows the buffer's devices (its input inverter aside, whose gate is the latch node) at 5.54 to 5.60 V from gate to source or drain at every corner, and no sense node more than about 50 mV past a rail, with the edge figures unchanged or faster and the fall charge 0.06 to 0.10 pC lower. The sensed device now turns off into the floating stack node on the edge that sets no timing, which steps that node about 0.5 V past its rail (6.05 V from drain to source on XMngp at ff_cold and 5.5 V). Holders on a_n (6/0.5 on the PMOS stack, 2/0.5 on the NMOS stack) now bring the step to about 0.2 V (5.70 V at ff_cold and 5.5 V) for 0.1 ns more delay and 0.1 pC more fall charge. Holders gated by the opposite output gate held the node tighter (5.71 V at 4 um, below the latch nodes' figure at 10 um) but let the NMOS gate rise before the PMOS gate was high, and raised the fall charge at tt and 5.5 V from 3.8 to 5.3 pC, so they were not kept (schematic, stress and edge benches at ff_cold and tt).
+
+Branch cut before lp had crossed the buffer's threshold
+-------------------------------------------------------
+
+With 20 fF more on each latch node, about what drawn wiring adds, the shifter took 13.5 ns on the rise at sf_hot and 3.0 V instead of 1.2 ns. The series device of branch A had its gate on ln, which fell to its cut level before lp had risen, so the weak latch finished the flip. At 5.5 V the same crawl showed as a latch rise of 8 to 14 ns. Each branch now has a second series device whose gate follows the buffer's own input inverter, so a branch stays on until lp has crossed the buffer's threshold (1.38 ns with the extra 20 fF, ``make shifter-wire``, schematic).
+
+Idle mirror fired by the re-armed branch
+----------------------------------------
+
+After a rising edge the newly armed branch charged its cascode drain from ground through the idle mirror diode, its pull-down diode node rose to about 1 V with nothing to discharge it, and the pull-down output held lp at 2.80 V against a buffer threshold of 2.61 V at ff_cold and 5.5 V. A small device gated from the steering side now holds the pull-down diode of the branch whose side is off at ground. The latch rise at ff_cold and 5.5 V fell from 3.7 to 1.0 ns, and lp settles 2.9 V above the threshold there (edge bench, schematic).
+
+Latch nodes below ground
+------------------------
+
+The stress bench shows ln and lp falling to about -0.2 V for a fraction of a nanosecond on the edges of d at 5.5 V, so the latch PMOS and the buffer's input inverter see up to 5.7 V from gate to source or drain. The steering side that switches off kicks its cascode drain below ground, and the series device and the new pull-down holder carry the step onto the latch node and the pull-down diode. It is not repaired yet and stays on the open-items list with the stress rows.
