@@ -1,4 +1,5 @@
 TUSK drive bench: saturation current and on-resistance of the output pair
+.include ../cells/tusk_buffer.spice
 vhs vhs 0 {vhs}
 vlow low 0 0
 

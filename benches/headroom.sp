@@ -1,5 +1,7 @@
 TUSK headroom bench: tail current of the steering pair with its branch held conducting
 .include ibias_mirror.sp
+.include ../cells/tusk_steer.spice
+.include ../cells/tusk_mirror.spice
 vdd vdd 0 {vdd}
 vhs vhs 0 {vhs}
 iref ref 0 10u

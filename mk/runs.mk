@@ -1,7 +1,7 @@
 # runs kept outside CI, their results are recorded in doc/
 RUNS_DIR := build/runs
-CROSSING_BENCHES := headroom edge width idle pulse startup walk
-SIM := signoff sim -j 4
+CROSSING_BENCHES := headroom edge stress width idle pulse walk
+SIM := signoff sim -j 3
 
 .PHONY: crossings startup-control shifter-wire
 
@@ -15,7 +15,7 @@ crossings: deps token
 	    for bench in $(CROSSING_BENCHES); do \
 	        samples=0; [ "$$name" = ff_hot ] && [ "$$bench" = width ] && samples=30; \
 	        echo "== $$name $$bench"; \
-	        $(SIM) --out $(RUNS_DIR)/$$name.$$bench --corner $$corner --at temp=$$temp --at vdd=$$vdd \
+	        $(SIM) --schematic --out $(RUNS_DIR)/$$name.$$bench --corner $$corner --at temp=$$temp --at vdd=$$vdd \
 	            --at vhs=$$vhs --samples $$samples signoff/tusk.toml $$bench \
 	            > $(RUNS_DIR)/$$name.$$bench.log 2>&1 || echo "$$name $$bench: signoff sim exited $$?"; \
 	        grep -E '^(row|[a-z]+ [a-z_]+ )' $(RUNS_DIR)/$$name.$$bench.log || echo "$$name $$bench: no figures"; \
