@@ -61,9 +61,9 @@ The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may onl
 Layout
 ------
 
-tusk_bias and tusk_channel are drawn by the Magic scripts in layout/, which place the kit's device generators, strap them with straight metal and label the ports on metal in the top cell. ``make layout`` writes build/gds/tusk_bias.gds and build/gds/tusk_channel.gds, and ``make layout-png`` renders doc/tusk_bias_layout.png and doc/tusk_channel_layout.png. The sign-off configuration of the drawn core is signoff/tusk_channel.toml, and the models configuration simulates both cells from their extracted layouts.
+tusk_bias and tusk_channel are drawn by the Magic scripts in layout/, which share their drawing procedures in layout/draw.tcl. They place the kit's device generators, strap them with straight metal and label the ports on metal in the top cell. ``make layout`` writes build/gds/tusk_bias.gds and build/gds/tusk_channel.gds, and ``make layout-png`` renders doc/tusk_bias_layout.png and doc/tusk_channel_layout.png. The sign-off configuration of the drawn core is signoff/tusk_channel.toml, and the models configuration simulates both cells from their extracted layouts.
 
-Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. The output pair is at the right edge beside the out bus and the vhs track, and the output PMOS has its own strap onto the vhs track. One n-well covers rows 2 and 3 and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 12 um from that well.
+Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. In each final predriver the stack node lies on the outer stripes of both series devices, and the two holders on a_n share a column between the predrivers, each beside the stack node that it holds. The output pair is at the right edge beside the out bus and the vhs track, and the output PMOS has its own strap onto the vhs track. One n-well covers rows 2 and 3 and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 12 um from that well.
 
 Nets run on metal4 tracks between the rows and reach the devices on metal3, so every net's wiring is written out in the script. A device's size and its placement are one line each, and straps are found from the terminals read back from the generated cell. Before writing the cell, the script checks the spacing between nets on metal2 to metal4 and stops on a fault.
 
@@ -81,7 +81,7 @@ Nets run on metal4 tracks between the rows and reach the devices on metal3, so e
    * - tusk_channel
      - 4069 um2
      - clean
-     - 47 devices and 6 ports match
+     - 49 devices and 6 ports match
 
 The areas and checks come from ``signoff run signoff/tusk_channel.toml --only drc,lvs``. The table below compares the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5``, with ``--schematic`` for the first columns).
 
@@ -99,37 +99,37 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only dr
      - 12.87
      - 12.88
    * - fall, ns
-     - 14.51
+     - 14.50
      - 14.49
      - 11.53
      - 11.53
    * - delay, rising, ns
-     - 10.48
-     - 12.38
-     - 7.12
-     - 9.14
+     - 10.54
+     - 12.49
+     - 7.18
+     - 9.22
    * - delay, falling, ns
-     - 9.93
-     - 13.10
-     - 7.61
-     - 10.31
+     - 10.07
+     - 13.35
+     - 7.70
+     - 10.47
    * - shifter delay, rising, ns
      - 1.06
-     - 2.37
+     - 2.35
      - 1.23
-     - 2.85
+     - 2.82
    * - shifter delay, falling, ns
      - 1.60
-     - 3.87
+     - 3.88
      - 1.42
-     - 3.47
+     - 3.48
    * - charge from vhs during a fall, pC
-     - 2.01
-     - 2.65
-     - 4.01
-     - 5.69
+     - 1.96
+     - 2.69
+     - 4.02
+     - 5.94
 
-The wiring adds 2 to 3 ns to each delay, most of it in the shifter, whose latch nodes carry about 30 fF of extracted wiring each. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. The extracted core meets every edge row at the other corners too (same command at each corner): the largest fall time is 15.99 ns and the largest falling delay 14.12 ns, both at fs_hot and 3.0 V.
+The wiring adds 2.0 to 3.3 ns to each delay, most of it in the shifter, whose latch nodes carry about 30 fF of extracted wiring each. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. The extracted core meets every edge row at the other corners too (same command at each corner): the largest fall time is 15.99 ns and the largest falling delay 14.37 ns, both at fs_hot and 3.0 V, and the largest fall charge is the 5.94 pC of sf_hot at 5.5 V.
 
 Known margins
 -------------

@@ -42,3 +42,8 @@ Sense nodes of the output buffer past the rails
 -----------------------------------------------
 
 At vhs 5.5 V and every corner, the NMOS-gate sense node of tusk_buffer rose to 6.51 V on a falling edge and the PMOS-gate sense node fell to -0.92 V on a rising edge, so the weak sense inverters saw 6.55 V from gate to drain and their drain junctions were forward-biased (schematic, stress bench on the earlier buffer, which reads 6.54 V at ff_cold). The sensed input of each final predriver drove the 20 to 24 um series device next to the output gate. That device was still on while the output gate swung, and its channel coupled the swing into a sense node held only by a 1 to 2 um device. The series pairs now have the sensed device on the rail side and the driver's input next to the output gate, so the sensed channel stays at its rail. At 5.5 V the stress bench now shows the buffer's devices (its input inverter aside, whose gate is the latch node) at 5.54 to 5.60 V from gate to source or drain at every corner, and no sense node more than about 50 mV past a rail, with the edge figures unchanged or faster and the fall charge 0.06 to 0.10 pC lower. The sensed device now turns off into the floating stack node on the edge that sets no timing, which steps that node about 0.5 V past its rail (6.05 V from drain to source on XMngp at ff_cold and 5.5 V). Holders on a_n bring the step to 0.2 V but slow the delays by 0.03 to 0.09 ns (schematic, edge bench at sf_hot, fs_hot, ff_cold and tt), so they were left out.
+
+Two drops of one net 0.4 um apart
+---------------------------------
+
+When the output buffer's predrivers were redrawn with the pull-up stack device next to the NMOS gate, that device's drain and the pull-down's drain both dropped to the ng track, 0.395 um apart. Both decks flagged the pair of via3 and the notch in metal3 between them (via3.2, m3.2), which the script's own check does not see because it compares different nets only. The pull-down's drop now sits at the same x as the stack device's, so the two share one via.

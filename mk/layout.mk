@@ -9,7 +9,7 @@ layout: $(LAYOUT_GDS)
 
 # Magic goes on after a Tcl error and leaves an old GDS, so the GDS is removed
 # first and the log is searched.
-build/gds/%.gds: layout/%.tcl $(MAGIC_RC)
+build/gds/%.gds: layout/%.tcl layout/draw.tcl $(MAGIC_RC)
 	@mkdir -p build/gds build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
