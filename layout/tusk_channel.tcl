@@ -35,6 +35,14 @@ device M13 pfet_g5v0d10v5 0.42 10 1 down
 device M14 pfet_g5v0d10v5 0.42 10 1 down
 device M15 pfet_g5v0d10v5 4 0.5 1 down
 device M16 pfet_g5v0d10v5 4 0.5 1 down
+device M17 pfet_g5v0d10v5 0.42 0.5 1 up
+device M18 nfet_g5v0d10v5 0.42 0.5 1 down
+device M19 nfet_g5v0d10v5 0.42 0.5 1 up
+device M20 nfet_g5v0d10v5 0.42 0.5 1 up
+device M21 nfet_g5v0d10v5 1 0.5 1 up
+device M22 nfet_g5v0d10v5 1 0.5 1 up
+device M23 pfet_g5v0d10v5 1 0.5 1 up
+device M24 nfet_g5v0d10v5 0.42 0.5 1 down
 
 device R1 nfet_g5v0d10v5 0.42 4 1 up
 device R2 pfet_g5v0d10v5 0.42 4 1 down
@@ -77,24 +85,28 @@ set gap 200
 set split 1000
 set pitch 700
 set row1 0
-set channel1 [expr {$row1 + [tallest S1 S2 S4 S5 S6 S7 M1 M5 M6 M7 M11 M12 R1 R3] + 900}]
-set row2 [expr {$channel1 + 10 * $pitch + 500 + [tallest M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4]}]
+set channel1 [expr {$row1 + [tallest S1 S2 S4 S5 S6 S7 M1 M5 M6 M7 M11 M12 M19 M20 M21 M22 R1 R3] + 900}]
+set row2 [expr {$channel1 + 13 * $pitch + 500 + [tallest M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4]}]
 set row3 [expr {$row2 + 800}]
-set channel2 [expr {$row3 + [tallest inp pdp ndp pgp pgh ngp ngs ngk snp spp outp] + 900}]
-set row4 [expr {$channel2 + 5 * $pitch + 500 + [tallest inn pdn ndn pgs pgn pgk ngn ngh snn spn outn]}]
+set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp] + 900}]
+set row4 [expr {$channel2 + 5 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn outn]}]
 
 # placement, row 1
 place S4 [expr {$axis - 100 - [width S4]}] $row1
 place S6 [before S4 $split S6] $row1 1
 place M1 [before S6 $gap M1] $row1 1
-place M5 [before M1 $gap M5] $row1 1
+place M21 [before M1 $gap M21] $row1 1
+place M19 [before M21 $gap M19] $row1 1
+place M5 [before M19 $gap M5] $row1 1
 place M6 [before M5 $gap M6] $row1 1
 place R1 [before M6 $gap R1] $row1 1
 place S3 [before R1 $split S3] $row1
 place S5 [expr {$axis + 100}] $row1
 place S7 [after S5 $split] $row1
 place M7 [after S7 $gap] $row1
-place M11 [after M7 $gap] $row1
+place M22 [after M7 $gap] $row1
+place M20 [after M22 $gap] $row1
+place M11 [after M20 $gap] $row1
 place M12 [after M11 $gap] $row1
 place R3 [after M12 $gap] $row1
 place S2 [after R3 $split] $row1
@@ -130,42 +142,50 @@ set x [column ngp ngn $x]
 set x [column ndp ndn $x]
 set x [column pdp pdn $x]
 set x [column inp inn $x]
+set x [column M23 M24 $x]
+set x [column M17 M18 $x]
 
 set east [expr {$east + 3200}]
 
 # One n-well under rows 2 and 3, so that no gap between two high-side wells
 # is narrower than the 2 um that the kit asks for.
-set upper {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp}
+set upper {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp}
 set bottom [tcl::mathfunc::min {*}[lmap name $upper {edge $name bottom}]]
 set top [tcl::mathfunc::max {*}[lmap name $upper {edge $name top}]]
 rect nwell {*}[lindex [extent {*}$upper] 0] $bottom [lindex [extent {*}$upper] 1] $top
 
 # tracks
-for {set i 0} {$i < 10} {incr i} { set t($i) [expr {$channel1 + 300 + $i * $pitch}] }
+set riser_p [expr {[left M17] - 700}]
+set riser_nn [expr {$riser_p - 1000}]
+for {set i 0} {$i < 13} {incr i} { set t($i) [expr {$channel1 + 300 + $i * $pitch}] }
 track nbias nbias $t(0) $west [right S3]
-track ca ca $t(0) [left M1] [right S6]
+track ca ca $t(0) [left M21] [right S6]
 track sb sb $t(0) [left S5] [right S7]
 track common common $t(1) [left S3] [right S5]
-track cb cb $t(1) [left S7] [right M7]
+track cb cb $t(1) [left S7] [right M22]
 track sa sa $t(2) [left S6] [right S4]
 track nb nb $t(2) [expr {$axis + 400}] [right M12]
 track vss1 vss $t(2) $west [expr {[left M13] + 2000}]
 track na na $t(3) [left M6] [expr {$axis - 400}]
-track dn dn $t(3) [expr {$axis + 400}] [expr {[right S1] + 600}]
 track d d $t(4) $west [expr {[right S1] + 600}]
 track vdd vdd $t(5) $west $east
-track pa pa $t(6) [left M13] [right M15]
-track pb pb $t(7) [left M16] [right M14]
-track ln ln $t(8) [left R1] [right R3]
-track lp1 lp $t(9) [left R1] [right R3]
+track pa pa $t(7) [left M13] [right M15]
+track pb pb $t(8) [left M16] [right M14]
+track ln ln $t(9) [left R1] [right R3]
+track lp1 lp $t(10) [left R1] [right R3]
+track a_nn0 a_nn $t(11) [expr {$riser_nn - 400}] [expr {[centre M1] + 600}]
+track a_p0 a_p $t(12) [expr {$riser_p - 400}] [expr {[centre M7] + 600}]
+track dn dn $t(6) [left M19] [expr {[right S1] + 600}]
 
 for {set i 0} {$i < 5} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
 set riser [expr {[centre inp] - 300}]
 track lp2 lp $u(0) {*}[extent inp inn]
 track ndrive ndrive $u(0) {*}[extent ndp ngp ndn ngn]
 track pg pg $u(0) {*}[extent pgh outp pgs outn]
-track a_n a_n $u(1) [left inp] [expr {[centre ngk] + 600}]
+track a_n a_n $u(1) [left M17] [expr {[centre ngk] + 600}]
 track ng_n ng_n $u(1) [expr {[centre pgh] - 1100}] [right snp]
+track a_p1 a_p $u(2) [expr {$riser_p - 400}] [expr {[centre M23] + 600}]
+track a_nn1 a_nn $u(3) [expr {$riser_nn - 400}] [expr {[right M23] + 200}]
 track pdrive pdrive $u(2) {*}[extent pdp pgp pdn pgn]
 track ng ng $u(3) {*}[extent ngp outp ngn outn]
 track pg_n pg_n $u(4) {*}[extent ngs spp ngh spn]
@@ -175,13 +195,13 @@ track vss0 vss -300 $west $east 1600
 track vss4 vss [expr {$row4 + 300}] $west $east 1600
 track vhs vhs [expr {($row2 + $row3) / 2}] $west $east 1600
 rect metal1 [left S3] -300 [right S2] 170
-rect metal1 [left inn] [expr {$row4 - 170}] [right outn] [expr {$row4 + 300}]
+rect metal1 [left M18] [expr {$row4 - 170}] [right outn] [expr {$row4 + 300}]
 rect metal1 [left M13] [expr {$row2 - 170}] [right M14] [expr {$row2 + 300}]
 rect metal1 [left M13] [expr {$row2 - 170}] [expr {[left outp] + 100}] [expr {$row3 + 170}]
 for {set x [expr {[left S3] + 600}]} {$x < [right S2] - 400} {incr x 4000} { stack $x -65 vss }
-for {set x [expr {[left inn] + 600}]} {$x < [right outn] - 400} {incr x 4000} { stack $x [expr {$row4 + 65}] vss }
+for {set x [expr {[left M18] + 600}]} {$x < [right outn] - 400} {incr x 4000} { stack $x [expr {$row4 + 65}] vss }
 for {set x [expr {[left M13] + 600}]} {$x < [left outp] - 400} {incr x 3000} {
-    if {abs($x - $riser) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
+    if {min(abs($x - $riser), abs($x - $riser_p), abs($x - $riser_nn)) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
 }
 rect metal3 $west -1100 [expr {$west + 1600}] [expr {$row4 + 1100}] vss
 foreach y [list -300 $t(2) [expr {$row4 + 300}]] {
@@ -189,13 +209,13 @@ foreach y [list -300 $t(2) [expr {$row4 + 300}]] {
 }
 
 # vss: sources of the nmos, gates of the diode resets
-foreach name {S2 S3 M5 M6 M11 M12 R1 R3 inn pdn ndn pgk ngn ngh snn spn outn} { ring $name s }
+foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn outn} { ring $name s }
 ring pgs d
 gate M13 vss1 [expr {[left M13] + 1700 - [centre M13]}]
-gate M14 vss0 [expr {[right M14] - 1700 - [centre M14]}]
+gate M14 vss0 [expr {([right R3] + [left S2]) / 2 - [centre M14]}]
 
 # vhs: sources of the pmos, the output pmos on a strap of its own
-foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 inp pdp ndp pgp pgh ngk snp spp outp} { ring $name s }
+foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snp spp outp} { ring $name s }
 ring ngs d
 supply outp vhs {400 4840 6840 8840 10840 12840}
 
@@ -224,7 +244,12 @@ term S7 d cb 300
 # mirror, branch a
 term M1 s ca 300
 term M1 d pa -300
-gate M1 ln
+gate M1 a_nn0
+term M21 s ca 300
+term M21 d pa -300
+gate M21 ln
+term M19 d na -300
+gate M19 dn
 gate M2 pa
 term M2 d pa -300
 gate M3 pa
@@ -242,7 +267,12 @@ gate M16 pb
 # mirror, branch b
 term M7 s cb -300
 term M7 d pb 300
-gate M7 lp1
+gate M7 a_p0
+term M22 s cb -300
+term M22 d pb 300
+gate M22 lp1
+term M20 d nb 300
+gate M20 d
 gate M8 pb
 term M8 d pb 300
 gate M9 pb
@@ -268,6 +298,18 @@ gate R4 lp1
 term R4 d ln -300
 
 riser $riser lp1 lp2
+
+# gates of the series devices, from the buffer's input inverter
+gate M17 a_n
+gate M18 a_n
+term M17 d a_p1 300
+term M18 d a_p1 [expr {[inner M17 d] - [inner M18 d] + 300}]
+gate M23 a_p1
+gate M24 a_p1
+term M23 d a_nn1 300
+term M24 d a_nn1 [expr {[inner M23 d] - [inner M24 d] + 300}]
+riser $riser_p a_p0 a_p1
+riser $riser_nn a_nn0 a_nn1
 
 # buffer input and predrivers
 gate inp lp2
