@@ -63,7 +63,7 @@ Layout
 
 tusk_bias and tusk_channel are drawn by the Magic scripts in layout/, which share their drawing procedures in layout/draw.tcl. They place the kit's device generators, strap them with straight metal and label the ports on metal in the top cell. ``make layout`` writes build/gds/tusk_bias.gds and build/gds/tusk_channel.gds, and ``make layout-png`` renders doc/tusk_bias_layout.png and doc/tusk_channel_layout.png. The sign-off configuration of the drawn core is signoff/tusk_channel.toml, and the models configuration simulates both cells from their extracted layouts.
 
-Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. In each final predriver the stack node lies on the outer stripes of both series devices, and the two holders on a_n share a column between the predrivers, each beside the stack node that it holds. The output pair is at the right edge beside the out bus and the vhs track, and the output PMOS has its own strap onto the vhs track. One n-well covers rows 2 and 3 and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 12 um from that well.
+Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. Going out from the axis, row 1 holds the steering pair, the cascodes, the two series devices of each branch, the diode pull-down and the NMOS mirror, so that every pair of branch devices lies at equal distance from the axis. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. In each final predriver the stack node lies on the outer stripes of both series devices, and the two holders on a_n share a column between the predrivers, each beside the stack node that it holds. The output pair is at the right edge beside the out bus and the vhs track, and the output PMOS has its own strap onto the vhs track. The two inverters that derive the series gates a_p and a_nn from a_n sit at the left end of rows 3 and 4, and their outputs reach row 1 on two metal3 risers across rows 2 and 3. The 1.8 V nets d and dn enter the high-side rows only at the gates of the two diode pull-downs. One n-well covers rows 2 and 3 and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 14 um from that well.
 
 Nets run on metal4 tracks between the rows and reach the devices on metal3, so every net's wiring is written out in the script. A device's size and its placement are one line each, and straps are found from the terminals read back from the generated cell. Before writing the cell, the script checks the spacing between nets on metal2 to metal4 and stops on a fault.
 
@@ -79,16 +79,16 @@ Nets run on metal4 tracks between the rows and reach the devices on metal3, so e
      - clean
      - 7 devices and 4 ports match
    * - tusk_channel
-     - 4069 um2
+     - 4519 um2
      - clean
-     - 49 devices and 6 ports match
+     - 57 devices and 6 ports match
 
-The areas and checks come from ``signoff run signoff/tusk_channel.toml --only drc,lvs``. The table below compares the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5``, with ``--schematic`` for the first columns).
+The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 78.0 by 57.9 um. The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5`` and the same at fs_hot, with ``--schematic`` for the schematic columns).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - figure, sf_hot
      - schematic, 3.0 V
      - extracted, 3.0 V
      - schematic, 5.5 V
@@ -104,34 +104,100 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only dr
      - 11.53
      - 11.53
    * - delay, rising, ns
-     - 10.54
-     - 12.49
-     - 7.18
-     - 9.22
+     - 10.56
+     - 12.57
+     - 7.11
+     - 9.11
    * - delay, falling, ns
-     - 10.07
-     - 13.35
-     - 7.70
-     - 10.47
+     - 10.03
+     - 13.88
+     - 7.68
+     - 10.95
    * - shifter delay, rising, ns
-     - 1.06
-     - 2.35
-     - 1.23
-     - 2.82
+     - 1.07
+     - 2.34
+     - 1.20
+     - 2.71
    * - shifter delay, falling, ns
-     - 1.60
-     - 3.88
-     - 1.42
-     - 3.48
+     - 1.64
+     - 4.53
+     - 1.43
+     - 3.93
+   * - latch margin, rising, V
+     - 1.70
+     - 1.57
+     - 2.96
+     - 2.45
+   * - latch margin, falling, V
+     - 1.28
+     - 1.17
+     - 2.52
+     - 1.67
    * - charge from vhs during a fall, pC
-     - 1.96
-     - 2.69
-     - 4.02
-     - 5.94
+     - 2.04
+     - 3.00
+     - 4.03
+     - 6.27
 
-The wiring adds 2.0 to 3.3 ns to each delay, most of it in the shifter, whose latch nodes carry about 30 fF of extracted wiring each. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. The extracted core meets every edge row at the other corners too (same command at each corner): the largest fall time is 15.99 ns and the largest falling delay 14.37 ns, both at fs_hot and 3.0 V, and the largest fall charge is the 5.94 pC of sf_hot at 5.5 V.
+.. list-table::
+   :header-rows: 1
+
+   * - figure, fs_hot
+     - schematic, 3.0 V
+     - extracted, 3.0 V
+     - schematic, 5.5 V
+     - extracted, 5.5 V
+   * - rise, ns
+     - 17.43
+     - 17.42
+     - 12.40
+     - 12.40
+   * - fall, ns
+     - 15.96
+     - 15.99
+     - 12.04
+     - 12.05
+   * - delay, rising, ns
+     - 9.91
+     - 11.89
+     - 7.10
+     - 9.05
+   * - delay, falling, ns
+     - 11.06
+     - 14.92
+     - 8.14
+     - 11.42
+   * - shifter delay, rising, ns
+     - 1.24
+     - 2.44
+     - 1.36
+     - 2.77
+   * - shifter delay, falling, ns
+     - 1.87
+     - 4.81
+     - 1.61
+     - 4.20
+   * - latch margin, rising, V
+     - 1.45
+     - 1.36
+     - 2.70
+     - 2.32
+   * - latch margin, falling, V
+     - 1.53
+     - 1.28
+     - 2.75
+     - 1.63
+   * - charge from vhs during a fall, pC
+     - 1.99
+     - 2.94
+     - 3.99
+     - 6.19
+
+The wiring adds 1.9 to 3.9 ns to each delay, most of it in the shifter, whose latch nodes lp and ln carry 36 and 31 fF of extracted capacitance (``signoff extract signoff/tusk_channel.toml tusk_channel``). The series gates a_p and a_nn carry 22 and 18 fF and dn 19 fF. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. Over all five corners the extracted core meets every edge row of the channel's sign-off (``signoff sim signoff/tusk.toml edge --corner C --at vhs=3.0,5.5`` at each corner). The largest fall time is 15.99 ns and the largest falling delay 14.92 ns, both at fs_hot and 3.0 V, and the largest fall charge is the 6.27 pC of sf_hot at 5.5 V. The falling shifter delay is not met, as described under Known margins.
 
 Known margins
 -------------
 
 At 5.5 V the latch nodes bounce back after an edge. After a rise, lp dips to about 3.0 V at ff_cold before it settles, 0.25 V above vhs/2, and after a fall it comes back up to about 1.9 V (schematic, from a design-time shifter deck with the buffer's input inverter as load, not kept in the project). The edge bench of the sign-off run shows the same effect as a 10 to 90% latch rise of 6.7 ns at ff_cold and 5.5 V. Neither crosses the buffer's input threshold in any sign-off run, but the margin is small at ff and is watched in the corner work.
+
+The extracted core misses the 5 ns limit of the falling shifter delay at ss_cold and 3.0 V with 5.12 ns, and comes within 0.2 ns of it at ss_cold and 5.5 V (4.95 ns) and at fs_hot and 3.0 V (4.81 ns), from the edge bench of the models sign-off run at each corner. The schematic takes 1.4 to 1.9 ns at sf_hot and fs_hot. The rising shifter delay and both latch margins keep their limits with at least 1.5 ns and 0.66 V to spare. Of the 5.12 ns, about 1.1 ns passes while the diode node pb falls and 2.1 ns while the NMOS mirror output pulls lp from vhs to its midpoint (extracted layout, a design-time copy of the edge deck that saves the inner nodes, not kept in the project). pb and lp carry 28 and 36 fF of extracted capacitance, most of it on the metal4 tracks that cross the shifter to reach the resets and the latch at both ends of rows 1 and 2.
