@@ -200,4 +200,4 @@ Known margins
 
 At 5.5 V the latch nodes bounce back after an edge. After a rise, lp dips to about 3.0 V at ff_cold before it settles, 0.25 V above vhs/2, and after a fall it comes back up to about 1.9 V (schematic, from a design-time shifter deck with the buffer's input inverter as load, not kept in the project). The edge bench of the sign-off run shows the same effect as a 10 to 90% latch rise of 6.7 ns at ff_cold and 5.5 V. Neither crosses the buffer's input threshold in any sign-off run, but the margin is small at ff and is watched in the corner work.
 
-The extracted core misses the 5 ns limit of the falling shifter delay at ss_cold and 3.0 V with 5.12 ns, and comes within 0.2 ns of it at ss_cold and 5.5 V (4.95 ns) and at fs_hot and 3.0 V (4.81 ns), from the edge bench of the models sign-off run at each corner. The schematic takes 1.4 to 1.9 ns at sf_hot and fs_hot. The rising shifter delay and both latch margins keep their limits with at least 1.5 ns and 0.66 V to spare. Of the 5.12 ns, about 1.1 ns passes while the diode node pb falls and 2.1 ns while the NMOS mirror output pulls lp from vhs to its midpoint (extracted layout, a design-time copy of the edge deck that saves the inner nodes, not kept in the project). pb and lp carry 28 and 36 fF of extracted capacitance, most of it on the metal4 tracks that cross the shifter to reach the resets and the latch at both ends of rows 1 and 2.
+The extracted core misses the 5 ns limit of the falling shifter delay at ss_cold and 3.0 V with 5.12 ns, and comes within 0.2 ns of it at ss_cold and 5.5 V (4.95 ns) and at fs_hot and 3.0 V (4.81 ns), from the edge bench of the models sign-off run at each corner. The schematic takes 1.4 to 1.9 ns at sf_hot and fs_hot. The rising shifter delay and both latch margins keep their limits with at least 1.5 ns and 0.66 V to spare. Of the 5.12 ns, about 1.1 ns passes while the diode node pb falls and 2.1 ns while the NMOS mirror output pulls lp from vhs to its midpoint (extracted layout, a design-time copy of the edge deck that saves the inner nodes, not kept in the project). pb and lp carry 28 and 36 fF of extracted wiring capacitance, and both run the length of the shifter to reach the resets and the latch at the ends of rows 1 and 2.
