@@ -24,13 +24,13 @@ device M2 pfet_g5v0d10v5 2 0.5 1 down
 device M3 pfet_g5v0d10v5 5 0.5 4 down
 device M4 pfet_g5v0d10v5 4 0.5 1 down
 device M5 nfet_g5v0d10v5 1 0.5 1 up
-device M6 nfet_g5v0d10v5 2 0.5 1 up
+device M6 nfet_g5v0d10v5 4 0.5 1 up
 device M7 nfet_g5v0d10v5 1 0.5 1 up
 device M8 pfet_g5v0d10v5 2 0.5 1 down
 device M9 pfet_g5v0d10v5 5 0.5 4 down
 device M10 pfet_g5v0d10v5 4 0.5 1 down
 device M11 nfet_g5v0d10v5 1 0.5 1 up
-device M12 nfet_g5v0d10v5 2 0.5 1 up
+device M12 nfet_g5v0d10v5 4 0.5 1 up
 device M13 pfet_g5v0d10v5 0.42 10 1 down
 device M14 pfet_g5v0d10v5 0.42 10 1 down
 device M15 pfet_g5v0d10v5 4 0.5 1 down
