@@ -25,3 +25,63 @@ Start-up control
      - 0
 
 With the bias present the same bench gives 8 of 8 at every corner (startup row of the sign-off run). The recovery of a wrongly powered-up latch is therefore the work of the armed branch, and the bench would see it missing.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block once at the crossings that the specification's ranges allow and the sign-off corners leave out, on the schematic: fs at -40 C with vdd 1.62 V (vhs 3.0 and 5.5 V), sf at -40 C with vdd 1.62 V and vhs 5.5 V, and ff at 125 C with vdd 1.62 V (vhs 3.0 and 5.5 V), where the width bench runs 30 mismatch samples. The benches are headroom (bias), edge, stress, width, idle and pulse (channel) and walk (slice). The run below was made before the pull-down mirror outputs went from 80 to 160 uA. The IP holds no resistors or capacitors of the kit, so there is no case of passives against transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fs, -40 C
+     - sf, -40 C, 5.5 V
+     - ff, 125 C
+   * - walk, good slots of 8
+     - 8
+     - 8
+     - 8
+   * - rise time at 3.0 V, ns
+     - 13.43
+     - (5.5 V only) 10.19
+     - 17.32
+   * - largest delay, ns
+     - 8.67
+     - 6.35
+     - 9.77
+   * - fall charge at 5.5 V, pC
+     - 3.75
+     - 3.80
+     - 4.08
+   * - largest shifter delay, ns
+     - 1.70
+     - 1.48
+     - 1.51
+   * - smallest latch margin, V
+     - 1.47
+     - 2.48
+     - 1.40
+   * - largest width error, ns
+     - 0.63
+     - 0.22
+     - 0.75 (30 samples)
+   * - peak of a 30 ns pulse, % of vhs
+     - 99.7
+     - 100.0
+     - 98.4
+   * - tail current, uA
+     - 20.04 to 20.12
+     - 20.17
+     - 20.04 to 20.09
+   * - largest 5 V device voltage at 5.5 V, V
+     - 5.72 (missed)
+     - 5.74 (missed)
+     - 5.70 (missed)
+
+Every row is met at every crossing except the three rows of the 5 V devices' stress, which are missed at 5.5 V at the crossings as at the sign-off corners, for the reasons given in the open-items list. The 1.8 V stress rows are met at all three crossings, because vdd is 1.62 V there. Idle current on vhs stays under 0.1 uA.
+
+Shifter with drawn wiring
+-------------------------
+
+``make shifter-wire`` runs the shifter (steer, mirror, latch and the buffer's input stage) with 20 fF more on each latch node at sf_hot and 3.0 V, on the schematic. The shifter delay is 1.38 ns on the rise and 2.08 ns on the fall, and lp settles 1.69 V above and 1.25 V below the buffer's threshold of 1.29 V. Before the repair of the hand-over, the same case took 13.5 ns on the rise (review of the typical slice). This run too was made with the pull-down outputs at 80 uA.
