@@ -18,7 +18,7 @@ build/deps.stamp: requirements.txt
 	@touch $@
 
 # walk at typical, and the four row lines as a picture
-sim: deps token
+sim: deps token layout
 	signoff sim signoff/tusk.toml walk --corner tt
 	$(PYTHON) scripts/plot_walk.py $(WALK_TABLE) doc/walk_tt.png
 

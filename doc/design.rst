@@ -18,21 +18,21 @@ Blocks
      - vdd
      - 10 uA reference under a cascode whose gate is made inside, so the reference drain sits at 0.29 to 0.49 V, close to the common source of a steering pair. nbias feeds the four tails through an always-on device that keeps the tail kickback off the reference node.
    * - tusk_steer
-     - d ca cb nbias vdd vss
+     - d dn ca cb nbias vdd vss
      - vdd
-     - 20 uA long-L tail, steering pair on d and its local inverse, and one nfet_g5v0d10v5 cascode a side with its gate on vdd. ca conducts while d is high, cb while d is low.
+     - 20 uA long-L tail, steering pair on d and its local inverse, and one nfet_g5v0d10v5 cascode a side with its gate on vdd. ca conducts while d is high, cb while d is low. dn also holds the mirror's idle pull-down diode.
    * - tusk_mirror
-     - ca cb lp ln vhs vss
+     - ca cb d dn a_n lp ln vhs vss
      - vhs
-     - For each branch, a series NMOS (the adjustment pair), a PMOS diode, a 10x output that pulls its own latch node up (200 uA) and a 2x output into a small NMOS mirror that pulls the other node down (80 uA).
+     - For each branch, two series NMOS in parallel (the adjustment pair, gated by the other latch node and by the buffer's input inverter), a PMOS diode, a 10x output that pulls its own latch node up (200 uA) and a 2x output into a small NMOS mirror whose 4x output pulls the other node down (160 uA). Two small inverters make a_p and a_nn from a_n.
    * - tusk_regen
      - lp ln vhs vss
      - vhs
      - Weak cross-coupled inverters of 0.42/4 devices that hold the state while both branches are cut.
    * - tusk_buffer
-     - a out vhs vss
+     - a a_n out vhs vss
      - vhs
-     - Input inverter, two separate drivers, a NAND-type final predriver for the PMOS gate and a NOR-type one for the NMOS gate, each gated by the sensed state of the other gate, and the output pair (200 um PMOS, 96 um NMOS, L = 0.5 um).
+     - Input inverter, two separate drivers, a NAND-type final predriver for the PMOS gate and a NOR-type one for the NMOS gate, each gated by the sensed state of the other gate, and the output pair. a_n, the input inverter's output, also sets the mirror's series gates (200 um PMOS, 96 um NMOS, L = 0.5 um).
    * - tusk_channel
      - d out nbias vdd vhs vss
      - both
@@ -197,7 +197,7 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 3.99
      - 6.19
 
-The wiring adds 1.9 to 3.9 ns to each delay, most of it in the shifter, whose latch nodes lp and ln carry 36 and 31 fF of extracted capacitance (``signoff extract signoff/tusk_channel.toml tusk_channel``). The series gates a_p and a_nn carry 22 and 18 fF and dn 19 fF. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. Over all five corners the extracted core meets every edge row of the channel's sign-off (``signoff sim signoff/tusk.toml edge --corner C --at vhs=3.0,5.5`` at each corner). The largest fall time is 15.99 ns and the largest falling delay 14.92 ns, both at fs_hot and 3.0 V, and the largest fall charge is the 6.27 pC of sf_hot at 5.5 V. The falling shifter delay is not met, as described under Known margins.
+The wiring adds 1.9 to 3.9 ns to each delay, most of it in the shifter, whose latch nodes lp and ln carry 36 and 31 fF of extracted capacitance (``signoff extract signoff/tusk_channel.toml tusk_channel``). The series gates a_p and a_nn carry 22 and 18 fF and dn 19 fF. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. Over all five corners the extracted core meets every edge row of the channel's sign-off (``signoff sim signoff/tusk.toml edge --corner C --at vhs=3.0,5.5`` at each corner). The largest fall time is 15.99 ns and the largest falling delay 14.92 ns, both at fs_hot and 3.0 V, and the largest fall charge is the 6.27 pC of sf_hot at 5.5 V. These figures were taken with the pull-down mirror outputs at 2x their diode (80 uA). On the extracted core the falling shifter delay then reached 5.12 ns at ss_cold and 3.0 V, over the 5 ns budget, because lp and the diode node pb each carry about 30 fF of wiring along the shifter. The pull-down outputs are now 4x (160 uA), which brings it to 4.60 ns there and lowers the largest fall charge to 5.78 pC (extracted core, ``signoff sim signoff/tusk.toml edge`` at every corner). The repaired hand-over makes a stronger pull-down safe, because a branch is no longer cut by the other latch node.
 
 Minimum input width
 -------------------

@@ -17,35 +17,17 @@ The drive of channel i is d[i] = pol[i] xor (sel[i] and wid[i]), where sel is th
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every analog block and the kit's cell SPICE of the synthesised token register), simulated by the sign-off run `signoff run signoff/tusk.toml` at the corners tt, ss_cold, ff_cold, sf_hot and fs_hot. That run was made before the channel was drawn. tusk_channel and tusk_bias are now drawn in Magic (layout/, built by `make layout`), and the rows for the extracted core simulate the extracted channel; its edge figures, DRC and LVS state are in the Layout section of doc/design.rst, and the table below still shows the schematic run.
+tusk_channel and tusk_bias are drawn in Magic (layout/, built by `make layout`), and both configurations simulate them from their extracted layouts. The figures below come from the sign-off run of `make test` (`signoff run signoff/tusk.toml`, then `signoff run signoff/tusk_channel.toml`) at the corners tt, ss_cold, ff_cold, sf_hot and fs_hot. Rows marked extracted simulate the extracted channel and bias with the kit's cell SPICE of the synthesised token register. The drive and headroom benches read the blocks' schematics.
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| walk, good slots of 8 | 8 | 8 | every corner | schematic, walk bench |
-| startup, good outputs of 8 | 8 | 8 | every corner | schematic, startup bench |
-| rise time, 10 to 90% | 60 ns | 19.2 ns | sf_hot, 3.0 V | schematic, edge bench (extracted core open) |
-| fall time, 90 to 10% | 60 ns | 16.0 ns | fs_hot, 3.0 V | schematic, edge bench (extracted core open) |
-| delay, rising | 40 ns | 10.8 ns | sf_hot, 3.0 V | schematic, edge bench (extracted core open) |
-| delay, falling | 40 ns | 11.4 ns | fs_hot, 3.0 V | schematic, edge bench (extracted core open) |
-| charge from vhs during a fall | 10 pC | 5.0 pC | fs_hot, 5.5 V | schematic, edge bench (extracted core open) |
-| width error, 200 ns pulse, 30 mismatch samples | ±8 ns | 0.28 ns | tt, 5.5 V | schematic, width bench |
-| width error at every corner | ±8 ns | 1.23 ns | fs_hot, 3.0 V | schematic, width bench |
-| supply power, 1 MHz, load energy excluded | 0.25 mW | 0.068 mW | tt, 5.0 V | schematic, power bench |
-| rise time (stretch) | 40 ns | 19.2 ns | sf_hot, 3.0 V | schematic, edge bench |
-| idle current on vhs, output high (stretch) | 2 uA | 0.18 uA | sf_hot, 125 C, 5.5 V | schematic, idle bench |
-| idle current on vhs, output low (stretch) | 2 uA | 0.04 uA | ff, 125 C, 5.5 V | schematic, idle bench |
-| width error with mismatch at the worst corner, 30 samples | ±8 ns | 1.36 ns | fs_hot, 3.0 V | schematic, width bench |
-| output PMOS saturation current, 3.0 V | 12 mA or more | 21.9 mA | sf_hot | schematic, drive bench |
-| output NMOS saturation current, 3.0 V | 12 mA or more | 22.4 mA | fs_hot | schematic, drive bench |
-| output PMOS on-resistance, 3.0 V | 90 ohm | 49.9 ohm | sf_hot | schematic, drive bench |
-| output NMOS on-resistance, 3.0 V | 90 ohm | 34.8 ohm | fs_hot | schematic, drive bench |
-| tail current with its branch conducting | 19 to 21 uA | 20.11 to 20.18 uA | ss_cold, 3.0 and 5.5 V | schematic, headroom bench |
+RESULTS_TABLE
 
-The last six rows are the project's own, from the design review: the width error with mismatch at the corner where it is largest, the output pair's saturation current and on-resistance, and the tail current at the headroom corner with the latch held against d.
+The drawn cells are DRC clean in Magic's and KLayout's decks and match their schematics in LVS: tusk_channel has 57 devices on AREA_CHANNEL um2 and tusk_bias 7 devices on AREA_BIAS um2 (goals of `signoff/tusk_channel.toml`). The layouts are shown in doc/tusk_channel_layout.png and doc/tusk_bias_layout.png, and doc/design.rst compares the edge figures on the schematic and on the extracted core.
 
-Two faults are planted in copies of the project by the sign-off run. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8, so walk_corners catches it. Feeding both final predrivers of tusk_buffer from one node raises the fall charge from 4.5 to 5.0 pC to only 6.0 to 6.5 pC at 5.5 V, under the 10 pC limit, so fall_charge does not catch it. That miss stays on the open-items list.
+Rows after rise_time_stretch are the project's own, from the design reviews: the output pair's drive, the tail current at the headroom corner, the width error with mismatch at its worst corner, the shifter's delays and latch margins (with 30 mismatch samples at ff_cold and 5.5 V), the minimum input width of 30 ns, the neighbour channel's delay shift, and the device stress. The six stress rows are not met: a few tenths of a volt of ringing on the latch nodes, a predriver stack node and the drive of d take the largest device voltages above 1.98 V and 5.5 V. They stay on the open-items list with their causes and attempts.
 
-The real-number model, the token register's own bench and reset test, and its flow are not built yet. Their rows, and every other open item, are listed with their reasons in `signoff/pending`.
+Four faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners). Tying the output PMOS's well and source to vdd in the channel's layout script is caught by LVS. Feeding both final predrivers of tusk_buffer from one node changes only the schematic, which the extracted benches no longer read, and sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so these two are missed and listed.
+
+The real-number model, the token register's own bench and reset test, its flow and the datasheet are not built yet. Their rows, and every other open item, are listed with their reasons in `signoff/pending`. Runs kept outside CI (`make crossings`, `make startup-control`, `make shifter-wire`) are recorded in doc/runs.rst.
 
 ![walk at tt](doc/walk_tt.png)
 
@@ -57,21 +39,23 @@ Two commands set up and run everything on a fresh machine with the tools below:
 
 ```
 make sim     # walk bench at tt, writes doc/walk_tt.png
-make test    # unit tests, the open-items list, and the whole sign-off run
+make test    # unit tests, the open-items list, the layouts, and both sign-off runs
 ```
 
 Both install the Python packages of `requirements.txt` with pip. `make test` is what CI runs (`.ci/run`).
 
-The project needs these tools on the machine: ngspice 45, Yosys (with read_slang), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, `signoff/pending`, which CI prints.
+The project needs these tools on the machine: ngspice 45, Yosys (with read_slang), Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, with the reason for each size beside the device |
+| layout/ | Magic Tcl scripts of the drawn cells and their shared drawing procedures |
 | rtl/ | the token register in SystemVerilog |
 | benches/ | plain ngspice decks, and `measure.py`, which turns their tables into figures |
-| signoff/ | the sign-off configuration, the locked limits and the open-items list |
-| scripts/ | token synthesis, the gate netlist converter and the walk plot |
+| signoff/ | the sign-off configurations (models and the drawn core), the locked limits and the open-items list |
+| scripts/ | token synthesis, the gate netlist converter, the walk plot and the layout renderer |
 | tests/ | unit tests of the measurements and the converter, and the planted faults |
-| doc/ | design review, design notes and failures |
+| mk/ | make rules for the token register, the layouts and the runs kept outside CI |
+| doc/ | design review, design notes, failures, recorded runs and layout pictures |
