@@ -32,7 +32,7 @@ Blocks
    * - tusk_buffer
      - a a_n out vhs vss
      - vhs
-     - Input inverter, two separate drivers, a NAND-type final predriver for the PMOS gate and a NOR-type one for the NMOS gate, each gated by the sensed state of the other gate, and the output pair. a_n, the input inverter's output, also sets the mirror's series gates (200 um PMOS, 96 um NMOS, L = 0.5 um).
+     - Input inverter, two separate drivers, a NAND-type final predriver for the PMOS gate and a NOR-type one for the NMOS gate, each gated by the sensed state of the other gate, and the output pair (200 um PMOS, 96 um NMOS, L = 0.5 um). a_n, the input inverter's output, also sets the mirror's series gates.
    * - tusk_channel
      - d out nbias vdd vhs vss
      - both
