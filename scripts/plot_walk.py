@@ -23,7 +23,7 @@ def main(table_path, picture):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (us)", fontsize=8)
-    axes[0].set_title("walk at tt, 5.0 V: forward with pol 0011, reverse with pol 0101 (schematic)", fontsize=9)
+    axes[0].set_title("walk at tt, 5.0 V: forward with pol 0011, reverse with pol 0101 (extracted core)", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
 
