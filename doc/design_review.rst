@@ -108,15 +108,15 @@ The slice as it first landed, with every row met on the schematic at the five co
      - The sensed input now drives the rail side of each predriver pair, and a holder on a_n keeps the stack node near its rail. The design notes give the steering drain's real level.
      - Stress bench at every corner and at vhs 3.0 and 5.5 V: largest gate-source, gate-drain and drain-source voltage of the 1.8 V and the 5 V devices against 1.98 V and 5.5 V (rows stress_lv_* and stress_hv_*, with the misses listed in the open items).
    * - T2
-     - T2_CASE
+     - With 20 fF more on each latch node the shifter took 13.5 ns on the rise at sf_hot and 3.0 V, because the series device was cut by ln before lp had risen. After the cut, re-arming the other cascode drain fired the idle mirror, and at ff_cold and 5.5 V lp stalled 0.2 V above the buffer's threshold, with a margin near zero under mismatch.
      - serious
-     - T2_FIX
-     - T2_RUN
+     - Each branch has a second series device gated from the buffer's own input inverter, so it stays on until lp has crossed the buffer's threshold, and the idle pull-down diode is held at ground from the steering side. The pull-down outputs are 160 uA against the drawn latch wiring.
+     - Rows shift_delay_rise and shift_delay_fall (5 ns) and latch_margin_rise and latch_margin_fall (0.5 V) at every corner and at vhs 3.0 and 5.5 V on the extracted core, the margins also with 30 mismatch samples at ff_cold and 5.5 V, and the recorded run ``make shifter-wire`` with 20 fF more on each latch node.
    * - T3
      - Sizing the pull-down mirrors for 200 uA slowed the latch rise to 20 ns at sf_hot and 5.5 V, and every row still passed. The planted shared_predriver fault is missed for the same reason.
      - moderate
      - The shifter rows of T2 guard the shifter.
-     - T3_RUN
+     - The planted fault mirror_pulldown_200u sizes both pull-down outputs for 200 uA. With the repaired hand-over this sizing is no longer a slip and no shifter row sees it, so the miss is on the open-items list.
    * - T4
      - A pulse on d shorter than the shifter and buffer can follow leaves a runt on the row line (1.53 V peak for 3 ns at tt and 5.0 V). The latch always ends in d's state.
      - moderate
