@@ -23,7 +23,7 @@ crossings: deps token
 	done | tee $(RUNS_DIR)/crossings.log
 
 # startup with both reference currents held at 0: the seeded latches must stay wrong
-startup-control: deps token
+startup-control: deps token layout
 	@mkdir -p $(RUNS_DIR)/control
 	sed -e 's/^\(i[ab]ref [ab]ref 0\) .*/\1 0/' -e 's|\.\./cells/|../../../cells/|' \
 	    -e 's|^\.include ibias_mirror|.include ../../../benches/ibias_mirror|' benches/startup.sp > $(RUNS_DIR)/control/startup.sp
