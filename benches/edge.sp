@@ -3,21 +3,21 @@ TUSK edge bench: one pulse on d, edges and delays at the row line, charge from v
 
 vsource dsrc 0 pwl(0 0 50n 0 51n {vdd} 350n {vdd} 351n 0)
 
-* spare of the buffer's input inverter, swept after the transient for its threshold
-vspare spare_in 0 0
+* spare of the buffer's input inverter, for its threshold
+* Its input is ramped up and back down after the fall charge window, in the
+* same transient. A DC sweep needs gmin stepping at every point under mismatch.
+vspare spare_in 0 pwl(0 0 700n 0 900n {vhs} 1100n 0)
 XMspare_p spare_a_n spare_in vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMspare_n spare_a_n spare_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
-save v(d) v(xchannel.lp) v(row) v(vdd) v(vhs) i(vhs) v(spare_a_n)
-tran 0.05n 700n
+save v(d) v(xchannel.lp) v(row) v(vdd) v(vhs) i(vhs) v(spare_in) v(spare_a_n)
+tran 0.05n 1100n 0 0.5n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-wrdata edge.txt v(d) v(xchannel.lp) v(row) v(vdd) v(vhs) i(vhs)
-let top = @vhs[dc]
-dc vspare 0 $&top 0.005
-wrdata threshold.txt v(spare_a_n)
+* ten digits, since a step at a breakpoint can be shorter than 0.1 ps
+option numdgt=10
+wrdata edge.txt v(d) v(xchannel.lp) v(row) v(vdd) v(vhs) i(vhs) v(spare_in) v(spare_a_n)
 .endc
 .end

@@ -23,14 +23,14 @@ class MeasureError(Exception):
 
 # tables
 
-def read_table(path, scale="time"):
+def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != scale:
-        raise MeasureError(f"{path}: the first line is not a header starting with {scale}")
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line is not a header starting with time")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -46,8 +46,8 @@ def read_table(path, scale="time"):
         raise MeasureError(f"{path}: fewer than two samples")
     data = np.array(rows)
     table = {name.lower(): data[:, column] for column, name in enumerate(names)}
-    if np.any(np.diff(table[scale]) <= 0):
-        raise MeasureError(f"{path}: {scale} does not increase")
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
     return table
 
 
@@ -126,13 +126,23 @@ def settled_extreme(time, signal, start, stop, lowest=True, settle=1e-9, turn=0.
     return float(sign * min(np.min(rest, initial=np.inf), sign * level_at(time, signal, over)))
 
 
-def switching_threshold(sweep, output):
-    """Input level at which an inverter's output equals its input, from a DC sweep of its input."""
-    level = column(sweep, "v-sweep")
-    found = crossings(level, column(sweep, output) - level, 0.0, "fall")
-    if len(found) != 1:
-        raise MeasureError(f"{output} meets its input {len(found)} times in the sweep, expected once")
-    return found[0]
+def ramp_threshold(time, level, output):
+    """Input level at which an inverter's output equals its input, from one slow ramp of the input up and back down.
+
+    The mean of the crossing going up and the one coming down takes out the inverter's lag.
+    """
+    difference = output - level
+    if np.min(difference) > -0.5 * np.max(level):
+        raise MeasureError("the inverter's output never fell well below its ramped input")
+    down, up = crossings(time, difference, 0.0, "fall"), crossings(time, difference, 0.0, "rise")
+    if len(down) != 1 or len(up) != 1 or up[0] < down[0]:
+        raise MeasureError(f"the inverter met its input {len(down)} times going up and {len(up)} times coming down, expected once each")
+    return (level_at(time, level, down[0]) + level_at(time, level, up[0])) / 2
+
+
+def spare_threshold(table):
+    """Input threshold of the spare inverter that the bench ramps after its pulse."""
+    return ramp_threshold(column(table, "time"), column(table, "v(spare_in)"), column(table, "v(spare_a_n)"))
 
 
 # benches
@@ -161,15 +171,15 @@ def latch_figures(time, latch, vhs, d_rise, d_fall, threshold):
     }
 
 
-def edge_figures(table, sweep, charge_window=300e-9):
+def edge_figures(table, charge_window=300e-9):
     """Rise, fall and delays at the row line for one pulse on d, the charge from vhs during the fall,
-    and the latch node's figures against the threshold of a spare buffer's input swept in the same run."""
+    and the latch node's figures against the threshold of a spare of the buffer's input inverter."""
     time, vdd, vhs, d_rise, d_fall = input_pulse(table)
     row, vhs_current = column(table, "v(row)"), column(table, "i(vhs)")
     row_rise = crossing(time, row, vhs / 2, "rise", d_rise, d_fall)
     row_fall = crossing(time, row, vhs / 2, "fall", d_fall)
     start = d_fall - 5e-9
-    threshold = switching_threshold(sweep, "v(spare_a_n)")
+    threshold = spare_threshold(table)
     return {
         "rise_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "rise", d_rise) * 1e9,
         "fall_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "fall", d_fall) * 1e9,
@@ -181,11 +191,10 @@ def edge_figures(table, sweep, charge_window=300e-9):
     }
 
 
-def shifter_figures(table, sweep):
-    """The latch node's figures of the shifter alone, against the threshold of its own input stage's copy."""
+def shifter_figures(table):
+    """The latch node's figures of the shifter alone, against the threshold of a spare of its input inverter."""
     time, vdd, vhs, d_rise, d_fall = input_pulse(table)
-    threshold = switching_threshold(sweep, "v(spare_a_n)")
-    return latch_figures(time, column(table, "v(lp)"), vhs, d_rise, d_fall, threshold)
+    return latch_figures(time, column(table, "v(lp)"), vhs, d_rise, d_fall, spare_threshold(table))
 
 
 def width_error(table):
@@ -586,9 +595,9 @@ def main(argv=None):
         return
     table = read_table(folder / f"{args.bench}.txt")
     if args.bench == "edge":
-        figures = edge_figures(table, read_table(folder / "threshold.txt", scale="v-sweep"))
+        figures = edge_figures(table)
     elif args.bench == "shifter":
-        figures = shifter_figures(table, read_table(folder / "threshold.txt", scale="v-sweep"))
+        figures = shifter_figures(table)
     elif args.bench == "width":
         figures = width_error(table)
     elif args.bench == "idle":

@@ -28,21 +28,18 @@ cwire_out out 0 200f
 cdrawn_lp lp 0 {cdrawn}
 cdrawn_ln ln 0 {cdrawn}
 
-* spare of the buffer's input inverter, swept after the transient for its threshold
-vspare spare_in 0 0
+* spare of the buffer's input inverter, ramped after the pulse for its threshold
+vspare spare_in 0 pwl(0 0 700n 0 900n {vhs} 1100n 0)
 XMspare_p spare_a_n spare_in vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMspare_n spare_a_n spare_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
-save v(d) v(lp) v(ln) v(a_n) v(vdd) v(vhs) v(spare_a_n)
-tran 0.02n 700n
+save v(d) v(lp) v(ln) v(a_n) v(vdd) v(vhs) v(spare_in) v(spare_a_n)
+tran 0.02n 1100n 0 0.5n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-wrdata shifter.txt v(d) v(lp) v(ln) v(a_n) v(vdd) v(vhs)
-let top = @vhs[dc]
-dc vspare 0 $&top 0.005
-wrdata threshold.txt v(spare_a_n)
+option numdgt=10
+wrdata shifter.txt v(d) v(lp) v(ln) v(a_n) v(vdd) v(vhs) v(spare_in) v(spare_a_n)
 .endc
 .end

@@ -40,10 +40,12 @@ def write(path, table):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def inverter_sweep(switching, vhs=VHS, gain=20.0):
-    """DC sweep of an inverter whose output meets its input exactly at switching."""
-    level = np.arange(0, vhs + 1e-9, 0.005)
-    return {"v-sweep": level, "v(spare_a_n)": np.clip(switching - gain * (level - switching), 0, vhs)}
+def inverter_ramp(time, switching, start=600e-9, span=180e-9, lag=2e-9, gain=20.0):
+    """Spare inverter input ramped from 0 to VHS and back over 2 span from start, and its output,
+    which meets the input at switching but lags it by lag."""
+    level = VHS * np.clip(np.minimum((time - start) / span, (start + 2 * span - time) / span), 0, 1)
+    late = np.interp(time - lag, time, level)
+    return {"v(spare_in)": level, "v(spare_a_n)": np.clip(switching - gain * (late - switching), 0, VHS)}
 
 
 def latch_node(time, rise, fall, dips=(), bumps=(), edge=1e-9):
@@ -57,8 +59,8 @@ def latch_node(time, rise, fall, dips=(), bumps=(), edge=1e-9):
     return lp
 
 
-def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC):
-    return {"time": time, "v(d)": pulse(time, d_start, d_stop, VDD), "v(xchannel.lp)": pulse(time, d_start + 2e-9, d_stop + 3e-9, VHS, 2e-9),
+def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC, switching=2.2):
+    return {"time": time, **inverter_ramp(time, switching), "v(d)": pulse(time, d_start, d_stop, VDD), "v(xchannel.lp)": pulse(time, d_start + 2e-9, d_stop + 3e-9, VHS, 2e-9),
             "v(row)": rc_follow(time, row_start, row_stop, VHS, tau),
             "v(vdd)": np.full_like(time, VDD), "v(vhs)": np.full_like(time, VHS),
             "i(vhs)": np.zeros_like(time) if vhs_current is None else vhs_current}
@@ -99,7 +101,7 @@ def test_edge_known_answer():
     current = np.zeros_like(time)
     current[(time > 360e-9) & (time < 370e-9)] = -0.5e-3  # 5 pC drawn during the fall
     current[(time > 60e-9) & (time < 70e-9)] = -1e-3      # 10 pC during the rise is not counted
-    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9, current), inverter_sweep(2.2))
+    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9, current))
     assert figures["rise_ns"] == pytest.approx(math.log(9) * RC * 1e9, rel=2e-3)
     assert figures["fall_ns"] == pytest.approx(math.log(9) * RC * 1e9, rel=2e-3)
     assert figures["delay_rise_ns"] == pytest.approx(12 + math.log(2) * RC * 1e9, abs=0.05)
@@ -117,7 +119,7 @@ def test_edge_known_answer():
 
 def test_edge_slow_line_reads_twice_the_time():
     time = timebase(2e-6)
-    figures = measure.edge_figures(channel_table(time, 50e-9, 850e-9, 60e-9, 860e-9, tau=2 * RC), inverter_sweep(2.2))
+    figures = measure.edge_figures(channel_table(time, 50e-9, 850e-9, 60e-9, 860e-9, tau=2 * RC))
     assert figures["rise_ns"] == pytest.approx(2 * math.log(9) * RC * 1e9, rel=2e-3)
 
 
@@ -126,22 +128,33 @@ def test_edge_without_response_fails():
     table = channel_table(time, 50e-9, 350e-9, 60e-9, 360e-9)
     table["v(row)"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
-        measure.edge_figures(table, inverter_sweep(2.2))
+        measure.edge_figures(table)
 
 
 # latch node against the buffer's threshold
 
 @pytest.mark.parametrize("switching", [1.1, 2.2])
-def test_threshold_of_inverter_sweep(switching):
-    assert measure.switching_threshold(inverter_sweep(switching), "v(spare_a_n)") == pytest.approx(switching, abs=1e-3)
+def test_threshold_of_inverter_ramp(switching):
+    time = timebase(1e-6)
+    spare = inverter_ramp(time, switching)
+    # a 2 ns lag on a 27.8 V/us ramp moves each crossing by 56 mV, in opposite directions
+    assert measure.ramp_threshold(time, spare["v(spare_in)"], spare["v(spare_a_n)"]) == pytest.approx(switching, abs=2e-3)
 
 
-def test_sweep_that_never_switches_fails():
-    sweep = inverter_sweep(2.2)
-    sweep["v(spare_a_n)"] = np.zeros_like(sweep["v-sweep"])
-    sweep["v(spare_a_n)"][0] = -0.1
+def test_ramp_that_never_switches_fails():
+    time = timebase(1e-6)
+    spare = inverter_ramp(time, 2.2)
     with pytest.raises(MeasureError):
-        measure.switching_threshold(sweep, "v(spare_a_n)")
+        measure.ramp_threshold(time, spare["v(spare_in)"], np.full_like(time, VHS))
+
+
+def test_ramp_that_switches_twice_going_up_fails():
+    time = timebase(1e-6)
+    spare = inverter_ramp(time, 2.2)
+    output = spare["v(spare_a_n)"].copy()
+    output[(time > 700e-9) & (time < 710e-9)] = VHS
+    with pytest.raises(MeasureError):
+        measure.ramp_threshold(time, spare["v(spare_in)"], output)
 
 
 def test_margins_known_answer():
@@ -325,15 +338,16 @@ def test_missing_column_fails(tmp_path):
     time = timebase(10e-9)
     write(tmp_path / "edge.txt", {"time": time, "v(d)": time})
     with pytest.raises(MeasureError):
-        measure.edge_figures(measure.read_table(tmp_path / "edge.txt"), inverter_sweep(2.2))
+        measure.edge_figures(measure.read_table(tmp_path / "edge.txt"))
 
 
-def test_command_line_fails_without_threshold_sweep(tmp_path):
+def test_command_line_fails_without_spare_ramp(tmp_path):
     time = timebase(1e-6)
-    write(tmp_path / "edge.txt", channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9))
+    table = channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9)
+    write(tmp_path / "edge.txt", {name: values for name, values in table.items() if name != "v(spare_a_n)"})
     with pytest.raises(MeasureError):
         measure.main(["edge", str(tmp_path)])
-    write(tmp_path / "threshold.txt", inverter_sweep(2.2))
+    write(tmp_path / "edge.txt", table)
     measure.main(["edge", str(tmp_path)])
 
 
