@@ -532,6 +532,21 @@ def read_rawfile(path):
     return time, voltages
 
 
+def read_rawfiles(paths):
+    """Node voltages of several ascii rawfiles of the same nodes, one after the other in time."""
+    windows = [read_rawfile(path) for path in paths]
+    if not windows:
+        raise MeasureError("no rawfile given")
+    names = set(windows[0][1])
+    for path, (time, voltages) in zip(paths, windows):
+        if set(voltages) != names:
+            raise MeasureError(f"{path}: its nodes differ from those of {paths[0]}")
+    time = np.concatenate([window[0] for window in windows])
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the rawfiles overlap in time or are out of order")
+    return time, {name: np.concatenate([window[1][name] for window in windows]) for name in names}
+
+
 def stress_figures(devices, time, voltages):
     """Largest |vgs|, |vgd| and |vds| over the run for each rating, with the device that sets it."""
     def voltage(node):
@@ -587,7 +602,7 @@ def main(argv=None):
     folder = Path(args.folder)
     if args.bench == "stress":
         devices = mos_devices(netlist_lines(folder / "run.sp", os.environ.get("PDK_ROOT")), STRESS_BLOCKS)
-        figures, worst = stress_figures(devices, *read_rawfile(folder / "stress.raw"))
+        figures, worst = stress_figures(devices, *read_rawfiles([folder / f"stress_{edge}.raw" for edge in ("rise", "fall")]))
         for name, (device, when) in worst.items():
             print(f"{name} worst: {device} at {when * 1e9:.2f} ns")
         for name, value in figures.items():

@@ -77,8 +77,8 @@ def waves(inner="xblk.xinner.n1"):
     }
 
 
-def write_raw(path, voltages, points=POINTS, garble=False):
-    time = np.arange(points) * 1e-9
+def write_raw(path, voltages, points=POINTS, garble=False, first=0):
+    time = (first + np.arange(points)) * 1e-9
     names = list(voltages)
     lines = ["Title: stress test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
              f"No. Variables: {len(names) + 2}", f"No. Points: {points}", "Variables:", "\t0\ttime\ttime"]
@@ -223,11 +223,55 @@ def test_stress_without_a_rating_class_fails(tmp_path):
         figures_of(*run_folder(tmp_path, deck))
 
 
-def test_stress_command_line(tmp_path, monkeypatch, capsys):
+def split_windows(folder, voltages, split=40):
+    """The run's nodes as two rawfiles, one a window, the second starting where the first stops."""
+    write_raw(folder / "stress_rise.raw", {name: value[:split] for name, value in voltages.items()}, split)
+    write_raw(folder / "stress_fall.raw", {name: value[split:] for name, value in voltages.items()}, POINTS - split,
+              first=split)
+
+
+# two windows
+
+def test_rawfiles_join_in_time(tmp_path):
+    split_windows(tmp_path, waves())
+    time, voltages = measure.read_rawfiles([tmp_path / "stress_rise.raw", tmp_path / "stress_fall.raw"])
+    assert time == pytest.approx(np.arange(POINTS) * 1e-9)
+    assert voltages["y"] == pytest.approx(waves()["y"])
+
+
+def test_rawfiles_out_of_order_fail(tmp_path):
+    split_windows(tmp_path, waves())
+    with pytest.raises(MeasureError):
+        measure.read_rawfiles([tmp_path / "stress_fall.raw", tmp_path / "stress_rise.raw"])
+
+
+def test_rawfiles_of_other_nodes_fail(tmp_path):
+    split_windows(tmp_path, waves())
+    write_raw(tmp_path / "other.raw", {"y": spikes(0)}, first=100)
+    with pytest.raises(MeasureError):
+        measure.read_rawfiles([tmp_path / "stress_rise.raw", tmp_path / "other.raw"])
+
+
+def command_folder(tmp_path):
     cells = CELLS + ".subckt tusk_bias a\n.ends\n"
     deck = DECK.replace("xblk a y vhs 0 blk", "xchannel a y vhs 0 blk\nxbias a tusk_bias")
     voltages = {name.replace("xblk.", "xchannel."): value for name, value in waves("xblk.xinner.n1").items()}
     folder, kit = run_folder(tmp_path, deck, cells, voltages)
+    (folder / "stress.raw").unlink()
+    split_windows(folder, voltages)
+    return folder, kit
+
+
+def test_stress_command_line_without_fall_window_fails(tmp_path, monkeypatch):
+    folder, kit = command_folder(tmp_path)
+    (folder / "stress_fall.raw").unlink()
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    with pytest.raises(MeasureError):
+        measure.main(["stress", str(folder)])
+
+
+def test_stress_command_line(tmp_path, monkeypatch, capsys):
+    folder, kit = command_folder(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(kit))
     measure.main(["stress", str(folder)])
     printed = capsys.readouterr().out
