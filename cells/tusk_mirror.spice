@@ -3,8 +3,8 @@
 * adjustment pair gates
 XM17 a_p a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two small gates
 XM18 a_p a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two small gates
-XM23 a_nn a_p vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one small gate
-XM24 a_nn a_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one small gate
+XM23 a_nn a_p vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds a_nn at vhs while ca re-arms under XM1
+XM24 a_nn a_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a_nn at ground against its input's step
 
 * branch a, conducts while lp is below the buffer's threshold
 XM1 pa a_nn ca vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little charge on re-arm
@@ -37,5 +37,11 @@ XM16 pa pb vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * re-arm charge of its branch cannot pull the latch node back.
 XM19 na dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at vdd level
 XM20 nb d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at vdd level
+
+* A holder that turns off leaves its gate step and channel charge on a diode
+* node that nothing holds below ground. A dummy on the same node, gated in
+* the opposite phase with drain and source tied, takes part of it back.
+XM25 nb dn nb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same gate area as XM20
+XM26 na d na vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same gate area as XM19
 
 .ends

@@ -57,6 +57,10 @@ The shifter delay, d 50% to lp 50%, is held to the 5 ns of the delay budget in e
 
 While a branch is cut, the steering drain on its armed side floats up towards vdd less the cascode's subthreshold gate-source voltage, and the next edge of d kicks it higher through the steering device. In the review of the typical slice it reached about 1.68 V at sf_hot with vdd 1.62 V, above vdd, and 1.94 V at ff, 125 C and vdd 1.98 V (schematic, the review's probed copies of the benches). The stress bench of the sign-off configuration shows the same node peaking at 1.60 V at sf_hot and 1.89 V at ff, 125 C and vdd 1.98 V, both at vhs 5.5 V (schematic, `signoff sim signoff/tusk.toml stress`, the second with `--corner ff_cold --at temp=125`). Either way the drain is far above the 1.2 V that the plan aimed at and comes within 0.1 V of vdd or of the 1.98 V rating, so the design does not rely on it staying below vdd. The stress rows hold every 1.8 V device to 1.98 V instead. Holding the drain lower would need microamps in the armed branch.
 
+At vhs 5.5 V a node that sits at a rail overstresses a device with any kick past that rail, and the edges of d and of the firing diode node kick several of them. The latch NMOS are 1/0.5 rather than 0.42/4, so they hold the low latch node while the 20 um output of the firing branch steps its gate. A flip still starts at the high node, which only the 0.42/4 PMOS hold, so lp can rise only once ln has fallen. Each pull-down diode carries a dummy of its holder, gated in the opposite phase, whose gate wiring runs beside the diode's drop. The inverter that makes a_nn is 4/2, so a_nn stays at its rail while the re-armed branch charges ca under XM1. In the layout no diode node runs beside the 1.8 V tracks d and dn. nb has the top track of the channel, and a vss track separates dn from pa and pb.
+
+On the extracted core at ff_cold and 5.5 V, nb now dips to -0.07 V instead of -0.32 V, ln to -0.04 V instead of -0.17 V, and pa stays at vhs (``signoff sim signoff/tusk.toml stress --corner ff_cold --at vhs=5.5``). The largest voltage on a device of tusk_mirror or tusk_regen is then 5.65 V on XM1 and XM21, between pa at vhs and ca, which the steering side takes to -0.15 V as d falls. The stronger latch NMOS slow the rise of lp. The extracted shifter takes 3.74 ns on the rise and 4.22 ns on the fall at ss_cold and 3.0 V, 3.20 and 3.56 ns at sf_hot, and 3.42 and 3.84 ns at fs_hot, and lp settles at least 1.27 V beyond the buffer's threshold (``signoff sim signoff/tusk.toml edge --samples 0`` at each of these corners at 3.0 V, nominal devices).
+
 Output buffer
 -------------
 

@@ -64,3 +64,18 @@ Two drops of one net 0.4 um apart
 ---------------------------------
 
 When the output buffer's predrivers were redrawn with the pull-up stack device next to the NMOS gate, that device's drain and the pull-down's drain both dropped to the ng track, 0.395 um apart. Both decks flagged the pair of via3 and the notch in metal3 between them (via3.2, m3.2), which the script's own check does not see because it compares different nets only. The pull-down's drop now sits at the same x as the stack device's, so the two share one via.
+
+Diode and latch nodes kicked past the rails
+-------------------------------------------
+
+On the extracted core at ff_cold and 5.5 V the stress bench read 5.66 V from gate to source on XM21 of tusk_mirror, 5.73 V from gate to drain and 5.82 V from drain to source on XM10 (``signoff sim signoff/tusk.toml stress --corner ff_cold --at vhs=5.5``). As d fell, the holder XM20 turned off and left its gate step on nb, which fell to -0.24 V. The firing diode pb then fell 0.8 V in 0.3 ns, and the gate-drain capacitance of XM10 took nb to -0.32 V and that of XM9 took the low latch node ln to -0.17 V. The extraction showed a second path as well, since the nb track ran 1 um from the d track over 24 um and took 2.2 fF from d, and the pa track beside dn took 3.7 fF from it.
+
+Three changes were tried on each cause. The figures are for ff_cold and 5.5 V, from the same command, on the schematic (``--schematic``) or the extracted core as stated.
+
+- A dummy of each holder on its diode node, gated in the opposite phase, brought nb from -0.17 to -0.02 V on the schematic but only from -0.24 to -0.20 V on the extracted core, where dn rises 0.1 to 0.3 ns after d has fallen. It was kept because of the last change in this list.
+- Moving the latch node tracks beside d and dn (lp next to d, ln next to dn) brought nb to -0.09 V and kept pa at vhs on the extracted core, with 5.66 V as the largest figure. It also coupled 6.3 fF from lp into d and raised the largest 1.8 V figure from 2.02 to 2.08 V, so it was dropped.
+- One more channel track, with nb on the top track and a vss track between dn and the diode tracks, brought nb to -0.07 V (5.57 V on XM10) and kept pa at vhs on the extracted core. This was kept. Redrawn without the dummies, the same layout let nb fall to -0.17 V at the step of pb (5.67 V on XM10). The dummies work there through their gate wiring beside nb as much as through their channels.
+- Shortening the latch NMOS from 0.42/4 to 0.42/1 brought ln from -0.21 to -0.13 V on the schematic. At 1/0.5 ln reached -0.045 V on the schematic and -0.04 V on the extracted core, and this was kept. The extracted shifter then takes 3.74 ns on the rise and 4.22 ns on the fall at ss_cold and 3.0 V (edge bench, nominal devices), where the fall took 4.60 ns before. The rise is slower because lp can only rise once ln has fallen, from 1.25 to 1.54 ns there on the schematic.
+- The faster flip let the re-armed branch charge ca under XM1 so quickly that a_nn was lifted to 5.80 V through the gate of XM1 (schematic). XM1 and XM7 at 0.42 um brought it to 5.64 V and were dropped. The a_nn inverter at 4/2 instead of 1/0.42 keeps a_nn within 0.05 V of its rails on the extracted core, and this was kept.
+
+After these changes the stress figures on the extracted core are 5.64, 5.63 and 5.65 V for gate-source, gate-drain and drain-source. The first two come from the holders XMngk and XMpgk of tusk_buffer. The third is set by XM1 and XM21, which see pa at vhs against ca, which the steering side kicks to -0.15 V as d falls. The diode and latch nodes keep a residue, nb -0.07 V, ln -0.04 V and lp 0.04 V over vhs, so the rows whose limit equals the rail still fail on them. The dummy can act only after dn rises, so the first 50 to 90 mV of the holder's step on nb remain, and the residue on ln scales with the on-resistance of the latch NMOS, so a smaller one needs a wider device and a slower rise.

@@ -41,12 +41,14 @@ device M19 nfet_g5v0d10v5 0.42 0.5 1 up
 device M20 nfet_g5v0d10v5 0.42 0.5 1 up
 device M21 nfet_g5v0d10v5 1 0.5 1 up
 device M22 nfet_g5v0d10v5 1 0.5 1 up
-device M23 pfet_g5v0d10v5 1 0.5 1 up
-device M24 nfet_g5v0d10v5 0.42 0.5 1 down
+device M23 pfet_g5v0d10v5 4 0.5 1 up
+device M24 nfet_g5v0d10v5 2 0.5 1 down
+device M25 nfet_g5v0d10v5 0.42 0.5 1 up
+device M26 nfet_g5v0d10v5 0.42 0.5 1 up
 
-device R1 nfet_g5v0d10v5 0.42 4 1 up
+device R1 nfet_g5v0d10v5 1 0.5 1 up
 device R2 pfet_g5v0d10v5 0.42 4 1 down
-device R3 nfet_g5v0d10v5 0.42 4 1 up
+device R3 nfet_g5v0d10v5 1 0.5 1 up
 device R4 pfet_g5v0d10v5 0.42 4 1 down
 
 device inp pfet_g5v0d10v5 2 0.5 1 up
@@ -85,8 +87,8 @@ set gap 200
 set split 1000
 set pitch 700
 set row1 0
-set channel1 [expr {$row1 + [tallest S1 S2 S4 S5 S6 S7 M1 M5 M6 M7 M11 M12 M19 M20 M21 M22 R1 R3] + 900}]
-set row2 [expr {$channel1 + 13 * $pitch + 500 + [tallest M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4]}]
+set channel1 [expr {$row1 + [tallest S1 S2 S4 S5 S6 S7 M1 M5 M6 M7 M11 M12 M19 M20 M21 M22 M25 M26 R1 R3] + 900}]
+set row2 [expr {$channel1 + 14 * $pitch + 500 + [tallest M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4]}]
 set row3 [expr {$row2 + 800}]
 set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp] + 900}]
 set row4 [expr {$channel2 + 5 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn outn]}]
@@ -97,7 +99,8 @@ place S6 [before S4 $split S6] $row1 1
 place M1 [before S6 $gap M1] $row1 1
 place M21 [before M1 $gap M21] $row1 1
 place M19 [before M21 $gap M19] $row1 1
-place M5 [before M19 $gap M5] $row1 1
+place M26 [before M19 $gap M26] $row1 1
+place M5 [before M26 $gap M5] $row1 1
 place M6 [before M5 $gap M6] $row1 1
 place R1 [before M6 $gap R1] $row1 1
 place S3 [before R1 $split S3] $row1
@@ -106,7 +109,8 @@ place S7 [after S5 $split] $row1
 place M7 [after S7 $gap] $row1
 place M22 [after M7 $gap] $row1
 place M20 [after M22 $gap] $row1
-place M11 [after M20 $gap] $row1
+place M25 [after M20 $gap] $row1
+place M11 [after M25 $gap] $row1
 place M12 [after M11 $gap] $row1
 place R3 [after M12 $gap] $row1
 place S2 [after R3 $split] $row1
@@ -157,25 +161,28 @@ rect nwell {*}[lindex [extent {*}$upper] 0] $bottom [lindex [extent {*}$upper] 1
 # tracks
 set riser_p [expr {[left M17] - 700}]
 set riser_nn [expr {$riser_p - 1000}]
-for {set i 0} {$i < 13} {incr i} { set t($i) [expr {$channel1 + 300 + $i * $pitch}] }
+for {set i 0} {$i < 14} {incr i} { set t($i) [expr {$channel1 + 300 + $i * $pitch}] }
 track nbias nbias $t(0) $west [right S3]
 track ca ca $t(0) [left M21] [right S6]
 track sb sb $t(0) [left S5] [right S7]
 track common common $t(1) [left S3] [right S5]
 track cb cb $t(1) [left S7] [right M22]
 track sa sa $t(2) [left S6] [right S4]
-track nb nb $t(2) [expr {$axis + 400}] [right M12]
-track vss1 vss $t(2) $west [expr {[left M13] + 2000}]
+track vss1 vss $t(2) $west [expr {[left M13] + 4000}]
 track na na $t(3) [left M6] [expr {$axis - 400}]
 track d d $t(4) $west [expr {[right S1] + 600}]
 track vdd vdd $t(5) $west $east
-track pa pa $t(7) [left M13] [right M15]
-track pb pb $t(8) [left M16] [right M14]
-track ln ln $t(9) [left R1] [right R3]
-track lp1 lp $t(10) [left R1] [right R3]
-track a_nn0 a_nn $t(11) [expr {$riser_nn - 400}] [expr {[centre M1] + 600}]
-track a_p0 a_p $t(12) [expr {$riser_p - 400}] [expr {[centre M7] + 600}]
+track pa pa $t(8) [left M13] [right M15]
+track pb pb $t(9) [left M16] [right M14]
+track ln ln $t(10) [left R1] [right R3]
+track lp1 lp $t(11) [left R1] [right R3]
+track a_nn0 a_nn $t(12) [expr {$riser_nn - 400}] [expr {[centre M1] + 600}]
+# The falling edge of d would pull nb below ground beside it, so nb shares a
+# high track with a_nn, and a vss track separates dn from pa and pb.
+track nb nb $t(12) [expr {$axis + 400}] [right M12]
+track a_p0 a_p $t(13) [expr {$riser_p - 400}] [expr {[centre M7] + 600}]
 track dn dn $t(6) [left M19] [expr {[right S1] + 600}]
+track vss7 vss $t(7) $west $east
 
 for {set i 0} {$i < 5} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
 set riser [expr {[centre inp] - 300}]
@@ -204,14 +211,14 @@ for {set x [expr {[left M13] + 600}]} {$x < [left outp] - 400} {incr x 3000} {
     if {min(abs($x - $riser), abs($x - $riser_p), abs($x - $riser_nn)) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
 }
 rect metal3 $west -1100 [expr {$west + 1600}] [expr {$row4 + 1100}] vss
-foreach y [list -300 $t(2) [expr {$row4 + 300}]] {
+foreach y [list -300 $t(2) $t(7) [expr {$row4 + 300}]] {
     rect via3 [expr {$west + 200}] [expr {$y - 160}] [expr {$west + 1400}] [expr {$y + 160}]
 }
 
 # vss: sources of the nmos, gates of the diode resets
 foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn outn} { ring $name s }
 ring pgs d
-gate M13 vss1 [expr {[left M13] + 1700 - [centre M13]}]
+gate M13 vss1 [expr {[left M13] + 3600 - [centre M13]}]
 gate M14 vss0 [expr {([right R3] + [left S2]) / 2 - [centre M14]}]
 
 # vhs: sources of the pmos, the output pmos on a strap of its own
@@ -248,8 +255,11 @@ gate M1 a_nn0
 term M21 s ca 300
 term M21 d pa -300
 gate M21 ln
-term M19 d na -300
-gate M19 dn
+term M19 d na -900
+gate M19 dn 400
+strap na [level M26 middle] {M26 s M26 d} [expr {[inner M26 d] - 300}]
+drop [expr {[inner M26 d] - 300}] [level M26 middle] na
+gate M26 d
 gate M2 pa
 term M2 d pa -300
 gate M3 pa
@@ -271,28 +281,31 @@ gate M7 a_p0
 term M22 s cb -300
 term M22 d pb 300
 gate M22 lp1
-term M20 d nb 300
-gate M20 d
+term M20 d nb 900
+gate M20 d -400
+strap nb [level M25 middle] {M25 s M25 d} [expr {[inner M25 s] - 300}]
+drop [expr {[inner M25 s] - 300}] [level M25 middle] nb
+gate M25 dn
 gate M8 pb
 term M8 d pb 300
 gate M9 pb
 gate M10 pb
 term M10 d nb 300
-gate M11 nb
+gate M11 nb -700
 term M11 d nb 300
 gate M12 nb
 term M12 d lp1 300
-term M14 d pb -1500
+term M14 d pb -2500
 term M15 d pb 300
 
 # outputs of the mirror and the latch
 term M3 d lp1 -1580
 term M9 d ln 1580
-gate R1 ln
+gate R1 ln -800
 term R1 d lp1 300
 gate R2 ln
 term R2 d lp1 300
-gate R3 lp1
+gate R3 lp1 800
 term R3 d ln -300
 gate R4 lp1
 term R4 d ln -300
