@@ -64,3 +64,27 @@ Two drops of one net 0.4 um apart
 ---------------------------------
 
 When the output buffer's predrivers were redrawn with the pull-up stack device next to the NMOS gate, that device's drain and the pull-down's drain both dropped to the ng track, 0.395 um apart. Both decks flagged the pair of via3 and the notch in metal3 between them (via3.2, m3.2), which the script's own check does not see because it compares different nets only. The pull-down's drop now sits at the same x as the stack device's, so the two share one via.
+
+Inverse of d past vdd
+---------------------
+
+At ff_cold and vhs 5.5 V the stress rows of the 1.8 V devices read 2.018 V from gate to source, 2.016 V from gate to drain and 2.024 V from drain to source (extracted core, ``signoff sim signoff/tusk.toml stress --corner ff_cold --at vhs=5.5``). As d rose, its edge coupled through the inverter's gate-drain capacitance and 1.6 fF of wiring into the local inverse dn, and only the 0.84/0.15 PMOS held dn at vdd until the NMOS turned on. dn peaked at 2.024 V, seen by XM2 of tusk_steer from drain to source and by XM5 from gate to drain. The gate-source figure was XM1 with d at -0.038 V after its fall.
+
+A limit equal to vdd can be approached but not met. A node held at a rail crosses it whenever the input of the stage that holds it moves, by about the coupling current times the holding device's on-resistance, and both grow with the device's width. Alone with 25 to 100 fF of load at ff_cold, the kit buffer that drives d takes d 21 to 9 mV above vdd as it starts to fall, and an inverter of 1 to 16 times the minimum size leaves its own output 14 to 25 mV above vdd with no wiring at all (schematic, design-time deck with a 5 ps step). No sizing of the channel brings a device on d or dn to 1.98 V at vdd 1.98 V, and the best figure is about 2.00 V.
+
+The stress bench steps by at most 50 ps, and a node that falls in one or two steps rings by a step in the trapezoidal solution. The -0.038 V of d is such a ringing. With a 10 ps step the same extracted netlist shows d no lower than -1 mV after its fall, while the peak of dn reads 2.038 V instead of 2.024 V (design-time copy of the stress run).
+
+Four times wider inverse of d (kept)
+------------------------------------
+
+XM1 of tusk_steer went from 0.84 to 3.36 um and XM2 from 0.42 to 1.68 um, each still one finger in its old place, so the cell kept its area of 4519 um2. The three figures fell to 2.007, 2.006 and 2.013 V, set by XM5 and XM2 at the rise of d (extracted core, stress bench at ff_cold and 5.5 V), and to 2.013, 2.012 and 2.021 V with a 10 ps step. The figures are the same at vhs 3.0 V. At ss_cold and 3.0 V the falling shifter delay went from 4.60 to 4.26 ns with the faster dn, and the rising one from 2.79 to 2.86 ns with the heavier d (extracted core, ``signoff sim signoff/tusk.toml edge --corner ss_cold --at vhs=3.0 --samples 0`` before and after). Every edge row holds at ff_cold and 5.5 V, over 10 mismatch samples too, and the width error at fs_hot and 3.0 V is 2.04 ns, 2.22 ns at most over 30 mismatch samples (extracted core, the edge bench with ``--samples 10`` and ``signoff sim signoff/tusk.toml width --corner fs_hot --at vhs=3.0``). The 5 V figures at 5.5 V rose by at most 6 mV, to 5.668, 5.735 and 5.825 V.
+
+Eight times wider inverse of d (dropped)
+----------------------------------------
+
+With XM1 at 6.72 um and XM2 at 3.36 um the gate-source and gate-drain figures fell to 2.000 and 1.999 V, but the drain-source figure stayed at 2.013 V, now from dn ringing below ground after the rise of d (extracted core, stress bench at ff_cold and 5.5 V). The taller PMOS made row 1 2.35 um taller, 183 um2 more area, and left a metal3 piece under the minimum area. The change was not kept.
+
+Wiring of d and dn apart (dropped)
+----------------------------------
+
+The drops of dn from the drains of XM1 and XM2 were moved 0.2 and 1.2 um further from the gate drops of d, and the dn track was run past the end of the d track so that the PMOS's drop no longer crosses it. The extracted coupling between d and dn fell from 1.36 to 1.01 fF. The gate-source and gate-drain figures fell to 2.005 and 2.004 V, but the drain-source figure rose to 2.014 V, again from the ringing of dn below ground in the bench's 50 ps step (extracted core, stress bench at ff_cold and 5.5 V). With a 10 ps step the largest figure falls from 2.021 to 2.018 V. The change was not kept, since the row's figure rose.

@@ -11,8 +11,8 @@ proc column {upper lower right {flipped {}}} {
 }
 
 # sizes, from the block schematics
-device S1 pfet_01v8 0.84 0.15 1 up
-device S2 nfet_01v8 0.42 0.15 1 up
+device S1 pfet_01v8 3.36 0.15 1 up
+device S2 nfet_01v8 1.68 0.15 1 up
 device S3 nfet_01v8 10 4 2 up
 device S4 nfet_01v8 1 0.5 1 up
 device S5 nfet_01v8 1 0.5 1 up
