@@ -70,7 +70,7 @@ Inverse of d past vdd
 
 At ff_cold and vhs 5.5 V the stress rows of the 1.8 V devices read 2.018 V from gate to source, 2.016 V from gate to drain and 2.024 V from drain to source (extracted core, ``signoff sim signoff/tusk.toml stress --corner ff_cold --at vhs=5.5``). As d rose, its edge coupled through the inverter's gate-drain capacitance and 1.6 fF of wiring into the local inverse dn, and only the 0.84/0.15 PMOS held dn at vdd until the NMOS turned on. dn peaked at 2.024 V, seen by XM2 of tusk_steer from drain to source and by XM5 from gate to drain. The gate-source figure was XM1 with d at -0.038 V after its fall.
 
-A limit equal to vdd can be approached but not met. A node held at a rail crosses it whenever the input of the stage that holds it moves, by about the coupling current times the holding device's on-resistance, and both grow with the device's width. Alone with 25 to 100 fF of load at ff_cold, the kit buffer that drives d takes d 21 to 9 mV above vdd as it starts to fall, and an inverter of 1 to 16 times the minimum size leaves its own output 14 to 25 mV above vdd with no wiring at all (schematic, design-time deck with a 5 ps step). No sizing of the channel brings a device on d or dn to 1.98 V at vdd 1.98 V, and the best figure is about 2.00 V.
+A limit equal to vdd can be approached but not met. A node held at a rail crosses it whenever the input of the stage that holds it moves, by about the coupling current times the holding device's on-resistance. The device's own coupling grows with its width as its resistance falls, so widening it lowers the crossing only towards a floor. Alone with 25 to 100 fF of load at ff_cold, the kit buffer that drives d takes d 21 to 9 mV above vdd as it starts to fall, and an inverter of 1 to 16 times the minimum size leaves its own output 14 to 25 mV above vdd with no wiring at all (schematic, design-time deck with a 5 ps step). No sizing of the channel brings a device on d or dn to 1.98 V at vdd 1.98 V, and the best figure is about 2.00 V.
 
 The stress bench steps by at most 50 ps, and a node that falls in one or two steps rings by a step in the trapezoidal solution. The -0.038 V of d is such a ringing. With a 10 ps step the same extracted netlist shows d no lower than -1 mV after its fall, while the peak of dn reads 2.038 V instead of 2.024 V (design-time copy of the stress run).
 
