@@ -56,9 +56,7 @@ After a rising edge the newly armed branch charged its cascode drain from ground
 Latch nodes below ground
 ------------------------
 
-The stress bench shows ln and lp falling to about -0.2 V for a fraction of a nanosecond on the edges of d at 5.5 V, so the latch PMOS and the buffer's input inverter see up to 5.7 V from gate to source or drain. The steering side that switches off kicks its cascode drain below ground, and the series device and the new pull-down holder carry the step onto the latch node and the pull-down diode. It is not repaired yet and stays on the open-items list with the stress rows.
-
-At vhs 5.5 V and every corner, the NMOS-gate sense node of tusk_buffer rose to 6.51 V on a falling edge and the PMOS-gate sense node fell to -0.92 V on a rising edge, so the weak sense inverters saw 6.55 V from gate to drain and their drain junctions were forward-biased (schematic, stress bench on the earlier buffer, which reads 6.54 V at ff_cold). The sensed input of each final predriver drove the 20 to 24 um series device next to the output gate. That device was still on while the output gate swung, and its channel coupled the swing into a sense node held only by a 1 to 2 um device. The series pairs now have the sensed device on the rail side and the driver's input next to the output gate, so the sensed channel stays at its rail. At 5.5 V the stress bench now shows the buffer's devices (its input inverter aside, whose gate is the latch node) at 5.54 to 5.60 V from gate to source or drain at every corner, and no sense node more than about 50 mV past a rail, with the edge figures unchanged or faster and the fall charge 0.06 to 0.10 pC lower. The sensed device now turns off into the floating stack node on the edge that sets no timing, which steps that node about 0.5 V past its rail (6.05 V from drain to source on XMngp at ff_cold and 5.5 V). Holders on a_n bring the step to 0.2 V but slow the delays by 0.03 to 0.09 ns (schematic, edge bench at sf_hot, fs_hot, ff_cold and tt), so they were left out.
+The stress bench shows ln and lp falling to about -0.2 V for a fraction of a nanosecond on the edges of d at 5.5 V, so the latch PMOS and the buffer's input inverter see up to 5.7 V from gate to source or drain. The steering side that switches off kicks its cascode drain below ground, and the series device and the new pull-down holder carry the step onto the latch node and the pull-down diode. The entry on diode and latch nodes kicked past the rails, below, gives what was changed and what remains.
 
 Two drops of one net 0.4 um apart
 ---------------------------------
@@ -87,7 +85,7 @@ At ff_cold and vhs 5.5 V the stress rows of the 1.8 V devices read 2.018 V from 
 
 A limit equal to vdd can be approached but not met. A node held at a rail crosses it whenever the input of the stage that holds it moves, by about the coupling current times the holding device's on-resistance. The device's own coupling grows with its width as its resistance falls, so widening it lowers the crossing only towards a floor. Alone with 25 to 100 fF of load at ff_cold, the kit buffer that drives d takes d 21 to 9 mV above vdd as it starts to fall, and an inverter of 1 to 16 times the minimum size leaves its own output 14 to 25 mV above vdd with no wiring at all (schematic, design-time deck with a 5 ps step). No sizing of the channel brings a device on d or dn to 1.98 V at vdd 1.98 V, and the best figure is about 2.00 V.
 
-The stress bench steps by at most 50 ps, and a node that falls in one or two steps rings by a step in the trapezoidal solution. The -0.038 V of d is such a ringing. With a 10 ps step the same extracted netlist shows d no lower than -1 mV after its fall, while the peak of dn reads 2.038 V instead of 2.024 V (design-time copy of the stress run).
+The stress bench steps by at most 50 ps, and a node that falls in one or two steps rings by a step in the trapezoidal solution. The -0.038 V of d is such a ringing. With a 10 ps step the same extracted netlist shows d no lower than -1 mV after its fall, while the peak of dn reads 2.038 V instead of 2.024 V (design-time copy of the stress run). The stress bench now keeps each edge in a 90 ns window stepped at 10 ps at most, and the figures in the entries that follow were taken before that change.
 
 Four times wider inverse of d (kept)
 ------------------------------------
