@@ -28,7 +28,7 @@ Blocks
    * - tusk_regen
      - lp ln vhs vss
      - vhs
-     - Weak cross-coupled inverters of 0.42/4 devices that hold the state while both branches are cut.
+     - Cross-coupled inverters that hold the state while both branches are cut, with 0.42/4 PMOS that lose to the mirror outputs and 1/0.5 NMOS that hold the low node against the mirror's gate steps.
    * - tusk_buffer
      - a a_n out vhs vss
      - vhs
@@ -87,11 +87,11 @@ Nets run on metal4 tracks between the rows and reach the devices on metal3, so e
      - clean
      - 7 devices and 4 ports match
    * - tusk_channel
-     - 4519 um2
+     - 4543 um2
      - clean
-     - 57 devices and 6 ports match
+     - 59 devices and 6 ports match
 
-The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 78.0 by 57.9 um. The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5`` and the same at fs_hot, with ``--schematic`` for the schematic columns).
+The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 77.5 by 58.6 um. The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5 --samples 0`` and the same at fs_hot, with ``--schematic`` for the schematic columns).
 
 .. list-table::
    :header-rows: 1
@@ -112,40 +112,40 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 11.53
      - 11.53
    * - delay, rising, ns
-     - 10.56
-     - 12.57
-     - 7.11
-     - 9.11
+     - 10.82
+     - 13.39
+     - 7.26
+     - 9.46
    * - delay, falling, ns
-     - 10.03
-     - 13.88
-     - 7.68
-     - 10.95
+     - 9.58
+     - 12.48
+     - 7.24
+     - 9.52
    * - shifter delay, rising, ns
-     - 1.07
-     - 2.34
-     - 1.20
-     - 2.71
+     - 1.31
+     - 3.15
+     - 1.37
+     - 3.06
    * - shifter delay, falling, ns
-     - 1.64
-     - 4.53
-     - 1.43
-     - 3.93
+     - 1.30
+     - 3.29
+     - 1.09
+     - 2.73
    * - latch margin, rising, V
-     - 1.70
-     - 1.57
-     - 2.96
-     - 2.45
-   * - latch margin, falling, V
-     - 1.28
-     - 1.17
-     - 2.52
+     - 1.69
      - 1.67
+     - 2.96
+     - 2.78
+   * - latch margin, falling, V
+     - 1.29
+     - 1.27
+     - 2.46
+     - 2.45
    * - charge from vhs during a fall, pC
-     - 2.04
-     - 3.00
-     - 4.03
-     - 6.27
+     - 2.09
+     - 3.19
+     - 4.11
+     - 6.67
 
 .. list-table::
    :header-rows: 1
@@ -166,42 +166,42 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 12.04
      - 12.05
    * - delay, rising, ns
-     - 9.91
-     - 11.89
-     - 7.10
-     - 9.05
+     - 10.16
+     - 12.81
+     - 7.21
+     - 9.43
    * - delay, falling, ns
-     - 11.06
-     - 14.92
-     - 8.14
-     - 11.42
+     - 10.57
+     - 13.58
+     - 7.65
+     - 9.95
    * - shifter delay, rising, ns
-     - 1.24
-     - 2.44
-     - 1.36
-     - 2.77
+     - 1.50
+     - 3.39
+     - 1.49
+     - 3.23
    * - shifter delay, falling, ns
-     - 1.87
-     - 4.81
-     - 1.61
-     - 4.20
+     - 1.47
+     - 3.59
+     - 1.21
+     - 2.91
    * - latch margin, rising, V
-     - 1.45
-     - 1.36
-     - 2.70
-     - 2.32
+     - 1.44
+     - 1.44
+     - 2.69
+     - 2.59
    * - latch margin, falling, V
-     - 1.53
-     - 1.28
-     - 2.75
-     - 1.63
+     - 1.45
+     - 1.51
+     - 2.68
+     - 2.67
    * - charge from vhs during a fall, pC
-     - 1.99
-     - 2.94
-     - 3.99
-     - 6.19
+     - 2.09
+     - 3.13
+     - 4.11
+     - 6.30
 
-The wiring adds 1.9 to 3.9 ns to each delay, most of it in the shifter, whose latch nodes lp and ln carry 36 and 31 fF of extracted capacitance (``signoff extract signoff/tusk_channel.toml tusk_channel``). The series gates a_p and a_nn carry 22 and 18 fF and dn 19 fF. The edges at the row line hardly move, because they are set by the output pair and the 100 pF load. Over all five corners the extracted core meets every edge row of the channel's sign-off (``signoff sim signoff/tusk.toml edge --corner C --at vhs=3.0,5.5`` at each corner). The largest fall time is 15.99 ns and the largest falling delay 14.92 ns, both at fs_hot and 3.0 V, and the largest fall charge is the 6.27 pC of sf_hot at 5.5 V. These figures were taken with the pull-down mirror outputs at 2x their diode (80 uA). On the extracted core the falling shifter delay then reached 5.12 ns at ss_cold and 3.0 V, over the 5 ns budget, because lp and the diode node pb each carry about 30 fF of wiring along the shifter. The pull-down outputs are now 4x (160 uA), which brings it to 4.60 ns there and lowers the largest fall charge to 5.78 pC (extracted core, ``signoff sim signoff/tusk.toml edge`` at every corner). The repaired hand-over makes a stronger pull-down safe, because a branch is no longer cut by the other latch node.
+The wiring adds 2.2 to 3.0 ns to each delay, most of it in the shifter, whose delays more than double. The latch nodes lp and ln carry 39 and 33 fF of extracted wiring, the mirror diodes pa and pb 30 and 29 fF, the series gates a_p and a_nn 22 and 19 fF, and dn 23 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The edges at the row line move by less than 0.3%, because they are set by the output pair and the 100 pF load, and the latch margins by at most 0.18 V. The fall charge rises by about half, by 1.1 pC at 3.0 V and 2.6 pC at 5.5 V. That is the charge of the wiring of the nets that switch in a fall, about 0.45 pF in all, which vhs refills once a cycle. With the capacitors taken out of the extracted netlist, the extracted devices alone draw 4.24 pC at sf_hot and 5.5 V, against 4.11 pC on the schematic (design-time copy of the extracted run at that corner). Over all five corners the extracted core meets every edge row of the channel's sign-off, and the shifter delay stays under 5 ns (``signoff sim signoff/tusk.toml edge --corner C --at vhs=3.0,5.5`` at each corner; the figures are in the README).
 
 Minimum input width
 -------------------
