@@ -29,7 +29,7 @@ With the bias present the same bench gives 8 of 8 at every corner (startup row o
 Crossings
 ---------
 
-``make crossings`` runs the shortest bench of each block once at the crossings that the specification's ranges allow and the sign-off corners leave out, on the schematic: fs at -40 C with vdd 1.62 V (vhs 3.0 and 5.5 V), sf at -40 C with vdd 1.62 V and vhs 5.5 V, and ff at 125 C with vdd 1.62 V (vhs 3.0 and 5.5 V), where the width bench runs 30 mismatch samples. The benches are headroom (bias), edge, stress, width, idle and pulse (channel) and walk (slice). The run below was made before the pull-down mirror outputs went from 80 to 160 uA. The IP holds no resistors or capacitors of the kit, so there is no case of passives against transistors.
+``make crossings`` runs the shortest bench of each block once at the crossings that the specification's ranges allow and the sign-off corners leave out, on the schematic: fs at -40 C with vdd 1.62 V (vhs 3.0 and 5.5 V), sf at -40 C with vdd 1.62 V and vhs 5.5 V, and ff at 125 C with vdd 1.62 V (vhs 3.0 and 5.5 V), where the width bench runs 30 mismatch samples. The benches are headroom (bias), edge, stress, width, idle and pulse (channel) and walk (slice). The run below was made on the repaired core of this session, with the pull-down outputs at 160 uA, the latch NMOS at 1/0.5 and the 10 ps stress windows. The IP holds no resistors or capacitors of the kit, so there is no case of passives against transistors.
 
 .. list-table::
    :header-rows: 1
@@ -47,39 +47,39 @@ Crossings
      - (5.5 V only) 10.19
      - 17.32
    * - largest delay, ns
-     - 8.67
-     - 6.35
-     - 9.77
+     - 8.33
+     - 6.12
+     - 9.68
    * - fall charge at 5.5 V, pC
-     - 3.75
-     - 3.80
-     - 4.08
+     - 4.09
+     - 4.06
+     - 4.20
    * - largest shifter delay, ns
-     - 1.70
-     - 1.48
-     - 1.51
-   * - smallest latch margin, V
      - 1.47
-     - 2.48
-     - 1.40
+     - 1.37
+     - 1.23
+   * - smallest latch margin, V
+     - 1.44
+     - 2.42
+     - 1.36
    * - largest width error, ns
-     - 0.63
-     - 0.22
-     - 0.75 (30 samples)
+     - 0.16
+     - 0.23
+     - 0.33 (30 samples)
    * - peak of a 30 ns pulse, % of vhs
-     - 99.7
+     - 99.6
      - 100.0
-     - 98.4
+     - 98.3
    * - tail current, uA
      - 20.04 to 20.12
      - 20.17
-     - 20.04 to 20.09
+     - 19.96 to 20.29
    * - largest 5 V device voltage at 5.5 V, V
-     - 5.72 (missed)
      - 5.74 (missed)
+     - 5.73 (missed)
      - 5.70 (missed)
 
-Every row is met at every crossing except the three rows of the 5 V devices' stress, which are missed at 5.5 V at the crossings as at the sign-off corners, for the reasons given in the open-items list. The 1.8 V stress rows are met at all three crossings, because vdd is 1.62 V there. Idle current on vhs stays under 0.1 uA.
+Every row is met at every crossing except the three rows of the 5 V devices' stress, which are missed at 5.5 V at the crossings as at the sign-off corners, for the reasons given in the open-items list. The 1.8 V stress rows are met at all three crossings, because vdd is 1.62 V there. Idle current on vhs stays under 0.1 uA. The log is build/runs/crossings.log of that run.
 
 Shifter with drawn wiring
 -------------------------
