@@ -85,3 +85,63 @@ Shifter with drawn wiring
 -------------------------
 
 ``make shifter-wire`` runs the shifter (steer, mirror, latch and the buffer's input stage) with 20 fF more on each latch node at sf_hot and 3.0 V, on the schematic. The shifter delay is 1.38 ns on the rise and 2.08 ns on the fall, and lp settles 1.69 V above and 1.25 V below the buffer's threshold of 1.29 V. Before the repair of the hand-over, the same case took 13.5 ns on the rise (review of the typical slice). This run too was made with the pull-down outputs at 80 uA.
+
+Edge time against high-side supply
+----------------------------------
+
+``make edge-sweep`` runs the edge bench of the extracted core at vhs 3.0, 3.5, 4.0, 4.5, 5.0 and 5.5 V at tt, sf_hot and fs_hot, with nominal devices (``signoff sim -j 2 --out build/runs/edge_sweep --corner tt,sf_hot,fs_hot --at vhs=3.0,3.5,4.0,4.5,5.0,5.5 --samples 0 signoff/tusk.toml edge``). Both edges are taken at all three corners, sf_hot being the worst for the rise and fs_hot for the fall. scripts/plot_edge_sweep.py reads the run's table of values and draws doc/edge_vhs.png, and it stops when a corner or a supply is missing or when a run did not simulate the extracted channel. The 18 runs take about 30 s on two cores. Times are 10 to 90% at the row line, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vhs, V
+     - rise, tt
+     - fall, tt
+     - rise, sf_hot
+     - fall, sf_hot
+     - rise, fs_hot
+     - fall, fs_hot
+   * - 3.0
+     - 15.92
+     - 12.66
+     - 19.21
+     - 14.49
+     - 17.42
+     - 15.99
+   * - 3.5
+     - 14.12
+     - 11.72
+     - 16.92
+     - 13.45
+     - 15.67
+     - 14.55
+   * - 4.0
+     - 12.97
+     - 11.11
+     - 15.40
+     - 12.72
+     - 14.48
+     - 13.59
+   * - 4.5
+     - 12.17
+     - 10.68
+     - 14.32
+     - 12.21
+     - 13.60
+     - 12.93
+   * - 5.0
+     - 11.58
+     - 10.38
+     - 13.51
+     - 11.83
+     - 12.93
+     - 12.43
+   * - 5.5
+     - 11.13
+     - 10.14
+     - 12.88
+     - 11.53
+     - 12.40
+     - 12.06
+
+Every point meets the 60 ns limit and the 40 ns stretch. The rise is the slower edge at every point, by between 0.3 ns (fs_hot, 5.5 V) and 4.7 ns (sf_hot, 3.0 V). The worst rise and fall, at 3.0 V, are the figures of the rise_time and fall_time rows.

@@ -41,3 +41,15 @@ shifter-wire: deps token
 	    'post = "python3 benches/measure.py shifter $$SIGNOFF_DIR"' > $(RUNS_DIR)/shifter/tusk_shifter.toml
 	$(SIM) --out $(RUNS_DIR)/shifter/sim --corner sf_hot --at vhs=3.0 \
 	    $(RUNS_DIR)/shifter/tusk_shifter.toml shifter_wire | tee $(RUNS_DIR)/shifter/shifter_wire.log
+
+# edge bench of the extracted core over the high-side range, at tt and at both skew corners
+EDGE_SWEEP_DIR := $(RUNS_DIR)/edge_sweep
+EDGE_SWEEP_VHS := 3.0,3.5,4.0,4.5,5.0,5.5
+EDGE_SWEEP_CORNERS := tt,sf_hot,fs_hot
+
+.PHONY: edge-sweep
+edge-sweep: deps token layout
+	@mkdir -p $(RUNS_DIR)
+	set -o pipefail; signoff sim -j 2 --out $(EDGE_SWEEP_DIR) --corner $(EDGE_SWEEP_CORNERS) --at vhs=$(EDGE_SWEEP_VHS) \
+	    --samples 0 signoff/tusk.toml edge | tee $(RUNS_DIR)/edge_sweep.log
+	$(PYTHON) scripts/plot_edge_sweep.py $(EDGE_SWEEP_DIR) doc/edge_vhs.png

@@ -1,0 +1,478 @@
+TUSK datasheet
+==============
+
+TUSK is a four-channel row-line driver IP for SKY130 (sky130A). A bidirectional token register on the 1.8 V core supply selects one channel a clock slot, and the selected channel copies its pulse-width pin, at its own polarity, onto its row line. Each channel shifts the 1.8 V drive to a high side of 3.0 to 5.5 V (vhs) with a current-mirror level shifter and an adjustment pair, and drives a row line of 100 pF through 20 ohm. The adjustment pair cuts the conducting branch of the shifter once the output has switched, so an idle channel draws only leakage from vhs.
+
+::
+
+    ibias ──► tusk_bias ── nbias ─────────────────┬──────────┬── ... (four tails)
+                                                  │          │
+    clk rst_n dir tok ─►┌────────────┐ d0 ─► tusk_channel 0 ─► out0 ─ 20 Ω ─ 100 pF
+    pol[3:0] wid[3:0] ─►│ tusk_token │ d1 ─► tusk_channel 1 ─► out1
+              tok_rev ─►│            │ d2 ─► tusk_channel 2 ─► out2
+    tok_out tok_rev_out◄└────────────┘ d3 ─► tusk_channel 3 ─► out3
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - function
+   * - vdd, vss
+     - supply
+     - core
+     - core supply and common ground
+   * - vhs
+     - supply
+     - high side
+     - high-side supply of the four channels
+   * - ibias
+     - in
+     - core
+     - bias current, sunk into the IP
+   * - clk
+     - in
+     - core
+     - slot clock, the token moves on its falling edge
+   * - rst_n
+     - in
+     - core
+     - clears the token register while low, so every row line goes to its idle level
+   * - dir
+     - in
+     - core
+     - direction of the walk, 0 from channel 0 to 3 and 1 from channel 3 to 0
+   * - tok
+     - in
+     - core
+     - token input at the channel 0 end, taken while dir is 0
+   * - tok_rev
+     - in
+     - core
+     - token input at the channel 3 end, taken while dir is 1
+   * - pol[3:0]
+     - in
+     - core
+     - idle level of each row line, 0 for a low idle level and a positive pulse
+   * - wid[3:0]
+     - in
+     - core
+     - pulse gate of each channel, the row line pulses while its channel holds the token and wid is high
+   * - out[3:0]
+     - out
+     - high side
+     - row lines
+   * - tok_out
+     - out
+     - core
+     - register bit of channel 3, to tok of the next slice
+   * - tok_rev_out
+     - out
+     - core
+     - register bit of channel 0, to tok_rev of the previous slice
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+     - unit
+     - note
+   * - vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+     - also the level of every logic input and output
+   * - vhs
+     - 3.0
+     - 5.0
+     - 5.5
+     - V
+     - above vdd once both are up
+   * - temperature
+     - -40
+     - 27
+     - 125
+     - C
+     -
+   * - ibias
+     -
+     - 10
+     -
+     - uA
+     - from a source with real compliance on vdd, a PMOS mirror of 4/4 um devices in the testbenches
+   * - load of each row line
+     -
+     - 100
+     -
+     - pF
+     - through 20 ohm
+   * - pulse width on wid and d
+     - 30
+     -
+     -
+     - ns
+     - see Minimum input pulse width
+
+Function
+--------
+
+While rst_n is low, the token register is cleared and every row line sits at the idle level set by its pol pin. After reset the register moves on each falling edge of clk. With dir at 0, channel 0 takes tok and the token walks from channel 0 to 3. With dir at 1, channel 3 takes tok_rev and the token walks from channel 3 to 0. The drive of channel i is d[i] = pol[i] xor (sel[i] and wid[i]), where sel is the one-hot token register. The selected row line therefore leaves its idle level while its wid pin is high, and the other three hold their idle levels. wid is a gate and is not sampled by clk, so the pulse on the row line is as wide as the wid pulse within the slot, and a glitch on wid reaches the row line of the selected channel.
+
+Slices are chained tok_out to tok of the next slice and tok_rev_out to tok_rev of the previous slice. The controller feeds tok of the first slice and tok_rev of the last. Both token outputs are register bits, so the next slice takes the token one slot after the end channel of this one, and a chain with dir at 1 walks from its last row line down to its first. On a single slice, tok_rev is tied to tok.
+
+The walk bench checks this on the whole slice. The token walks forward with pol[3:0] = 0011 and back with 0101, each wid pin carries a pulse of its own width (100, 150, 200 and 250 ns), and a slot counts as good only when the selected row line pulses at its polarity with its own width and the other three hold their idle levels.
+
+Minimum input pulse width
+-------------------------
+
+A pulse on wid, and so on d, that is shorter than the shifter and buffer can follow leaves a runt on the row line. The latch always ends in the state of d with both shifter branches cut, so the channel's state is safe, but the row line may not reach its level. The minimum width on wid and d is 30 ns. The table gives the peak of the row line in percent of vhs for pulses on d (extracted core, pulse bench of the channel run below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pulse on d
+     - sf_hot, 3.0 V (slowest case)
+     - lowest at the other corners and supplies
+   * - 15 ns
+     - 79.3%
+     - 82.6% (fs_hot, 3.0 V)
+   * - 30 ns
+     - 97.4%
+     - 98.2% (fs_hot, 3.0 V)
+
+Power-up
+--------
+
+Until vdd and ibias are present, a row line follows the power-up state of its latch, which can be either level. Once both are present, the armed shifter branch of each channel whose latch disagrees with its drive flips the latch, and with rst_n held low every row line then goes to its idle level. The supplies may come up in either order.
+
+The startup bench shows this on the whole slice with reset held and every latch seeded against its idle level, once with vdd present from the start (pol[3:0] = 0101) and once with vhs first and vdd and ibias held off for 5 us (pol[3:0] = 1010). The table gives the row lines of the second case at the end of the 5 us without vdd, where each still sits at its seeded level, opposite its idle level (extracted core, startup bench of the slice run below). After vdd and ibias arrive, all 8 row lines reach their idle levels at every corner (startup row below). With both bias currents held at 0, no seeded latch recovers and the bench reads 0 of 8 at every corner (Recorded runs, section Start-up control).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - row 0, V
+     - row 1, V
+     - row 2, V
+     - row 3, V
+   * - tt, 5.0 V
+     - 5.00
+     - 0.00
+     - 5.00
+     - 0.00
+   * - ss_cold, 3.0 V
+     - 3.00
+     - 0.00
+     - 3.00
+     - 0.00
+   * - ff_cold, 5.5 V
+     - 5.50
+     - 0.00
+     - 5.50
+     - 0.00
+   * - sf_hot, 3.0 V
+     - 3.00
+     - 0.00
+     - 3.00
+     - 0.00
+   * - fs_hot, 3.0 V
+     - 3.00
+     - 0.00
+     - 3.00
+     - 0.00
+   * - idle level
+     - 0
+     - vhs
+     - 0
+     - vhs
+
+Results
+-------
+
+Every figure below comes from the benches of the sign-off configuration, run with ``signoff sim`` at the corners, supplies and mismatch samples of each row. The channel run is ``signoff sim -j 2 --out build/runs/datasheet_channel signoff/tusk.toml edge width idle pulse neighbour stress drive headroom`` and the slice run ``signoff sim -j 2 --out build/runs/datasheet_slice signoff/tusk.toml walk startup power``. The corners are tt (27 C, vdd 1.8 V), ss_cold (-40 C, vdd 1.62 V), ff_cold (-40 C, vdd 1.98 V), and sf_hot and fs_hot (125 C, vdd 1.62 V), each at the process corner of its name. A row that gives no supply runs at the corner's own vhs, 5.0 V at tt, 5.5 V at ff_cold and 3.0 V at the others.
+
+Extracted means that tusk_channel and tusk_bias are simulated from their extracted layouts, while the token register and the cells that drive the inputs are the kit's sky130_fd_sc_hd SPICE. signoff labels these runs schematic, because the kit's cells have no layout of the project's. The drawn core's configuration (signoff/tusk_channel.toml) holds the same five edge rows, rise_time to fall_charge, on the same extracted netlists, with DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - result
+     - where
+     - run
+   * - walk_typical, good slots of 8
+     - 8
+     - 8
+     - tt
+     - walk bench, slice run, extracted
+   * - walk_corners, good slots of 8
+     - 8
+     - 8
+     - every corner
+     - walk bench, slice run, extracted
+   * - startup, good outputs of 8
+     - 8
+     - 8
+     - every corner
+     - startup bench, slice run, extracted
+   * - rise_time, 10 to 90%
+     - 60 ns
+     - 19.21 ns
+     - sf_hot, 3.0 V
+     - edge bench, channel run, extracted
+   * - fall_time, 90 to 10%
+     - 60 ns
+     - 15.99 ns
+     - fs_hot, 3.0 V
+     - edge bench, channel run, extracted
+   * - delay_rise, d 50% to row line 50%, 3.0 and 5.5 V
+     - 40 ns
+     - 13.36 ns
+     - sf_hot, 3.0 V
+     - edge bench, channel run, extracted
+   * - delay_fall, 3.0 and 5.5 V
+     - 40 ns
+     - 13.61 ns
+     - fs_hot, 3.0 V
+     - edge bench, channel run, extracted
+   * - fall_charge, charge from vhs during a fall
+     - 10 pC
+     - 6.68 pC
+     - sf_hot, 5.5 V
+     - edge bench, channel run, extracted
+   * - width_error, 200 ns pulse, 30 mismatch samples, 3.0 and 5.5 V
+     - ±8 ns
+     - -0.59 ns
+     - tt, 3.0 V
+     - width bench, channel run, extracted
+   * - width_error_corners, 3.0 and 5.5 V
+     - ±8 ns
+     - -0.94 ns
+     - sf_hot, 3.0 V
+     - width bench, channel run, extracted
+   * - power, 1 MHz, load energy excluded
+     - 0.25 mW
+     - 0.092 mW
+     - tt, 5.0 V
+     - power bench, slice run, extracted
+   * - rise_time_stretch (stretch)
+     - 40 ns
+     - 19.21 ns
+     - sf_hot, 3.0 V
+     - edge bench, channel run, extracted
+   * - idle_high_stretch, vhs current with the output high (stretch)
+     - 2 uA
+     - 0.20 uA
+     - sf_hot, 125 C, 5.5 V
+     - idle bench, channel run, extracted
+   * - idle_low_stretch, vhs current with the output low (stretch)
+     - 2 uA
+     - 0.08 uA
+     - sf_hot, 125 C, 5.5 V
+     - idle bench, channel run, extracted
+   * - model_rise, model against transistors, 3.0 and 5.5 V
+     - ±15%
+     - not yet run
+     -
+     - model bench, model
+   * - logic_bench, failed checks
+     - 0
+     - not yet run
+     -
+     - logic bench, model
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - not yet run
+     -
+     - Icarus reset test
+   * - flow_violations, route violations
+     - 0
+     - not yet run
+     -
+     - flow of tusk_token
+   * - flow_setup_slow, setup slack, 5% derate
+     - 0 ns or more
+     - not yet run
+     - slow
+     - flow of tusk_token
+   * - flow_hold_slow, hold slack, 5% derate
+     - 0 ns or more
+     - not yet run
+     - slow
+     - flow of tusk_token
+   * - flow_setup_fast, setup slack, 5% derate
+     - 0 ns or more
+     - not yet run
+     - fast
+     - flow of tusk_token
+   * - flow_hold_fast, hold slack, 5% derate
+     - 0 ns or more
+     - not yet run
+     - fast
+     - flow of tusk_token
+   * - headroom_tail_high and headroom_tail_low, tail current, 3.0 and 5.5 V
+     - 19 to 21 uA
+     - 20.02 to 20.09 uA
+     - ss_cold
+     - headroom bench, channel run, schematic steer and mirror, extracted bias
+   * - width_error_skew_mismatch, 30 mismatch samples
+     - ±8 ns
+     - 0.98 ns
+     - fs_hot, 3.0 V
+     - width bench, channel run, extracted
+   * - drive_pmos_idsat, output PMOS at vsg 3.0 V
+     - 12 mA or more
+     - 21.9 mA
+     - sf_hot
+     - drive bench, channel run, schematic
+   * - drive_nmos_idsat, output NMOS at vgs 3.0 V
+     - 12 mA or more
+     - 22.4 mA
+     - fs_hot
+     - drive bench, channel run, schematic
+   * - drive_pmos_ron, output PMOS on-resistance
+     - 90 ohm
+     - 49.9 ohm
+     - sf_hot, 3.0 V
+     - drive bench, channel run, schematic
+   * - drive_nmos_ron, output NMOS on-resistance
+     - 90 ohm
+     - 34.8 ohm
+     - fs_hot, 3.0 V
+     - drive bench, channel run, schematic
+   * - min_pulse_swing, peak of a 30 ns pulse on d
+     - 90% of vhs or more
+     - 97.4%
+     - sf_hot, 3.0 V
+     - pulse bench, channel run, extracted
+   * - neighbour_shift_rise, delay shift beside a channel switching 10 ns earlier
+     - ±1 ns
+     - 0.52 ns
+     - ss_cold
+     - neighbour bench, channel run, extracted
+   * - neighbour_shift_fall
+     - ±1 ns
+     - 0.44 ns
+     - ss_cold
+     - neighbour bench, channel run, extracted
+   * - nbias_settle, nbias back within 1 mV after an edge
+     - 200 ns
+     - 80 ns
+     - ss_cold
+     - neighbour bench, channel run, extracted
+   * - stress_lv_vgs, 1.8 V devices, 3.0 and 5.5 V
+     - 1.98 V
+     - 2.01 V, not met
+     - ff_cold, 3.0 V
+     - stress bench, channel run, extracted
+   * - stress_lv_vgd
+     - 1.98 V
+     - 2.01 V, not met
+     - ff_cold, 5.5 V
+     - stress bench, channel run, extracted
+   * - stress_lv_vds
+     - 1.98 V
+     - 2.02 V, not met
+     - ff_cold, 3.0 V
+     - stress bench, channel run, extracted
+   * - stress_hv_vgs, 5 V devices, 3.0 and 5.5 V
+     - 5.5 V
+     - 5.65 V, not met
+     - ss_cold, 5.5 V
+     - stress bench, channel run, extracted
+   * - stress_hv_vgd
+     - 5.5 V
+     - 5.65 V, not met
+     - ff_cold, 5.5 V
+     - stress bench, channel run, extracted
+   * - stress_hv_vds
+     - 5.5 V
+     - 5.65 V, not met
+     - ff_cold, 5.5 V
+     - stress bench, channel run, extracted
+   * - shift_delay_rise, d 50% to lp 50%, 3.0 and 5.5 V
+     - 5 ns
+     - 3.88 ns
+     - ss_cold, 5.5 V
+     - edge bench, channel run, extracted
+   * - shift_delay_fall
+     - 5 ns
+     - 3.86 ns
+     - ss_cold, 3.0 V
+     - edge bench, channel run, extracted
+   * - latch_margin_rise, lp beyond the buffer's threshold, 3.0 and 5.5 V
+     - 0.5 V or more
+     - 1.44 V
+     - fs_hot, 3.0 V
+     - edge bench, channel run, extracted
+   * - latch_margin_fall
+     - 0.5 V or more
+     - 1.27 V
+     - sf_hot, 3.0 V
+     - edge bench, channel run, extracted
+   * - latch_margin_rise_mismatch, 30 mismatch samples
+     - 0.5 V or more
+     - 2.47 V
+     - ff_cold, 5.5 V
+     - edge bench, channel run, extracted
+   * - latch_margin_fall_mismatch, 30 mismatch samples
+     - 0.5 V or more
+     - 2.51 V
+     - ff_cold, 5.5 V
+     - edge bench, channel run, extracted
+
+The rows from headroom_tail_high on are the project's own, from the design reviews. The six stress rows are not met. On the edges of d, d and its local inverse ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. At vhs 5.5 V the holders of the predriver stack nodes in tusk_buffer, and the series devices of tusk_mirror whose cascode drain is kicked below ground as d falls, see up to 5.65 V. The causes and the attempts made are given in Design failures and in the open-items list. The model, logic and flow rows wait for the real-number model, the token register's bench and reset test, and its flow.
+
+Edge time against high-side supply
+----------------------------------
+
+.. image:: edge_vhs.png
+
+The rise and fall times at the row line fall with vhs, because the output pair's gate drive rises with it. The slowest rise is at sf_hot and the slowest fall at fs_hot, both at 3.0 V, with 19.2 and 16.0 ns against the limit of 60 ns. The plot is made by ``make edge-sweep``, which runs the edge bench of the extracted core at tt, sf_hot and fs_hot over vhs 3.0 to 5.5 V in 0.5 V steps (Recorded runs, section Edge time against high-side supply).
+
+Area and layout
+---------------
+
+tusk_channel and tusk_bias are drawn in Magic from the kit's device generators, with a guard ring around each 5 V device and the high-side n-well apart from the vdd well. A slice holds one tusk_bias and four tusk_channel cells. The token register (16 sky130_fd_sc_hd cells) is not counted in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+     - devices
+     - DRC
+     - LVS
+   * - tusk_channel
+     - 77.5 x 58.6 um
+     - 4543.1 um2
+     - 59
+     - clean
+     - match
+   * - tusk_bias
+     - 25.8 x 18.3 um
+     - 472.0 um2
+     - 7
+     - clean
+     - match
+
+The areas are the goals of the drawn core's configuration, and the checks are Magic's and KLayout's DRC decks and Magic and Netgen for LVS (``signoff run signoff/tusk_channel.toml --only drc,lvs,pex,goals``).
+
+The pictures show tusk_channel, with the shifter's NMOS and PMOS rows at the bottom and the buffer above, the output pair at the right edge, and tusk_bias. They are rendered from the GDS of ``make layout`` by ``make layout-png``.
+
+.. image:: tusk_channel_layout.png
+
+.. image:: tusk_bias_layout.png

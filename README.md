@@ -17,6 +17,8 @@ The drive of channel i is d[i] = pol[i] xor (sel[i] and wid[i]), where sel is th
 
 ## Results
 
+The [datasheet](doc/datasheet.rst) gives the ports, operating conditions, results, area and edge time against vhs of the IP.
+
 tusk_channel and tusk_bias are drawn in Magic (layout/, built by `make layout`), and both configurations simulate them from their extracted layouts. The figures below come from the sign-off run of `make test` (`signoff run signoff/tusk.toml`, then `signoff run signoff/tusk_channel.toml`) at the corners tt, ss_cold, ff_cold, sf_hot and fs_hot. Rows marked extracted simulate the extracted channel and bias with the kit's cell SPICE of the synthesised token register. The drive and headroom benches read the blocks' schematics.
 
 | row | limit | worst | where | source |
@@ -55,7 +57,7 @@ The rows from the output PMOS saturation current on are the project's own, from 
 
 Four faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners). Tying the output PMOS's well and source to vdd in the channel's layout script is caught by LVS. Feeding both final predrivers of tusk_buffer from one node changes only the schematic, which the extracted benches no longer read, and sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so these two are missed and listed.
 
-The real-number model, the token register's own bench and reset test, its flow and the datasheet are not built yet. Their rows, and every other open item, are listed with their reasons in `signoff/pending`. Runs kept outside CI (`make crossings`, `make startup-control`, `make shifter-wire`) are recorded in doc/runs.rst.
+The real-number model, the token register's own bench and reset test, and its flow are not built yet. Their rows, and every other open item, are listed with their reasons in `signoff/pending`. Runs kept outside CI (`make crossings`, `make startup-control`, `make shifter-wire`, `make edge-sweep`) are recorded in doc/runs.rst.
 
 ![walk at tt](doc/walk_tt.png)
 
