@@ -1,7 +1,7 @@
 # runs kept outside CI, their results are recorded in doc/
 RUNS_DIR := build/runs
 CROSSING_BENCHES := headroom edge stress width idle pulse walk
-SIM := signoff sim -j 3
+SIM := signoff sim -j 2
 
 .PHONY: crossings startup-control shifter-wire
 
