@@ -5,6 +5,7 @@ WALK_TABLE := build/signoff/tusk.sim.walk/spec/walk/tt/walk.txt
 include mk/token.mk
 include mk/layout.mk
 include mk/runs.mk
+include mk/model.mk
 
 .PHONY: all deps sim test unit signoff pending clean
 

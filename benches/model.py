@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+"""Real-number model of one channel against its transistors, run as a command bench of signoff.
+
+The output pair's DC curves and turn-on delays are measured on the channel in ngspice over a grid
+of vhs, written as the model's parameter include, and the model's edge in Icarus is compared with
+the edge of the same transistors.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, crossing, level_at, transition  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches" / "channel_fixture.sp"
+MODEL = ROOT / "model" / "tusk_channel_rn.sv"
+MODEL_BENCH = ROOT / "model" / "tusk_channel_rn_edge.sv"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DRIVER = "sky130_fd_sc_hd__buf_2"
+
+VHS_GRID = (3.0, 3.5, 4.0, 4.5, 5.0, 5.5)
+DRAIN_STEPS = 40
+ROW_OHM = 20.0
+TURN_ON_SHARE = 0.5
+STEP_NS = 0.1
+
+# stimulus of the edge bench, 50% points of the source's ramps
+EDGE_RISE, EDGE_FALL, EDGE_STOP = 50.5e-9, 350.5e-9, 700e-9
+DELAY_RISE, DELAY_FALL, DELAY_STOP = 20.5e-9, 220.5e-9, 280e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+# tables
+
+def read_columns(path, scale):
+    """Columns of a wrdata table by lower-case name; the first must be scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such table")
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != scale:
+        raise BenchError(f"{path}: the first line is not a header starting with {scale}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unparsed line") from None
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path}:{number}: expected {len(names)} finite numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: {scale} does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    try:
+        return table[name]
+    except KeyError:
+        raise BenchError(f"the table has no column {name}") from None
+
+
+# measurements
+
+def device_curve(table, vhs, pull_up, steps=DRAIN_STEPS):
+    """Output current at full drive on the drain grid k vhs / steps, from a DC sweep of vout.
+
+    The pmos current flows from vhs into out and the nmos current from out to ground, both
+    positive. The curve must fall towards the device's own rail and vanish there.
+    """
+    drain, current = column(table, "v-sweep"), column(table, "i(vout)")
+    grid = np.linspace(0.0, vhs, steps + 1)
+    if abs(drain[0]) > 1e-6 or abs(drain[-1] - vhs) > 1e-6 or len(drain) != steps + 1:
+        raise BenchError(f"the sweep does not run from 0 to {vhs} V in {steps} steps")
+    if np.any(np.abs(drain - grid) > 1e-6):
+        raise BenchError("the sweep points are not on the drain grid")
+    curve = current if pull_up else -current
+    peak = curve[0] if pull_up else curve[-1]
+    rail = curve[-1] if pull_up else curve[0]
+    name = "pmos" if pull_up else "nmos"
+    if peak < 1e-3:
+        raise BenchError(f"the {name} gives {peak * 1e3:.3g} mA at full swing, the channel does not drive")
+    if abs(rail) > 0.01 * peak:
+        raise BenchError(f"the {name} gives {rail * 1e3:.3g} mA at its own rail")
+    slope = np.diff(curve) if pull_up else -np.diff(curve)
+    if np.any(slope > 0.001 * peak):
+        raise BenchError(f"the {name} curve is not monotonic over the drain swing")
+    return curve
+
+
+def turn_on_delay(table, vdd, full_current, rising, start):
+    """Time from d 50% to the row resistor's current reaching TURN_ON_SHARE of the device's DC current.
+
+    The model switches its device on as a step, and the step that carries the same charge as a
+    linear turn-on sits at the middle of the ramp, so the share is one half.
+    """
+    time = column(table, "time")
+    d = column(table, "v(d)")
+    current = (column(table, "v(out)") - column(table, "v(row)")) / ROW_OHM
+    edge = "rise" if rising else "fall"
+    d_edge = crossing(time, d, vdd / 2, edge, start)
+    if rising:
+        on = crossing(time, current, TURN_ON_SHARE * full_current, "rise", d_edge)
+    else:
+        on = crossing(time, current, -TURN_ON_SHARE * full_current, "fall", d_edge)
+    return on - d_edge
+
+
+def edge_figures(table, vhs, vdd=None):
+    """Rise and fall, 10 to 90% of vhs at the row line, and the 50% delays from d."""
+    time, row, d = column(table, "time"), column(table, "v(row)"), column(table, "v(d)")
+    threshold = (vdd if vdd is not None else 1.0) / 2
+    d_rise = crossing(time, d, threshold, "rise")
+    d_fall = crossing(time, d, threshold, "fall", d_rise)
+    return {
+        "rise": transition(time, row, 0.1 * vhs, 0.9 * vhs, "rise", d_rise),
+        "fall": transition(time, row, 0.1 * vhs, 0.9 * vhs, "fall", d_fall),
+        "delay_rise": crossing(time, row, vhs / 2, "rise", d_rise, d_fall) - d_rise,
+        "delay_fall": crossing(time, row, vhs / 2, "fall", d_fall) - d_fall,
+    }
+
+
+def error_pct(model, transistors):
+    if transistors <= 0:
+        raise BenchError("the transistors' edge time is not positive")
+    return (model - transistors) / transistors * 100
+
+
+# decks
+
+def kit_cell(pdk_root, name):
+    """Text of one subcircuit of the kit's standard-cell SPICE."""
+    path = Path(pdk_root) / KIT_CELLS
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words[:1] == [".ends"]:
+                return "\n".join(lines) + "\n"
+    raise BenchError(f"{path}: no subcircuit {name}")
+
+
+def fixture_lines(path=FIXTURE):
+    """The channel fixture, with its schematic includes left out, since the netlist under test comes
+    from signoff, and its other includes made absolute."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            if len(words) != 2:
+                raise BenchError(f"{path}: unparsed include {line!r}")
+            if words[1].startswith("../cells/"):
+                continue
+            line = f".include {(Path(path).parent / words[1]).resolve()}"
+        lines.append(line)
+    return lines
+
+
+def deck(title, environment, body, control):
+    head = [title, f".include {environment['header']}", f".include {environment['netlist']}",
+            ".include driver.spice", *fixture_lines()]
+    return "\n".join(head + body + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                                    "option numdgt=10", *control, ".endc", ".end"]) + "\n"
+
+
+def curves_deck(environment):
+    control = []
+    for vhs in VHS_GRID:
+        for name, level in (("pmos", environment["vdd"]), ("nmos", 0.0)):
+            control += [f"alterparam vhs = {vhs}", f"alterparam drive = {level}", "reset",
+                        f"dc vout 0 {vhs} {vhs / DRAIN_STEPS:.10g}", f"wrdata {name}_{vhs}.txt i(vout)"]
+    return deck("TUSK model bench: DC curves of the output pair at full drive", environment,
+                [".param drive = 0", "vsource dsrc 0 {drive}", "vout out 0 0"], control)
+
+
+def pulse_source(rise, fall):
+    return (f"vsource dsrc 0 pwl(0 0 {rise - 0.5e-9:.6g} 0 {rise + 0.5e-9:.6g} {{vdd}} "
+            f"{fall - 0.5e-9:.6g} {{vdd}} {fall + 0.5e-9:.6g} 0)")
+
+
+def delays_deck(environment):
+    control = []
+    for vhs in VHS_GRID:
+        control += [f"alterparam vhs = {vhs}", "reset", f"tran 0.05n {DELAY_STOP:.6g} 0 0.5n",
+                    f"wrdata delay_{vhs}.txt v(d) v(out) v(row)"]
+    return deck("TUSK model bench: turn-on delays of the output pair", environment,
+                [pulse_source(DELAY_RISE, DELAY_FALL)], ["save v(d) v(out) v(row)", *control])
+
+
+def edge_deck(environment):
+    return deck("TUSK model bench: edge of the transistors", environment,
+                [pulse_source(EDGE_RISE, EDGE_FALL)],
+                ["save v(d) v(row)", f"tran 0.05n {EDGE_STOP:.6g} 0 0.5n", "wrdata edge.txt v(d) v(row)"])
+
+
+def run(command, folder, log):
+    """Run a tool in folder, keep its output in log, and fail on a non-zero exit or an error line."""
+    with open(Path(folder) / log, "w") as output:
+        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = (Path(folder) / log).read_text()
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "error:" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{' '.join(map(str, command))} failed ({result.returncode}): {(bad or ['see ' + log])[0]}")
+
+
+def spice(folder, name, text):
+    (Path(folder) / name).write_text(text)
+    run(["ngspice", "-b", name], folder, name.replace(".sp", ".log"))
+
+
+# model parameters
+
+def params_include(source, curves, delays):
+    """The model's parameter include: curves[vhs] = (pmos, nmos) on the drain grid, delays[vhs] = (rise, fall) in s."""
+    count = len(VHS_GRID)
+    steps = set(np.diff(VHS_GRID).round(9))
+    if len(steps) != 1:
+        raise BenchError("the vhs grid is not evenly spaced")
+    lines = [f"// generated by benches/model.py from {source}, do not edit",
+             f"localparam integer VHS_POINTS = {count};",
+             f"localparam real VHS_FIRST = {VHS_GRID[0]};",
+             f"localparam real VHS_STEP = {steps.pop()};",
+             f"localparam integer DRAIN_STEPS = {DRAIN_STEPS};", ""]
+    for name, which in (("delay_rise_ns", 0), ("delay_fall_ns", 1)):
+        lines += [f"function automatic real {name}(input integer vhs_index);", "  case (vhs_index)"]
+        lines += [f"    {index}: return {delays[vhs][which] * 1e9:.6f};" for index, vhs in enumerate(VHS_GRID)]
+        lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
+    for name, which in (("pmos_point", 0), ("nmos_point", 1)):
+        lines += [f"function automatic real {name}(input integer vhs_index, input integer drain_index);",
+                  "  case (vhs_index)"]
+        for index, vhs in enumerate(VHS_GRID):
+            lines += [f"    {index}: case (drain_index)"]
+            lines += [f"      {point}: return {current:.6e};" for point, current in enumerate(curves[vhs][which])]
+            lines += ["      default: return 0.0;", "    endcase"]
+        lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
+    return "\n".join(lines)
+
+
+def run_model(folder, vhs):
+    """Compile and run the model's edge in Icarus with the include in folder; returns its table."""
+    run(["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp", str(MODEL), str(MODEL_BENCH)], folder, "iverilog.log")
+    run(["vvp", "-n", "model.vvp", f"+vhs={vhs}", "+table=model.txt"], folder, "vvp.log")
+    return read_columns(Path(folder) / "model.txt", "time")
+
+
+# bench
+
+def environment_from(variables):
+    try:
+        return {"folder": Path(variables["SIGNOFF_DIR"]), "header": variables["SIGNOFF_HEADER"],
+                "netlist": variables["SIGNOFF_NETLIST"], "vdd": float(variables["SIGNOFF_VDD"]),
+                "vhs": float(variables["SIGNOFF_VHS"]), "corner": variables["SIGNOFF_CORNER"],
+                "temp": variables["SIGNOFF_TEMP"], "pdk_root": variables["PDK_ROOT"]}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set") from None
+    except ValueError as error:
+        raise BenchError(f"unparsed supply: {error}") from None
+
+
+def measure_channel(environment):
+    """DC curves and turn-on delays over the vhs grid."""
+    folder = environment["folder"]
+    (folder / "driver.spice").write_text(kit_cell(environment["pdk_root"], DRIVER))
+    spice(folder, "curves.sp", curves_deck(environment))
+    spice(folder, "delays.sp", delays_deck(environment))
+    curves, delays = {}, {}
+    for vhs in VHS_GRID:
+        pmos = device_curve(read_columns(folder / f"pmos_{vhs}.txt", "v-sweep"), vhs, True)
+        nmos = device_curve(read_columns(folder / f"nmos_{vhs}.txt", "v-sweep"), vhs, False)
+        table = read_columns(folder / f"delay_{vhs}.txt", "time")
+        rise = turn_on_delay(table, environment["vdd"], pmos[0], True, 0.0)
+        fall = turn_on_delay(table, environment["vdd"], nmos[-1], False, DELAY_RISE + 10e-9)
+        curves[vhs], delays[vhs] = (pmos, nmos), (rise, fall)
+    return curves, delays
+
+
+def main():
+    environment = environment_from(os.environ)
+    vhs, folder = environment["vhs"], environment["folder"]
+    if vhs not in VHS_GRID:
+        raise BenchError(f"vhs {vhs} V is not on the model's grid {VHS_GRID}")
+    source = (f"ngspice runs of tusk_channel at {environment['corner']}, vdd {environment['vdd']} V, "
+              f"{environment['temp']} C, in its run at vhs {vhs} V")
+
+    curves, delays = measure_channel(environment)
+    include = params_include(source, curves, delays)
+    (folder / "tusk_channel_rn_params.svh").write_text(include)
+
+    spice(folder, "edge.sp", edge_deck(environment))
+    transistors = edge_figures(read_columns(folder / "edge.txt", "time"), vhs, environment["vdd"])
+    model = edge_figures(run_model(folder, vhs), vhs)
+
+    pmos, nmos = curves[vhs]
+    figures = {
+        "rise_error_pct": error_pct(model["rise"], transistors["rise"]),
+        "fall_error_pct": error_pct(model["fall"], transistors["fall"]),
+        "pmos_current_ma": pmos[0] * 1e3,
+        "nmos_current_ma": nmos[-1] * 1e3,
+        "delay_rise_ns": delays[vhs][0] * 1e9,
+        "delay_fall_ns": delays[vhs][1] * 1e9,
+        "rise_ns": transistors["rise"] * 1e9,
+        "fall_ns": transistors["fall"] * 1e9,
+        "model_rise_ns": model["rise"] * 1e9,
+        "model_fall_ns": model["fall"] * 1e9,
+        "row_delay_rise_ns": transistors["delay_rise"] * 1e9,
+        "row_delay_fall_ns": transistors["delay_fall"] * 1e9,
+        "model_row_delay_rise_ns": model["delay_rise"] * 1e9,
+        "model_row_delay_fall_ns": model["delay_fall"] * 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
