@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Real-number model of one channel against its transistors, run as a command bench of signoff.
-
-The output pair's DC curves and turn-on delays are measured on the channel in ngspice over a grid
-of vhs, written as the model's parameter include, and the model's edge in Icarus is compared with
-the edge of the same transistors.
-"""
+"""Real-number model of one channel against its transistors, a command bench of signoff."""
 
 import math
 import os

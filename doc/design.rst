@@ -66,6 +66,141 @@ Output buffer
 
 The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. The sense inverter on the NMOS gate trips near ground and the one on the PMOS gate trips near vhs, so each output device is off before the other is released. In each final predriver the sensed input drives the series device on the rail side and the driver's input the one next to the output gate. The opposite order lets the channel of the 20 to 24 um sensed device swing with the output gate while its own gate is held by a 1 to 2 um device, which took the sense nodes to 6.5 V and -0.9 V at vhs 5.5 V. With the sensed device on the rail side, its turn-off on the rising edge of the row line, together with the rise of ndrive, steps the floating stack node past its rail. A holder gated by a_n, which switches before either driver, keeps that node within about 0.2 V of vhs at 5.5 V (stress bench at ff_cold, schematic). A holder gated by the opposite output gate would hold it tighter but opens a path around the break-before-make and raised the fall charge from 3.8 to 5.3 pC. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
 
+Real-number model
+-----------------
+
+model/tusk_channel_rn.sv stands in for one channel in the chip's logic simulations. It steps on each rising edge of tick, whose period is its parameter STEP_NS (0.1 ns by default), and holds its tables and delays in the include tusk_channel_rn_params.svh, one file a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - function
+   * - tick
+     - logic
+     - time step of the model, period STEP_NS
+   * - d
+     - logic
+     - drive of the channel, as d of tusk_channel
+   * - vhs
+     - real
+     - high-side supply in volts, 3.0 to 5.5
+   * - row
+     - real
+     - row line in volts, behind 20 ohm and across 100 pF
+
+Once d has differed from the state of the output pair for the turn-on delay of that edge (delay_rise_ns or delay_fall_ns, rounded to whole ticks), the pair takes the state of d. A pulse on d shorter than the delay is swallowed, where the transistors make a runt, so the minimum input width of the datasheet applies to the model too. The model powers up pulling down with the row line at 0 V.
+
+The row line then charges through the device that is on. With C = 100 pF and R = 20 ohm, the drain of the output pair sits at out = row + R i, and the current i into the line is the PMOS curve I_p(out) while pulling up, or minus the NMOS curve I_n(out) while pulling down. Both curves are taken at full gate drive over the whole drain swing, so the knee of each device is followed and no single current limit or on-resistance is assumed. Each tick is one trapezoidal step:
+
+   row(n+1) = row(n) + dt / (2 C) x (i(n) + i(n+1))
+
+which makes out = row(n) + dt / (2 C) x i(n) + (R + dt / (2 C)) x i(n+1), a straight load line. The tables are linear between their points, so a bisection over the drain grid finds the segment where the load line meets the curve, and the step is solved exactly inside it. While the line rests within 0.1 mV of the rail that it is pulled to, with less than 10 uA flowing, the model stops stepping, which keeps four channels cheap in long runs.
+
+Each curve is tabled at 41 points of out from 0 V to vhs, for vhs from 3.0 to 5.5 V in steps of 0.5 V. Between two of these supplies the model interpolates both tables at the same fraction of vhs, and the delays likewise. Below 3.0 V or above 5.5 V the nearest table is used at the fraction of the actual vhs, which is outside the range that the model was measured for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - ngspice run of the channel, with tusk_bias and the kit buffer on d, at the same corner
+   * - pmos_point
+     - DC sweep of a source on out from 0 V to vhs, with d held at vdd
+   * - nmos_point
+     - the same sweep with d held at 0 V
+   * - delay_rise_ns, delay_fall_ns
+     - transient of the edge bench's fixture with a pulse on d, from d at 50% to the current in the 20 ohm resistor reaching half of the device's DC current at full swing (out at 0 V for the PMOS, at vhs for the NMOS)
+
+The model switches its device on as a step, and a step that carries the same charge as a linear turn-on sits at its middle, which is why the turn-on is taken at half the current. No rise or fall time of the row line enters the model.
+
+The model bench (benches/model.py, a command bench with the bias and the channel as its cells) runs these decks over the supply grid, writes the include into its run folder, compiles the model with Icarus and runs it on the edge bench's stimulus (model/tusk_channel_rn_edge.sv), and simulates the transistors' edge in the same run. It prints rise_error_pct and fall_error_pct, the model's 10 to 90% time less that of the transistors over that of the transistors, beside the DC currents at full swing (pmos_current_ma, nmos_current_ma) and the turn-on delays at the run's vhs, which a change of the output pair moves. ``make model-params`` writes the typical set, model/tusk_channel_rn_params.svh, from the bench's run at tt and 5.0 V.
+
+The table below compares the model with the extracted core (``signoff sim signoff/tusk.toml model --corner C --samples 0`` for each corner). The 50% delays of the row line agree within 0.14 ns at every corner and supply. A model run of the edge stimulus (700 ns in 0.1 ns ticks) takes 0.22 s in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vhs, V
+     - rise, ns
+     - rise error, %
+     - fall, ns
+     - fall error, %
+     - PMOS current, mA
+   * - tt
+     - 3.0
+     - 15.92
+     - -0.22
+     - 12.66
+     - -0.29
+     - 26.2
+   * - tt
+     - 5.5
+     - 11.13
+     - -0.15
+     - 10.15
+     - -0.20
+     - 79.8
+   * - ss_cold
+     - 3.0
+     - 14.85
+     - -0.21
+     - 11.67
+     - -0.27
+     - 26.6
+   * - ss_cold
+     - 5.5
+     - 10.29
+     - -0.15
+     - 9.40
+     - -0.16
+     - 82.8
+   * - ff_cold
+     - 3.0
+     - 13.42
+     - -0.18
+     - 10.80
+     - -0.21
+     - 31.1
+   * - ff_cold
+     - 5.5
+     - 9.77
+     - -0.14
+     - 9.03
+     - -0.19
+     - 91.6
+   * - sf_hot
+     - 3.0
+     - 19.21
+     - -0.22
+     - 14.50
+     - -0.31
+     - 21.9
+   * - sf_hot
+     - 5.5
+     - 12.88
+     - -0.18
+     - 11.53
+     - -0.21
+     - 69.3
+   * - fs_hot
+     - 3.0
+     - 17.42
+     - -0.23
+     - 16.00
+     - -0.32
+     - 25.3
+   * - fs_hot
+     - 5.5
+     - 12.40
+     - -0.18
+     - 12.06
+     - -0.22
+     - 73.9
+
+The planted fault outp_finger_width enters the width of one of five fingers (40 um) where the output PMOS's total of 200 um belongs, in the schematic and in the drawn channel. On a patched copy at sf_hot and 3.0 V the edge bench reads a rise of 84.4 ns against the limit of 60 ns, and the model bench reads pmos_current_ma at 4.36 mA instead of 21.9 mA, with the model's rise still within 0.06% of the transistors' (extracted core, ``signoff sim signoff/tusk.toml edge --corner sf_hot --at vhs=3.0 --samples 0`` and the model bench at the same corner).
+
 Layout
 ------
 
