@@ -30,14 +30,18 @@ EDGE_RISE, EDGE_FALL, EDGE_STOP = 50.5e-9, 350.5e-9, 700e-9
 DELAY_RISE, DELAY_FALL, DELAY_STOP = 20.5e-9, 220.5e-9, 280e-9
 
 
+# lines of a tool's log that void the run, besides those starting with error or fatal
+FAILURE_WORDS = ("error:", "aborted", "timestep too small", "iteration limit")
+
+
 class BenchError(Exception):
     pass
 
 
 # tables
 
-def read_columns(path, scale):
-    """Columns of a wrdata table by lower-case name; the first must be scale."""
+def read_columns(path, scale, until=None):
+    """Columns of a wrdata table by lower-case name; the first must be scale, and reach until if given."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such table")
@@ -61,6 +65,8 @@ def read_columns(path, scale):
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BenchError(f"{path}: {scale} does not increase")
+    if until is not None and data[-1, 0] < until * (1 - 1e-6):
+        raise BenchError(f"{path}: {scale} stops at {data[-1, 0]:.4g}, short of {until:.4g}")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -214,7 +220,8 @@ def run(command, folder, log):
     with open(Path(folder) / log, "w") as output:
         result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = (Path(folder) / log).read_text()
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "error:" in line.lower()]
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in FAILURE_WORDS)]
     if result.returncode != 0 or bad:
         raise BenchError(f"{' '.join(map(str, command))} failed ({result.returncode}): {(bad or ['see ' + log])[0]}")
 
@@ -254,9 +261,12 @@ def params_include(source, curves, delays):
 
 def run_model(folder, vhs):
     """Compile and run the model's edge in Icarus with the include in folder; returns its table."""
-    run(["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp", str(MODEL), str(MODEL_BENCH)], folder, "iverilog.log")
+    timing = {"STEP_NS": STEP_NS, "RISE_NS": EDGE_RISE * 1e9, "FALL_NS": EDGE_FALL * 1e9, "STOP_NS": EDGE_STOP * 1e9}
+    overrides = [f"-Ptusk_channel_rn_edge.{name}={value:.6g}" for name, value in timing.items()]
+    run(["iverilog", "-g2012", "-I", str(folder), *overrides, "-o", "model.vvp", str(MODEL), str(MODEL_BENCH)],
+        folder, "iverilog.log")
     run(["vvp", "-n", "model.vvp", f"+vhs={vhs}", "+table=model.txt"], folder, "vvp.log")
-    return read_columns(Path(folder) / "model.txt", "time")
+    return read_columns(Path(folder) / "model.txt", "time", EDGE_STOP - 2 * STEP_NS * 1e-9)
 
 
 # bench
@@ -283,7 +293,7 @@ def measure_channel(environment):
     for vhs in VHS_GRID:
         pmos = device_curve(read_columns(folder / f"pmos_{vhs}.txt", "v-sweep"), vhs, True)
         nmos = device_curve(read_columns(folder / f"nmos_{vhs}.txt", "v-sweep"), vhs, False)
-        table = read_columns(folder / f"delay_{vhs}.txt", "time")
+        table = read_columns(folder / f"delay_{vhs}.txt", "time", DELAY_STOP)
         rise = turn_on_delay(table, environment["vdd"], pmos[0], True, 0.0)
         fall = turn_on_delay(table, environment["vdd"], nmos[-1], False, DELAY_RISE + 10e-9)
         curves[vhs], delays[vhs] = (pmos, nmos), (rise, fall)
@@ -303,7 +313,7 @@ def main():
     (folder / "tusk_channel_rn_params.svh").write_text(include)
 
     spice(folder, "edge.sp", edge_deck(environment))
-    transistors = edge_figures(read_columns(folder / "edge.txt", "time"), vhs, environment["vdd"])
+    transistors = edge_figures(read_columns(folder / "edge.txt", "time", EDGE_STOP), vhs, environment["vdd"])
     model = edge_figures(run_model(folder, vhs), vhs)
 
     pmos, nmos = curves[vhs]

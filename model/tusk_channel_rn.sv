@@ -108,7 +108,7 @@ module tusk_channel_rn #(
   real current;
 
   always @(posedge tick) begin
-    if (d !== pulling_up && (d === 1'b1 || d === 1'b0)) begin
+    if (d == !pulling_up) begin
       if (waited + 1 >= delay_ticks(d, vhs)) begin
         pulling_up <= d;
         waited <= 0;

@@ -31,7 +31,7 @@ module tusk_channel_rn_edge;
     #(FALL_NS - RISE_NS - 1.0);
     if (row < 0.99 * vhs) $fatal(1, "row line at %.3f V before the fall, vhs %.3f V", row, vhs);
     #1.0 d = 1'b0;
-    #(STOP_NS - FALL_NS - 1.0);
+    #(STOP_NS - FALL_NS);
     if (row > 0.01 * vhs) $fatal(1, "row line at %.3f V at the end", row);
     $fclose(table_file);
     $finish;

@@ -49,6 +49,9 @@ def test_read_columns_garbled_and_missing(tmp_path):
         model.read_columns(tmp_path / "absent.txt", "time")
     with pytest.raises(model.BenchError):
         model.read_columns(good, "v-sweep")
+    assert model.read_columns(good, "time", until=1.0)["time"][-1] == 1.0
+    with pytest.raises(model.BenchError):
+        model.read_columns(good, "time", until=2.0)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time v(row)\n0 0\n1e-9 nan\n")
     with pytest.raises(model.BenchError):
@@ -179,6 +182,8 @@ def test_run_fails_on_exit_and_on_error_lines(tmp_path):
         model.run(["sh", "-c", "exit 3"], tmp_path, "exit.log")
     with pytest.raises(model.BenchError):
         model.run(["sh", "-c", "echo 'Error: no such vector'"], tmp_path, "error.log")
+    with pytest.raises(model.BenchError):
+        model.run(["sh", "-c", "echo 'doAnalyses: TRAN:  Timestep too small'"], tmp_path, "step.log")
 
 
 def test_environment_must_be_complete():
@@ -212,3 +217,12 @@ def test_model_without_parameters_fails(tmp_path):
     (tmp_path / "tusk_channel_rn_params.svh").write_text("localparam integer VHS_POINTS = ;\n")
     with pytest.raises(model.BenchError):
         model.run_model(tmp_path, 3.0)
+
+
+def test_model_holds_through_unknown_and_short_drive(tmp_path):
+    (tmp_path / "tusk_channel_rn_params.svh").write_text(resistor_include(80.0, 30.0, 4.0, 6.0))
+    bench = Path(__file__).resolve().parent / "cases" / "model_hold.sv"
+    model.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", "hold.vvp", str(model.MODEL), str(bench)],
+              tmp_path, "iverilog.log")
+    model.run(["vvp", "-n", "hold.vvp"], tmp_path, "vvp.log")
+    assert "model_hold passed" in (tmp_path / "vvp.log").read_text()
