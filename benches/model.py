@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossing, level_at, transition  # noqa: E402
+from measure import MeasureError, crossing, transition  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "channel_fixture.sp"
@@ -25,7 +25,7 @@ ROW_OHM = 20.0
 TURN_ON_SHARE = 0.5
 STEP_NS = 0.1
 
-# stimulus of the edge bench, 50% points of the source's ramps
+# pulses on d, at the 50% points of the source's ramps: the edge bench's, and a shorter one for the delays
 EDGE_RISE, EDGE_FALL, EDGE_STOP = 50.5e-9, 350.5e-9, 700e-9
 DELAY_RISE, DELAY_FALL, DELAY_STOP = 20.5e-9, 220.5e-9, 280e-9
 
