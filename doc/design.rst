@@ -44,7 +44,7 @@ Blocks
    * - tusk_token
      - clk rst_n dir tok tok_rev pol0..3 wid0..3 d0..3 tok_out tok_rev_out vdd vss
      - vdd
-     - rtl/tusk_token.sv synthesised to 16 sky130_fd_sc_hd cells and converted to SPICE by scripts/verilog_to_spice.py (generated in build/token).
+     - rtl/tusk_token.sv synthesised to 16 sky130_fd_sc_hd cells and written to SPICE from its JSON netlist by scripts/json_to_spice.py (generated in build/token).
 
 Adjustment pair
 ---------------

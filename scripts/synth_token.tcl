@@ -9,9 +9,12 @@ yosys synth -top tusk_token -flatten
 yosys dfflibmap -liberty $lib
 yosys abc -liberty $lib
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-yosys splitnets
 yosys opt_clean -purge
 yosys check -assert
+yosys rename -enumerate
 
 yosys tee -o $out/tusk_token.stat stat -liberty $lib
+yosys write_json $out/tusk_token.json
+
+# gate netlist for the reset test on the kit's cell models
 yosys write_verilog -noattr -noexpr $out/tusk_token.v
