@@ -1,5 +1,5 @@
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set out build/token
+set out [expr {[info exists ::env(TOKEN_OUT)] ? $::env(TOKEN_OUT) : "build/token"}]
 
 yosys read_liberty -lib $lib
 yosys read_slang rtl/tusk_token.sv
