@@ -14,3 +14,11 @@ $(TOKEN_JSON) $(TOKEN_GATES) &: rtl/tusk_token.sv scripts/synth_token.tcl $(TOKE
 
 $(TOKEN_SPICE): $(TOKEN_JSON) scripts/json_to_spice.py $(TOKEN_KIT)
 	python3 scripts/json_to_spice.py --kit $(TOKEN_KIT) -o $@ $<
+
+# the logic and flow benches outside signoff, in build/logic and build/flow
+.PHONY: logic flow
+logic:
+	python3 tb/run.py
+
+flow:
+	python3 flow/run.py
