@@ -212,3 +212,32 @@ Bias current and neighbours
 ---------------------------
 
 The benches feed ibias from a PMOS mirror of 4/4 devices on vdd, so the bias sees a source with a real compliance. Each channel edge dips nbias by a few millivolts, and it settles within 1 mV in 27 to 38 ns. A channel beside one that switches 10 ns earlier moves its delay by less than 0.2 ns (schematic, neighbour bench at every corner). The mirror's reference branch draws another 10 uA from vdd, which the power bench counts.
+
+Token register
+--------------
+
+The register is four falling-edge flip-flops with an asynchronous reset, shifted towards channel 3 while dir is 0 and towards channel 0 while dir is 1. Its gate netlist (16 cells at the typical Liberty) is written to SPICE from Yosys's JSON netlist, with each cell's pins in the order of the kit's cell SPICE and the power pins on vdd and vss.
+
+The logic bench runs the RTL of two registers and four real-number channel models on the rows of the first one in Icarus, at vhs 5.0 V with the model's typical parameters. Its cases are listed below. Every judged slot checks the drive of both registers 100 ns into the slot, where every wid pin is high, and each row line of the first register over the whole slot. The selected row must cross 50% of vhs twice, away from its idle level and back, with its own port's width within 10 ns, and the other rows must stay within 10% of vhs of their idle levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - channels selected, slot by slot
+   * - forward walk, pol 0101
+     - none, 0, 1, 2, 3, none
+   * - reverse walk, pol 1010
+     - none, 3, 2, 1, 0, none
+   * - reset 20 ns into the slot after channel 1, then a new walk
+     - none, 0, 1, none (reset), none, none, 0, 1, 2, 3, none
+   * - dir set to 1 just after the edge that selects channel 2
+     - 0, 1, 2, 1, 0, none
+   * - two chained registers, dir 1
+     - none, 7, 6, 5, 4, 3, 2, 1, 0, none
+   * - two chained registers, dir 0
+     - none, 0 to 7, none
+
+The reset test holds rst_n low from power-up over 16 patterns of pol and wid, releases it, and clocks the register six times without a token in alternating directions. It counts every output bit that is unknown, on the RTL and on the synthesised gate netlist with the kit's functional cell models. A register without reset gives 94 such bits (unit test on tests/cases/).
+
+The flow is the stock sky130hd flow on rtl/tusk_token.sv with two threads, repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, the kit's closest to the ends of the core supply range, with 0.1 ns of setup and hold margin. The clock is the walk's 400 ns slot, which also covers the 1 us slot of the power bench. The SDC derates every cell and net delay by 5% both ways. Port delays count from the falling edge of clk, with a minimum of 0 ns, because a chained slice's tok_out can change as early as its own register's clock. The flow therefore adds hold buffers on the inputs, and the fast hold slack of 0.24 ns is the tightest figure. Each corner is timed in a session of its own on the final database with its SPEF. Layout versus schematic of the flow is not run, because its `make lvs` fails as installed.

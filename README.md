@@ -53,9 +53,25 @@ The drawn cells are DRC clean in Magic's and KLayout's decks and match their sch
 
 The rows from the output PMOS saturation current on are the project's own, from the design reviews: the output pair's drive, the tail current at the headroom corner, the width error with mismatch at its worst corner, the shifter's delays and latch margins (with 30 mismatch samples at ff_cold and 5.5 V), the minimum input width of 30 ns, the neighbour channel's delay shift, and the device stress. The six stress rows are not met: a few tenths of a volt of ringing on the latch nodes, a predriver stack node and the drive of d take the largest device voltages above 1.98 V and 5.5 V. They stay on the open-items list with their causes and attempts.
 
-Four faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners). Tying the output PMOS's well and source to vdd in the channel's layout script is caught by LVS. Feeding both final predrivers of tusk_buffer from one node changes only the schematic, which the extracted benches no longer read, and sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so these two are missed and listed.
+Faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners), and exchanging pol[1] and pol[2] in the drive of the token register's RTL gives 294 failed checks in the logic bench (caught by logic_bench, `signoff sim signoff/tusk.toml logic` on a patched copy). Tying the output PMOS's well and source to vdd in the channel's layout script is caught by LVS. Feeding both final predrivers of tusk_buffer from one node changes only the schematic, which the extracted benches no longer read, and sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so these two are missed and listed.
 
-The real-number model, the token register's own bench and reset test, its flow and the datasheet are not built yet. Their rows, and every other open item, are listed with their reasons in `signoff/pending`. Runs kept outside CI (`make crossings`, `make startup-control`, `make shifter-wire`) are recorded in doc/runs.rst.
+### Token register
+
+The token register's rows are judged at one corner, because a logic simulation and the flow's own slow and fast Liberty corners carry no ngspice corner. The figures come from `signoff sim signoff/tusk.toml logic --corner tt` (9 s) and `signoff sim signoff/tusk.toml flow --corner tt` (53 s for the whole flow and both timing sessions, on two threads).
+
+| row | limit | result | source |
+|---|---|---|---|
+| failed checks of the logic bench | 0 | 0 of 517 | RTL with four real-number channel models, Icarus |
+| unknown output bits after reset | 0 | 0 (RTL), 0 (gate netlist) | Icarus, gate netlist on the kit's cell models |
+| detailed-route violations | 0 | 0 | routed token register, sky130hd flow |
+| setup slack, slow Liberty (ss, 100 C, 1.60 V) | 0 ns or more | 238.43 ns | final database, OpenSTA, 5% derate |
+| hold slack, slow Liberty | 0 ns or more | 0.872 ns | final database, OpenSTA, 5% derate |
+| setup slack, fast Liberty (ff, -40 C, 1.95 V) | 0 ns or more | 239.31 ns | final database, OpenSTA, 5% derate |
+| hold slack, fast Liberty | 0 ns or more | 0.244 ns | final database, OpenSTA, 5% derate |
+
+The logic bench (tb/tusk_token_tb.sv) walks the token forward with pol 0101 and in reverse with pol 1010 while each wid pin pulses with its own width (100, 150, 200 and 250 ns) in 400 ns slots. It also resets the register 20 ns into a slot of a walk, changes dir at a slot boundary, and chains two registers in both directions, where dir = 1 must select channels 7 down to 0. A slot is judged on the row lines of the channel models and on the drive of both registers. The flow constrains clk at a 400 ns slot, the walk's, which also covers the 1 us slot of the power bench.
+
+The datasheet is not built yet. Its item, and every other open item, are listed with their reasons in `signoff/pending`. Runs kept outside CI (`make crossings`, `make startup-control`, `make shifter-wire`) are recorded in doc/runs.rst.
 
 ![walk at tt](doc/walk_tt.png)
 
@@ -72,7 +88,7 @@ make test    # unit tests, the open-items list, the layouts, and both sign-off r
 
 Both install the Python packages of `requirements.txt` with pip. `make test` is what CI runs (`.ci/run`).
 
-The project needs these tools on the machine: ngspice 45, Yosys (with read_slang), Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, `signoff/pending`, which CI prints.
+The project needs these tools on the machine: ngspice 45, Yosys (with read_slang), Icarus Verilog (iverilog and vvp), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -81,9 +97,11 @@ The project needs these tools on the machine: ngspice 45, Yosys (with read_slang
 | cells/ | one hand-written SPICE subcircuit a block, with the reason for each size beside the device |
 | layout/ | Magic Tcl scripts of the drawn cells and their shared drawing procedures |
 | rtl/ | the token register in SystemVerilog |
+| tb/ | the token register's self-checking bench and reset test, and `run.py`, which runs both in Icarus |
+| flow/ | the sky130hd flow of the token register: configuration, SDC, and `run.py`, which runs the flow and times it |
 | benches/ | plain ngspice decks, and `measure.py`, which turns their tables into figures |
 | signoff/ | the sign-off configurations (models and the drawn core), the locked limits and the open-items list |
 | scripts/ | token synthesis, the gate netlist converter, the walk plot and the layout renderer |
-| tests/ | unit tests of the measurements and the converter, and the planted faults |
-| mk/ | make rules for the token register, the layouts and the runs kept outside CI |
+| tests/ | unit tests of the measurements, the converter and the logic and flow figures, test inputs in tests/cases/, and the planted faults |
+| mk/ | make rules for the token register (with `make logic` and `make flow`), the layouts and the runs kept outside CI |
 | doc/ | design review, design notes, failures, recorded runs and layout pictures |
