@@ -23,14 +23,15 @@ class MeasureError(Exception):
 
 # tables
 
-def read_table(path):
+def read_table(path, scale="time", until=None):
+    """Columns of a wrdata table by lower-case name; the first must be scale, and reach until if given."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
     lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the first line is not a header starting with time")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: the first line is not a header starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -45,10 +46,11 @@ def read_table(path):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     data = np.array(rows)
-    table = {name.lower(): data[:, column] for column, name in enumerate(names)}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return table
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
+    if until is not None and data[-1, 0] < until * (1 - 1e-6):
+        raise MeasureError(f"{path}: {scale} stops at {data[-1, 0]:.4g}, short of {until:.4g}")
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def column(table, name):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossing, transition  # noqa: E402
+from measure import MeasureError, crossing, read_table, transition  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "channel_fixture.sp"
@@ -42,32 +42,10 @@ class BenchError(Exception):
 
 def read_columns(path, scale, until=None):
     """Columns of a wrdata table by lower-case name; the first must be scale, and reach until if given."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such table")
-    lines = path.read_text().split("\n")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != scale:
-        raise BenchError(f"{path}: the first line is not a header starting with {scale}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unparsed line") from None
-        if len(values) != len(names) or not all(map(math.isfinite, values)):
-            raise BenchError(f"{path}:{number}: expected {len(names)} finite numbers")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: {scale} does not increase")
-    if until is not None and data[-1, 0] < until * (1 - 1e-6):
-        raise BenchError(f"{path}: {scale} stops at {data[-1, 0]:.4g}, short of {until:.4g}")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    try:
+        return read_table(path, scale, until)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def column(table, name):
