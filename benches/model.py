@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Real-number model of one channel against its transistors, a command bench of signoff."""
 
-import math
 import os
 import subprocess
 import sys
