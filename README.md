@@ -27,13 +27,14 @@ tusk_channel and tusk_bias are drawn in Magic (layout/, built by `make layout`),
 | startup, good outputs of 8 | 8 | 8 | every corner | extracted, startup bench |
 | rise time, 10 to 90% | 60 ns | 19.2 ns | sf_hot, 3.0 V | extracted, edge bench |
 | fall time, 90 to 10% | 60 ns | 16.0 ns | fs_hot, 3.0 V | extracted, edge bench |
-| delay, rising | 40 ns | 12.6 ns | sf_hot, 3.0 V | extracted, edge bench |
-| delay, falling | 40 ns | 14.2 ns | fs_hot, 3.0 V | extracted, edge bench |
-| charge from vhs during a fall | 10 pC | 5.78 pC | sf_hot, 5.5 V | extracted, edge bench |
-| width error, 200 ns pulse, 30 mismatch samples | ±8 ns | 1.22 ns | tt | extracted, width bench |
-| width error at every corner | ±8 ns | 2.28 ns | fs_hot, 3.0 V | extracted, width bench |
-| supply power, 1 MHz, load energy excluded | 0.25 mW | 0.089 mW | tt, 5.0 V | extracted, power bench |
+| delay, rising | 40 ns | 13.4 ns | sf_hot, 3.0 V | extracted, edge bench |
+| delay, falling | 40 ns | 13.6 ns | fs_hot, 3.0 V | extracted, edge bench |
+| charge from vhs during a fall | 10 pC | 6.68 pC | sf_hot, 5.5 V | extracted, edge bench |
+| width error, 200 ns pulse, 30 mismatch samples | ±8 ns | -0.59 ns | tt, 3.0 V | extracted, width bench |
+| width error at every corner | ±8 ns | -0.94 ns | sf_hot, 3.0 V | extracted, width bench |
+| supply power, 1 MHz, load energy excluded | 0.25 mW | 0.092 mW | tt, 5.0 V | extracted, power bench |
 | rise time (stretch) | 40 ns | 19.2 ns | sf_hot, 3.0 V | extracted, edge bench |
+| rise time of the real-number model against the transistors | ±15% | -0.23% (fall -0.32%) | fs_hot, 3.0 V | model against extracted, model bench |
 | idle current on vhs, output high (stretch) | 2 uA | 0.20 uA | sf_hot, 125 C, 5.5 V | extracted, idle bench |
 | idle current on vhs, output low (stretch) | 2 uA | 0.08 uA | sf_hot, 125 C, 5.5 V | extracted, idle bench |
 | output PMOS saturation current, 3.0 V | 12 mA or more | 21.9 mA | sf_hot | schematic, drive bench |
@@ -41,21 +42,21 @@ tusk_channel and tusk_bias are drawn in Magic (layout/, built by `make layout`),
 | output PMOS on-resistance, 3.0 V | 90 ohm | 49.9 ohm | sf_hot | schematic, drive bench |
 | output NMOS on-resistance, 3.0 V | 90 ohm | 34.8 ohm | fs_hot | schematic, drive bench |
 | tail current with its branch conducting | 19 to 21 uA | 20.02 to 20.09 uA | ss_cold, 3.0 and 5.5 V | schematic, headroom bench |
-| width error with mismatch at the worst corner, 30 samples | ±8 ns | 2.46 ns | fs_hot, 3.0 V | extracted, width bench |
-| shifter delay, rising | 5 ns | 3.27 ns | ss_cold, 5.5 V | extracted, edge bench |
-| shifter delay, falling | 5 ns | 4.60 ns | ss_cold, 3.0 V | extracted, edge bench |
+| width error with mismatch at the worst corner, 30 samples | ±8 ns | 0.98 ns | fs_hot, 3.0 V | extracted, width bench |
+| shifter delay, rising | 5 ns | 3.88 ns | ss_cold, 5.5 V | extracted, edge bench |
+| shifter delay, falling | 5 ns | 3.86 ns | ss_cold, 3.0 V | extracted, edge bench |
 | latch margin after each edge, also 30 samples at ff_cold 5.5 V | 0.5 V or more | 1.27 V | sf_hot, 3.0 V | extracted, edge bench |
-| peak of a 30 ns pulse on d | 90% of vhs or more | 98.0% | sf_hot, 3.0 V | extracted, pulse bench |
-| delay shift beside a channel switching 10 ns earlier | ±1 ns | 0.58 ns | ss_cold | extracted, neighbour bench |
+| peak of a 30 ns pulse on d | 90% of vhs or more | 97.4% | sf_hot, 3.0 V | extracted, pulse bench |
+| delay shift beside a channel switching 10 ns earlier | ±1 ns | 0.52 ns | ss_cold | extracted, neighbour bench |
 | nbias settling to 1 mV after an edge | 200 ns | 80 ns | ss_cold | extracted, neighbour bench |
 | largest voltage on a 1.8 V device | 1.98 V | 2.02 V, not met | ff_cold | extracted, stress bench |
-| largest voltage on a 5 V device | 5.5 V | 5.82 V, not met | ff_cold, 5.5 V | extracted, stress bench |
+| largest voltage on a 5 V device | 5.5 V | 5.65 V, not met | ss_cold and ff_cold, 5.5 V | extracted, stress bench |
 
-The drawn cells are DRC clean in Magic's and KLayout's decks and match their schematics in LVS: tusk_channel has 57 devices on 4519 um2 and tusk_bias 7 devices on 472 um2 (goals of `signoff/tusk_channel.toml`). The layouts are shown in doc/tusk_channel_layout.png and doc/tusk_bias_layout.png, and doc/design.rst compares the edge figures on the schematic and on the extracted core.
+The drawn cells are DRC clean in Magic's and KLayout's decks and match their schematics in LVS: tusk_channel has 59 devices on 4543 um2 and tusk_bias 7 devices on 472 um2 (goals of `signoff/tusk_channel.toml`). The layouts are shown in doc/tusk_channel_layout.png and doc/tusk_bias_layout.png, and doc/design.rst compares the edge figures on the schematic and on the extracted core.
 
-The rows from the output PMOS saturation current on are the project's own, from the design reviews: the output pair's drive, the tail current at the headroom corner, the width error with mismatch at its worst corner, the shifter's delays and latch margins (with 30 mismatch samples at ff_cold and 5.5 V), the minimum input width of 30 ns, the neighbour channel's delay shift, and the device stress. The six stress rows are not met: a few tenths of a volt of ringing on the latch nodes, a predriver stack node and the drive of d take the largest device voltages above 1.98 V and 5.5 V. They stay on the open-items list with their causes and attempts.
+The rows from the output PMOS saturation current on are the project's own, from the design reviews: the output pair's drive, the tail current at the headroom corner, the width error with mismatch at its worst corner, the shifter's delays and latch margins (with 30 mismatch samples at ff_cold and 5.5 V), the minimum input width of 30 ns, the neighbour channel's delay shift, and the device stress. The six stress rows are not met. Nodes that sit at a rail are kicked past it on the edges of d, by 20 to 40 mV on the local inverse of d and by 0.15 to 0.19 V on the buffer's predriver stack nodes and the steering side's cascode drain, so the largest device voltages reach 2.02 V and 5.65 V against limits equal to the supplies. The repairs and attempts so far took the 5 V figure down from 5.82 V; the rows stay on the open-items list with their causes and attempts.
 
-Faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners), and exchanging pol[1] and pol[2] in the drive of the token register's RTL gives 294 failed checks in the logic bench (caught by logic_bench, `signoff sim signoff/tusk.toml logic` on a patched copy). Tying the output PMOS's well and source to vdd in the channel's layout script is caught by LVS. Feeding both final predrivers of tusk_buffer from one node changes only the schematic, which the extracted benches no longer read, and sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so these two are missed and listed.
+Faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners), and exchanging pol[1] and pol[2] in the drive of the token register's RTL gives 294 failed checks in the logic bench (caught by logic_bench, `signoff sim signoff/tusk.toml logic` on a patched copy). Tying the output PMOS's well and source to vdd in the channel's layout script is caught by LVS. Entering one finger's width of the output PMOS where its total belongs, in the schematic and the layout script, takes the rise at sf_hot and 3.0 V to 84.4 ns (caught by rise_time) and the model's PMOS current there from 21.9 to 4.36 mA (model bench on a patched copy). Feeding both final predrivers of tusk_buffer from one node changes only the schematic, which the extracted benches no longer read, and sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so these two are missed and listed.
 
 ### Token register
 
