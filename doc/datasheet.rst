@@ -284,44 +284,44 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - idle bench, channel run, extracted
    * - model_rise, model against transistors, 3.0 and 5.5 V
      - ±15%
-     - not yet run
-     -
-     - model bench, model
+     - -0.23% (fall -0.32%)
+     - fs_hot, 3.0 V
+     - model bench, ``signoff sim signoff/tusk.toml model`` at each corner, model against extracted
    * - logic_bench, failed checks
      - 0
-     - not yet run
-     -
-     - logic bench, model
+     - 0 of 517
+     - tt, no corners
+     - logic bench, ``signoff sim signoff/tusk.toml logic``, RTL with four models
    * - logic_reset, unknown outputs after reset
      - 0
-     - not yet run
-     -
-     - Icarus reset test
+     - 0 (RTL), 0 (gate netlist)
+     - tt, no corners
+     - Icarus reset test, same run
    * - flow_violations, route violations
      - 0
-     - not yet run
-     -
-     - flow of tusk_token
+     - 0
+     - tt, no corners
+     - flow of tusk_token, ``signoff sim signoff/tusk.toml flow``
    * - flow_setup_slow, setup slack, 5% derate
      - 0 ns or more
-     - not yet run
-     - slow
-     - flow of tusk_token
+     - 238.43 ns
+     - slow Liberty
+     - flow of tusk_token, same run
    * - flow_hold_slow, hold slack, 5% derate
      - 0 ns or more
-     - not yet run
-     - slow
-     - flow of tusk_token
+     - 0.872 ns
+     - slow Liberty
+     - flow of tusk_token, same run
    * - flow_setup_fast, setup slack, 5% derate
      - 0 ns or more
-     - not yet run
-     - fast
-     - flow of tusk_token
+     - 239.31 ns
+     - fast Liberty
+     - flow of tusk_token, same run
    * - flow_hold_fast, hold slack, 5% derate
      - 0 ns or more
-     - not yet run
-     - fast
-     - flow of tusk_token
+     - 0.244 ns
+     - fast Liberty
+     - flow of tusk_token, same run
    * - headroom_tail_high and headroom_tail_low, tail current, 3.0 and 5.5 V
      - 19 to 21 uA
      - 20.02 to 20.09 uA
@@ -433,7 +433,7 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - ff_cold, 5.5 V
      - edge bench, channel run, extracted
 
-The rows from headroom_tail_high on are the project's own, from the design reviews. The six stress rows are not met. On the edges of d, d and its local inverse ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. At vhs 5.5 V the holders of the predriver stack nodes in tusk_buffer, and the series devices of tusk_mirror whose cascode drain is kicked below ground as d falls, see up to 5.65 V. The causes and the attempts made are given in Design failures and in the open-items list. The model, logic and flow rows wait for the real-number model, the token register's bench and reset test, and its flow.
+The rows from headroom_tail_high on are the project's own, from the design reviews. The six stress rows are not met. On the edges of d, d and its local inverse ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. At vhs 5.5 V the holders of the predriver stack nodes in tusk_buffer, and the series devices of tusk_mirror whose cascode drain is kicked below ground as d falls, see up to 5.65 V. The causes and the attempts made are given in Design failures and in the open-items list.
 
 Edge time against high-side supply
 ----------------------------------
