@@ -101,3 +101,8 @@ Wiring of d and dn apart (dropped)
 ----------------------------------
 
 The drops of dn from the drains of XM1 and XM2 were moved 0.2 and 1.2 um further from the gate drops of d, and the dn track was run past the end of the d track so that the PMOS's drop no longer crosses it. The extracted coupling between d and dn fell from 1.36 to 1.01 fF. The gate-source and gate-drain figures fell to 2.005 and 2.004 V, but the drain-source figure rose to 2.014 V, again from the ringing of dn below ground in the bench's 50 ps step (extracted core, stress bench at ff_cold and 5.5 V). With a 10 ps step the largest figure falls from 2.021 to 2.018 V. The change was not kept, since the row's figure rose.
+
+Layout fault refused by the script's own check
+----------------------------------------------
+
+The planted layout fault strapped the output PMOS's sources and well ring to the vdd track in place of the vhs track. After the mirror's diode nodes got a track of their own, the vdd track lies lower in the channel, and the slipped straps crossed the metal3 drops of dn, nb, lp and ln. The script's spacing check then stopped the build, so the fault was no catch for LVS (CI run of this session, error under faults of `signoff run signoff/tusk_channel.toml`). The slip is now the output PMOS's gate dropped to the ng track in place of the pg track, which draws clean and is caught by LVS (`signoff run signoff/tusk_channel.toml --only faults`).

@@ -56,7 +56,7 @@ The drawn cells are DRC clean in Magic's and KLayout's decks and match their sch
 
 The rows from the output PMOS saturation current on are the project's own, from the design reviews: the output pair's drive, the tail current at the headroom corner, the width error with mismatch at its worst corner, the shifter's delays and latch margins (with 30 mismatch samples at ff_cold and 5.5 V), the minimum input width of 30 ns, the neighbour channel's delay shift, and the device stress. The six stress rows are not met. Nodes that sit at a rail are kicked past it on the edges of d, by 20 to 40 mV on the local inverse of d and by 0.15 to 0.19 V on the buffer's predriver stack nodes and the steering side's cascode drain, so the largest device voltages reach 2.02 V and 5.65 V against limits equal to the supplies. The repairs and attempts so far took the 5 V figure down from 5.82 V; the rows stay on the open-items list with their causes and attempts.
 
-Faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners), and exchanging pol[1] and pol[2] in the drive of the token register's RTL gives 294 failed checks in the logic bench (caught by logic_bench, `signoff sim signoff/tusk.toml logic` on a patched copy). Tying the output PMOS's well and source to vdd in the channel's layout script is caught by LVS. Entering one finger's width of the output PMOS where its total belongs, in the schematic and the layout script, takes the rise at sf_hot and 3.0 V to 84.4 ns (caught by rise_time) and the model's PMOS current there from 21.9 to 4.36 mA (model bench on a patched copy). Feeding both final predrivers of tusk_buffer from one node changes only the schematic, which the extracted benches no longer read, and sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so these two are missed and listed.
+Faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners), and exchanging pol[1] and pol[2] in the drive of the token register's RTL gives 294 failed checks in the logic bench (caught by logic_bench, `signoff sim signoff/tusk.toml logic` on a patched copy). Dropping the output PMOS's gate to the ng track in place of the pg track in the channel's layout script is caught by LVS. Entering one finger's width of the output PMOS where its total belongs, in the schematic and the layout script, takes the rise at sf_hot and 3.0 V to 84.4 ns (caught by rise_time) and the model's PMOS current there from 21.9 to 4.36 mA (model bench on a patched copy). Feeding both final predrivers of tusk_buffer from one node changes only the schematic, which the extracted benches no longer read, and sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so these two are missed and listed.
 
 ### Token register
 
