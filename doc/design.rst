@@ -53,7 +53,7 @@ Each branch has two series devices in parallel between its cascode drain and its
 
 When lp rises, the series device of the newly armed branch B charges its cascode drain from ground to about 4 V through the idle mirror diode. Its pull-down output would then discharge lp against the weak latch. A 0.42/0.5 device on each pull-down diode, gated by d or dn from the steering side, holds the diode of the branch whose steering side is off at ground, so the re-arm charge cannot reach the latch node.
 
-The shifter delay, d 50% to lp 50%, is held to the 5 ns of the delay budget in each direction, and the latch node must settle at least 0.5 V beyond the buffer's input threshold after each edge (rows shift_delay_rise, shift_delay_fall, latch_margin_rise and latch_margin_fall at every corner, with 30 mismatch samples at ff_cold and 5.5 V). The threshold is taken in the same transient from a spare copy of the input inverter whose input is ramped up and back down after the pulse, as the mean of the two crossings. A DC sweep gave the same level within 0.1 mV over the 30 mismatch samples of ``signoff sim signoff/tusk.toml edge --corner ff_cold --at vhs=5.5`` (extracted core), but needed gmin stepping at every point of every sample. With 20 fF more on each latch node, the shifter alone takes 1.67 ns on the rise and 1.65 ns on the fall at sf_hot and 3.0 V, and lp settles 1.70 V above and 1.29 V below the threshold (schematic, ``make shifter-wire``, with the latch NMOS at 1/0.5 as described below). The same deck took 13.5 ns on the rise before the repair, in the review of the typical slice.
+The shifter delay, d 50% to lp 50%, is held to the 5 ns of the delay budget in each direction, and the latch node must settle at least 0.5 V beyond the buffer's input threshold after each edge (rows shift_delay_rise, shift_delay_fall, latch_margin_rise and latch_margin_fall at every corner, with 30 mismatch samples at ff_cold and 5.5 V). The threshold is taken in the same transient from a spare copy of the input inverter whose input is ramped up and back down after the pulse, as the mean of the two crossings. A DC sweep gave the same level within 0.1 mV over the 30 mismatch samples of ``signoff sim signoff/tusk.toml edge --corner ff_cold --at vhs=5.5`` (extracted core), but needed gmin stepping at every point of every sample. With 20 fF more on each latch node, the shifter alone takes 1.71 ns on the rise and 1.61 ns on the fall at sf_hot and 3.0 V, and lp settles 1.70 V above and 1.29 V below the threshold (schematic, ``make shifter-wire``, with the latch NMOS at 1/0.5 as described below). The same deck took 13.5 ns on the rise before the repair, in the review of the typical slice.
 
 While a branch is cut, the steering drain on its armed side floats up towards vdd less the cascode's subthreshold gate-source voltage, and the next edge of d kicks it higher through the steering device. In the review of the typical slice it reached about 1.68 V at sf_hot with vdd 1.62 V, above vdd, and 1.94 V at ff, 125 C and vdd 1.98 V (schematic, the review's probed copies of the benches). The stress bench of the sign-off configuration shows the same node peaking at 1.60 V at sf_hot and 1.89 V at ff, 125 C and vdd 1.98 V, both at vhs 5.5 V (schematic, `signoff sim signoff/tusk.toml stress`, the second with `--corner ff_cold --at temp=125`). Either way the drain is far above the 1.2 V that the plan aimed at and comes within 0.1 V of vdd or of the 1.98 V rating, so the design does not rely on it staying below vdd. The stress rows hold every 1.8 V device to 1.98 V instead. Holding the drain lower would need microamps in the armed branch.
 

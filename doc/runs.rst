@@ -84,7 +84,7 @@ Every row is met at every crossing except the three rows of the 5 V devices' str
 Shifter with drawn wiring
 -------------------------
 
-``make shifter-wire`` runs the shifter (steer, mirror, latch and the buffer's input stage) with 20 fF more on each latch node at sf_hot and 3.0 V, on the schematic. The shifter delay is 1.38 ns on the rise and 2.08 ns on the fall, and lp settles 1.69 V above and 1.25 V below the buffer's threshold of 1.29 V. Before the repair of the hand-over, the same case took 13.5 ns on the rise (review of the typical slice). This run too was made with the pull-down outputs at 80 uA.
+``make shifter-wire`` runs the shifter (steer, mirror, latch and the buffer's input stage) with 20 fF more on each latch node at sf_hot and 3.0 V, on the schematic. On the core of this session (pull-down outputs at 160 uA, latch NMOS at 1/0.5, the wider inverse of d) the shifter delay is 1.71 ns on the rise and 1.61 ns on the fall, and lp settles 1.70 V above and 1.29 V below the buffer's threshold of 1.29 V. Before the repair of the hand-over, the same case took 13.5 ns on the rise (review of the typical slice).
 
 Edge time against high-side supply
 ----------------------------------
