@@ -74,7 +74,7 @@ The token register's rows are judged at one corner, because a logic simulation a
 
 The logic bench (tb/tusk_token_tb.sv) walks the token forward with pol 0101 and in reverse with pol 1010 while each wid pin pulses with its own width (100, 150, 200 and 250 ns) in 400 ns slots. It also resets the register 20 ns into a slot of a walk, changes dir at a slot boundary, and chains two registers in both directions, where dir = 1 must select channels 7 down to 0. A slot is judged on the row lines of the channel models and on the drive of both registers. The flow constrains clk at a 400 ns slot, the walk's, which also covers the 1 us slot of the power bench.
 
-Every open item is listed with its reason in `signoff/pending`. Runs kept outside CI (`make crossings`, `make startup-control`, `make shifter-wire`, `make edge-sweep`) are recorded in doc/runs.rst.
+Every open item is listed with its reason in `signoff/pending`. With the release bars (`signoff run --release`), signoff/tusk_channel.toml passes, and signoff/tusk.toml ends SIGNOFF FAIL on exactly those items: the six stress rows and the two missed faults. Runs kept outside CI (`make crossings`, `make startup-control`, `make shifter-wire`, `make edge-sweep`) are recorded in doc/runs.rst.
 
 ![walk at tt](doc/walk_tt.png)
 
