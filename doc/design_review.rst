@@ -105,7 +105,7 @@ The slice as it first landed, with every row met on the schematic at the five co
    * - T1
      - At vhs 5.5 V the sense nodes of tusk_buffer were kicked past the rails on every edge (ng_n to 6.51 V, pg_n to -0.92 V), because the 20 to 24 um late-input devices sat next to the output gates and coupled into nodes held by 1 to 2 um devices. The armed steering drain also rose to about vdd.
      - serious
-     - The sensed input now drives the rail side of each predriver pair, and a holder on a_n keeps the stack node near its rail. The design notes give the steering drain's real level.
+     - The sensed input now drives the rail side of each predriver pair, and a holder on a_n keeps the stack node near its rail. The design notes give the steering drain's real level. The smaller kicks that remain were cut further: dummies of the pull-down holders and a track of its own for nb, latch NMOS of 1/0.5, a 4/2 inverter for a_nn, and a four times wider inverse of d. The largest device voltages are 2.02 V and 5.65 V, from nodes at a rail kicked 20 mV to 0.19 V past it, and the stress rows stay unmet with three recorded attempts each.
      - Stress bench at every corner and at vhs 3.0 and 5.5 V: largest gate-source, gate-drain and drain-source voltage of the 1.8 V and the 5 V devices against 1.98 V and 5.5 V (rows stress_lv_* and stress_hv_*, with the misses listed in the open items).
    * - T2
      - With 20 fF more on each latch node the shifter took 13.5 ns on the rise at sf_hot and 3.0 V, because the series device was cut by ln before lp had risen. After the cut, re-arming the other cascode drain fired the idle mirror, and at ff_cold and 5.5 V lp stalled 0.2 V above the buffer's threshold, with a margin near zero under mismatch.
