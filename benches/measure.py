@@ -2,7 +2,7 @@
 """Figures of the TUSK benches, read from the tables that the decks write with wrdata.
 
 Usage: measure.py BENCH FOLDER. Prints one "name = value" line a figure and exits non-zero
-when a figure cannot be measured. The stress bench reads the run's netlist and rawfile instead
+when a figure cannot be measured. The stress bench reads the run's netlist and rawfiles instead
 of a table.
 """
 
@@ -364,6 +364,7 @@ class Device:
     drain: str
     gate: str
     source: str
+    body: str
 
 
 def netlist_lines(path, kit=None, title=True, depth=0):
@@ -465,7 +466,7 @@ def mos_devices(lines, within):
                 rating = next((rating for rating, pattern in RATINGS if pattern.match(model)), None)
                 if rating is None:
                     raise MeasureError(f"device {prefix}{name}: no rating known for {model}")
-                yield Device(prefix + name, model, rating, *(net(node) for node in nodes[:3]))
+                yield Device(prefix + name, model, rating, *(net(node) for node in nodes))
             elif name[0] == "x":
                 if model not in subcircuits:
                     raise MeasureError(f"instance {prefix}{name}: no subcircuit {model}")
@@ -488,13 +489,17 @@ def mos_devices(lines, within):
 # rawfiles
 
 def read_rawfile(path):
-    """Node voltages of an ascii ngspice rawfile with one real plot, by node name, and its time."""
+    """Node voltages of an ngspice rawfile, ascii or binary, with one real plot, by node name, and its time."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such rawfile")
-    header, found, body = path.read_text().partition("\nValues:\n")
-    if not found:
-        raise MeasureError(f"{path}: no values, or not an ascii rawfile")
+    content = path.read_bytes()
+    marks = [(content.find(mark), mark) for mark in (b"\nValues:\n", b"\nBinary:\n")]
+    marks = [(place, mark) for place, mark in marks if place >= 0]
+    if not marks:
+        raise MeasureError(f"{path}: no values")
+    place, mark = min(marks)
+    header, body, binary = content[:place].decode("latin-1"), content[place + len(mark):], mark == b"\nBinary:\n"
     fields, variables, listing = {}, [], False
     for line in header.split("\n"):
         if listing:
@@ -515,63 +520,139 @@ def read_rawfile(path):
         raise MeasureError(f"{path}: expected {count} real variables, found {len(variables)}")
     if variables[0] != ("time", "time"):
         raise MeasureError(f"{path}: the first variable is not time")
-    words = body.split()
-    if points < 2 or len(words) != points * (count + 1):
-        raise MeasureError(f"{path}: expected {points} points of {count} values")
-    try:
-        data = np.array(words, dtype=float).reshape(points, count + 1)
-    except ValueError:
-        raise MeasureError(f"{path}: unparsed value") from None
-    if np.any(data[:, 0] != np.arange(points)) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: garbled values")
-    time = data[:, 1]
+    if points < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    if binary:
+        if len(body) != points * count * 8:
+            raise MeasureError(f"{path}: {len(body)} bytes of values, expected {points} points of {count} doubles")
+        data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    else:
+        words = body.split()
+        if len(words) != points * (count + 1):
+            raise MeasureError(f"{path}: expected {points} points of {count} values")
+        try:
+            data = np.array(words, dtype=float).reshape(points, count + 1)
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed value") from None
+        if np.any(data[:, 0] != np.arange(points)):
+            raise MeasureError(f"{path}: garbled point numbers")
+        data = data[:, 1:]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     voltages = {}
-    for column, (name, kind) in enumerate(variables[1:], 2):
+    for column, (name, kind) in enumerate(variables[1:], 1):
         if kind == "voltage":
             voltages[re.sub(r"^v\((.*)\)$", r"\1", name)] = data[:, column]
     return time, voltages
 
 
-def read_rawfiles(paths):
-    """Node voltages of several ascii rawfiles of the same nodes, one after the other in time."""
-    windows = [read_rawfile(path) for path in paths]
-    if not windows:
-        raise MeasureError("no rawfile given")
-    names = set(windows[0][1])
-    for path, (time, voltages) in zip(paths, windows):
-        if set(voltages) != names:
-            raise MeasureError(f"{path}: its nodes differ from those of {paths[0]}")
-    time = np.concatenate([window[0] for window in windows])
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the rawfiles overlap in time or are out of order")
-    return time, {name: np.concatenate([window[1][name] for window in windows]) for name in names}
+# stress
+
+PAIRS = {"vgs": ("gate", "source"), "vgd": ("gate", "drain"), "vds": ("drain", "source"), "vgb": ("gate", "body")}
+PEAK_PAIRS = {"lv": ("vgs", "vgd", "vds"), "hv": ("vgs", "vgd", "vds")}
+SETTLED_PAIRS = {"lv": ("vgs", "vgd", "vds", "vgb"), "hv": ("vgs", "vgd")}
 
 
-def stress_figures(devices, time, voltages):
-    """Largest |vgs|, |vgd| and |vds| over the run for each rating, with the device that sets it."""
-    def voltage(node):
-        if node == "0":
-            return np.zeros_like(time)
-        try:
-            return voltages[node]
-        except KeyError:
-            raise MeasureError(f"the rawfile has no node {node}") from None
+def node_voltage(voltages, node, like):
+    if node == "0":
+        return np.zeros_like(like)
+    try:
+        return voltages[node]
+    except KeyError:
+        raise MeasureError(f"the rawfile has no node {node}") from None
 
+
+def stress_figures(devices, time, voltages, pairs=PEAK_PAIRS, within=None):
+    """Largest |voltage| between each pair of terminals for each rating, over the samples where within is set
+    (all if None), as {rating_pair_max: (volts, device, time)}."""
+    chosen = np.ones(len(time), bool) if within is None else np.asarray(within, bool)
+    if not chosen.any():
+        raise MeasureError("no sample to judge")
     worst = {}
     for device in devices:
-        drain, gate, source = map(voltage, (device.drain, device.gate, device.source))
-        for pair, difference in (("vgs", gate - source), ("vgd", gate - drain), ("vds", drain - source)):
-            index = int(np.argmax(np.abs(difference)))
+        for pair in pairs.get(device.rating, ()):
+            first, second = (node_voltage(voltages, getattr(device, terminal), time) for terminal in PAIRS[pair])
+            difference = np.where(chosen, np.abs(first - second), -np.inf)
+            index = int(np.argmax(difference))
             key = f"{device.rating}_{pair}_max"
-            if key not in worst or abs(difference[index]) > worst[key][0]:
-                worst[key] = (float(abs(difference[index])), device.name, float(time[index]))
-    keys = [f"{rating}_{pair}_max" for rating, _ in RATINGS for pair in ("vgs", "vgd", "vds")]
+            if key not in worst or difference[index] > worst[key][0]:
+                worst[key] = (float(difference[index]), device.name, float(time[index]))
+    keys = [f"{rating}_{pair}_max" for rating, names in pairs.items() for pair in names]
     missing = [key for key in keys if key not in worst]
     if missing:
         raise MeasureError(f"no device for {', '.join(missing)}")
-    return {key: worst[key][0] for key in keys}, {key: worst[key][1:] for key in keys}
+    return {key: worst[key] for key in keys}
+
+
+def edges_of_d(time, voltages):
+    """Rising and falling 50% crossings of d, against vdd at the end of the run."""
+    vdd = level_at(time, node_voltage(voltages, "vdd", time), time[-1])
+    d = node_voltage(voltages, "d", time)
+    return crossings(time, d, vdd / 2, "rise"), crossings(time, d, vdd / 2, "fall")
+
+
+def peak_figures(devices, windows):
+    """Largest of the stress figures over the edge windows, {name: (time, voltages)} with name rise or fall.
+
+    Each window must hold exactly its own edge of d, and its row line must start at the level that d
+    held, since a window opens from the operating point of that level.
+    """
+    if sorted(windows) != ["fall", "rise"]:
+        raise MeasureError(f"edge windows {', '.join(sorted(windows))}, expected rise and fall")
+    worst = {}
+    for name, (time, voltages) in windows.items():
+        rises, falls = edges_of_d(time, voltages)
+        if (len(rises), len(falls)) != ((1, 0) if name == "rise" else (0, 1)):
+            raise MeasureError(f"the {name} window holds {len(rises)} rising and {len(falls)} falling edges of d")
+        vhs = level_at(time, node_voltage(voltages, "vhs", time), time[0])
+        start = vhs if name == "fall" else 0.0
+        if abs(node_voltage(voltages, "row", time)[0] - start) > 0.1 * vhs:
+            raise MeasureError(f"the row line does not open the {name} window at {start:.3g} V")
+        for key, (value, device, when) in stress_figures(devices, time, voltages).items():
+            if key not in worst or value > worst[key][0]:
+                worst[key] = (value, device, f"{when * 1e9:.2f} ns into the {name} window")
+    return worst
+
+
+def settled_intervals(time, voltages, delay=20e-9, guard=2e-9):
+    """From delay after each edge of d to guard before the next one, or to the end of the run.
+
+    The guard keeps the start of the next edge, which moves d before its 50% crossing, out of the
+    interval. Both levels of d must be held, and every interval must hold samples.
+    """
+    rises, falls = edges_of_d(time, voltages)
+    if not rises or not falls:
+        raise MeasureError(f"the settled run has {len(rises)} rising and {len(falls)} falling edges of d, both are needed")
+    edges = sorted(rises + falls)
+    intervals = []
+    for number, edge in enumerate(edges):
+        stop = edges[number + 1] - guard if number + 1 < len(edges) else time[-1]
+        inside = (time >= edge + delay) & (time <= stop)
+        if not inside.any():
+            raise MeasureError(f"no settled interval after the edge of d at {edge * 1e9:.1f} ns")
+        intervals.append((edge + delay, stop))
+    return intervals
+
+
+def settled_figures(devices, time, voltages, decimals=4):
+    """Stress figures over the settled intervals, with the largest of each rating's judged pairs:
+    every pair of terminals of the 1.8 V devices and the gate of the 5 V devices.
+
+    A settled device between a rail and ground sees exactly that rail, which is also the limit, so
+    the figures are rounded to 0.1 mV, coarser than what the settled run resolves.
+    """
+    within = np.zeros(len(time), bool)
+    for start, stop in settled_intervals(time, voltages):
+        within |= (time >= start) & (time <= stop)
+    found = stress_figures(devices, time, voltages, SETTLED_PAIRS, within)
+    worst = {f"settled_{key}": (round(value, decimals), device, f"{when * 1e6:.3f} us")
+             for key, (value, device, when) in found.items()}
+    for name, rating in (("settled_lv_max", "lv"), ("settled_hv_gate_max", "hv")):
+        worst[name] = max((worst[f"settled_{rating}_{pair}_max"] for pair in SETTLED_PAIRS[rating]), key=lambda entry: entry[0])
+    return worst
 
 
 # command line
@@ -604,10 +685,11 @@ def main(argv=None):
     folder = Path(args.folder)
     if args.bench == "stress":
         devices = mos_devices(netlist_lines(folder / "run.sp", os.environ.get("PDK_ROOT")), STRESS_BLOCKS)
-        figures, worst = stress_figures(devices, *read_rawfiles([folder / f"stress_{edge}.raw" for edge in ("rise", "fall")]))
-        for name, (device, when) in worst.items():
-            print(f"{name} worst: {device} at {when * 1e9:.2f} ns")
-        for name, value in figures.items():
+        worst = peak_figures(devices, {edge: read_rawfile(folder / f"stress_{edge}.raw") for edge in ("rise", "fall")})
+        worst.update(settled_figures(devices, *read_rawfile(folder / "stress_settled.raw")))
+        for name, (value, device, where) in worst.items():
+            print(f"{name} worst: {device} at {where}")
+        for name, (value, device, where) in worst.items():
             print(f"{name} = {value:.6g}")
         return
     table = read_table(folder / f"{args.bench}.txt")

@@ -1,18 +1,35 @@
-TUSK stress bench: terminal voltages of every device of one channel and the bias over the edge stimulus
+TUSK stress bench: terminal voltages of every device of one channel and the bias, on the edges of d and settled
 .include channel_fixture.sp
 
-vsource dsrc 0 pwl(0 0 50n 0 51n {vdd} 350n {vdd} 351n 0)
+* d starts at high x vdd, steps at edge and steps back 30 us later
+.param high = 0
+.param edge = 10n
+vsource dsrc 0 pwl(0 {high*vdd} {edge} {high*vdd} {edge+1n} {(1-high)*vdd} {edge+30u} {(1-high)*vdd} {edge+30.001u} {high*vdd})
 
 .control
 set num_threads=1
-set filetype=ascii
+set filetype=binary
 
-* every node, read against the simulated netlist by measure.py
-* A peak on a fast node lasts tens of ps, so each edge is kept in a 90 ns
-* window stepped at 10 ps at most. A 50 ps step missed up to 15 mV of a peak.
-tran 0.01n 130n 40n 0.01n
+* edge windows
+* Each edge starts from the operating point of the level before it, which is where the settled
+* run below ends up, and is stepped at 10 ps at most. A 50 ps step missed up to 15 mV of a peak.
+tran 0.01n 90n 0 0.01n
 write stress_rise.raw
-tran 0.01n 430n 340n 0.01n
+
+alterparam high = 1
+reset
+tran 0.01n 90n 0 0.01n
 write stress_fall.raw
+
+* settled run
+* At ff, 125 C and vdd 1.98 V the armed steering drain creeps up to its DC level for about
+* 20 us after an edge, so each level of d is held for 30 us. The tighter reltol solves a node
+* at a rail to about 20 uV, against 2 mV at the default, because the rows' limits equal the rails.
+alterparam high = 0
+alterparam edge = 1u
+reset
+option reltol=1e-5
+tran 1n 61u 0 10n
+write stress_settled.raw
 .endc
 .end
