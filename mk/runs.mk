@@ -6,7 +6,9 @@ SIM := signoff sim -j 2
 .PHONY: crossings startup-control shifter-wire
 
 # corner name, process corner borrowed for the models, temperature, vdd, vhs values
-CROSSINGS := fs_cold,fs_hot,-40,1.62,3.0,5.5 sf_cold,sf_hot,-40,1.62,5.5 ff_hot,ff_cold,125,1.62,3.0,5.5
+# (make crossings CROSSINGS=... runs some of them)
+CROSSINGS := fs_cold,fs_hot,-40,1.62,3.0,5.5 sf_cold,sf_hot,-40,1.62,5.5 ff_hot,ff_cold,125,1.62,3.0,5.5 \
+    ff_hot_high_vdd,ff_cold,125,1.98,5.5
 
 crossings: deps token
 	@mkdir -p $(RUNS_DIR)
@@ -53,3 +55,17 @@ edge-sweep: deps token layout
 	set -o pipefail; signoff sim -j 2 --out $(EDGE_SWEEP_DIR) --corner $(EDGE_SWEEP_CORNERS) --at vhs=$(EDGE_SWEEP_VHS) \
 	    --samples 0 signoff/tusk.toml edge | tee $(RUNS_DIR)/edge_sweep.log
 	$(PYTHON) scripts/plot_edge_sweep.py $(EDGE_SWEEP_DIR) doc/edge_vhs.png
+
+# edge bench of the drawn core with the kit's RC extraction, beside the sign-off's
+# capacitance-only extraction at the same corners
+EDGE_RC_DIR := $(RUNS_DIR)/edge_rc
+EDGE_RC_AT := --corner sf_hot,fs_hot --at vhs=3.0 --samples 0
+
+.PHONY: edge-rc
+edge-rc: deps layout
+	@mkdir -p $(EDGE_RC_DIR)
+	sed -e 's/^\[library\]$$/&\nparasitics = "rc"/' signoff/tusk_channel.toml > $(EDGE_RC_DIR)/tusk_channel_rc.toml
+	grep -q '^parasitics = "rc"' $(EDGE_RC_DIR)/tusk_channel_rc.toml
+	signoff validate $(EDGE_RC_DIR)/tusk_channel_rc.toml
+	set -o pipefail; $(SIM) --out $(EDGE_RC_DIR)/rc $(EDGE_RC_AT) $(EDGE_RC_DIR)/tusk_channel_rc.toml edge | tee $(EDGE_RC_DIR)/rc.log
+	set -o pipefail; $(SIM) --out $(EDGE_RC_DIR)/c $(EDGE_RC_AT) signoff/tusk_channel.toml edge | tee $(EDGE_RC_DIR)/c.log
