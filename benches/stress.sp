@@ -11,8 +11,8 @@ set num_threads=1
 set filetype=binary
 
 * edge windows
-* Each edge starts from the operating point of the level before it, which is where the settled
-* run below ends up, and is stepped at 10 ps at most. A 50 ps step missed up to 15 mV of a peak.
+* Each edge starts from the operating point of the level before it, the state that the channel
+* settles to, and is stepped at 10 ps at most. A 50 ps step missed up to 15 mV of a peak.
 tran 0.01n 90n 0 0.01n
 write stress_rise.raw
 
@@ -23,8 +23,8 @@ write stress_fall.raw
 
 * settled run
 * At ff, 125 C and vdd 1.98 V the armed steering drain creeps up to its DC level for about
-* 20 us after an edge, so each level of d is held for 30 us. The tighter reltol solves a node
-* at a rail to about 20 uV, against 2 mV at the default, because the rows' limits equal the rails.
+* 20 us after an edge, so each level of d is held for 30 us. reltol 1e-5 solves a node at a rail
+* to about 20 uV (2 mV at the default), since the settled rows' limits equal the rails.
 alterparam high = 0
 alterparam edge = 1u
 reset

@@ -372,36 +372,46 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - 80 ns
      - ss_cold
      - neighbour bench, channel run, extracted
-   * - stress_lv_vgs, 1.8 V devices, 3.0 and 5.5 V
+   * - stress_lv_vgs, 1.8 V devices on an edge of d, 3.0 and 5.5 V
      - 1.98 V
      - 2.01 V, not met
      - ff_cold, 3.0 V
-     - stress bench, channel run, extracted
+     - stress bench, stress run, extracted
    * - stress_lv_vgd
      - 1.98 V
      - 2.01 V, not met
      - ff_cold, 5.5 V
-     - stress bench, channel run, extracted
+     - stress bench, stress run, extracted
    * - stress_lv_vds
      - 1.98 V
      - 2.02 V, not met
      - ff_cold, 3.0 V
-     - stress bench, channel run, extracted
-   * - stress_hv_vgs, 5 V devices, 3.0 and 5.5 V
+     - stress bench, stress run, extracted
+   * - stress_hv_vgs, 5 V devices on an edge of d, 3.0 and 5.5 V
      - 5.5 V
-     - 5.65 V, not met
-     - ss_cold, 5.5 V
-     - stress bench, channel run, extracted
+     - 5.76 V, not met
+     - sf_hot, 5.5 V
+     - stress bench, stress run, extracted
    * - stress_hv_vgd
      - 5.5 V
      - 5.65 V, not met
      - ff_cold, 5.5 V
-     - stress bench, channel run, extracted
+     - stress bench, stress run, extracted
    * - stress_hv_vds
      - 5.5 V
-     - 5.65 V, not met
-     - ff_cold, 5.5 V
-     - stress bench, channel run, extracted
+     - 5.77 V, not met
+     - sf_hot, 5.5 V
+     - stress bench, stress run, extracted
+   * - stress_settled_lv, 1.8 V devices from 20 ns after each edge, 3.0 and 5.5 V
+     - 1.98 V
+     - 1.98 V
+     - ff_cold
+     - stress bench, stress run, extracted
+   * - stress_settled_hv_gate, 5 V gates from 20 ns after each edge, 3.0 and 5.5 V
+     - 5.5 V
+     - 5.55 V, not met
+     - ss_cold, 5.5 V
+     - stress bench, stress run, extracted
    * - shift_delay_rise, d 50% to lp 50%, 3.0 and 5.5 V
      - 5 ns
      - 3.88 ns
@@ -433,7 +443,113 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - ff_cold, 5.5 V
      - edge bench, channel run, extracted
 
-The rows from headroom_tail_high on are the project's own, from the design reviews. The six stress rows are not met. On the edges of d, d and its local inverse ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. At vhs 5.5 V the holders of the predriver stack nodes in tusk_buffer, and the series devices of tusk_mirror whose cascode drain is kicked below ground as d falls, see up to 5.65 V. The causes and the attempts made are given in Design failures and in the open-items list.
+The rows from headroom_tail_high on are the project's own, from the design reviews. Of the stress rows, only stress_settled_lv is met, and Device stress below gives their causes and figures.
+
+Device stress
+-------------
+
+The kit models its 1.8 V devices for drain, gate and body voltages up to 1.95 V, which is below the specification's highest vdd of 1.98 V. At vdd 1.98 V, a 1.8 V device with vdd across two of its terminals sees 30 mV more than its models cover, however quiet the circuit is. The stress rows hold the devices to the supplies instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - gate
+     - drain to source
+     - body to source
+     - source
+   * - nfet_01v8, pfet_01v8
+     - 1.95 V
+     - 1.95 V
+     - 1.95 V
+     - SkyWater SKY130 PDK documentation, Device Details
+   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 5.5 V
+     - 10.5 V (models to 11 V)
+     - 5.5 V
+     - SkyWater SKY130 PDK documentation, Device Details
+
+The stress bench reads every MOS device of one channel and the bias from the simulated netlist and takes the voltage between its terminals from the rawfiles of three runs. Each edge of d has a 90 ns window stepped at 10 ps at most, which opens from the operating point of the level of d before the edge. The settled run holds each level of d for 30 us, long enough for the armed steering drain to reach its DC level of 1.78 V at ff, 125 C and vdd 1.98 V, and is read from 20 ns after each edge of d to the next. At that corner each window's starting state agrees with the settled run's state before the same edge within 0.15 mV (extracted core). The edge rows (stress_lv_vgs to stress_hv_vds) take the largest gate-source, gate-drain and drain-source voltage over the windows. The settled rows take the largest voltage between any two of gate, source, drain and body of a 1.8 V device, and the largest gate-source or gate-drain voltage of a 5 V device, over the settled intervals. A settled device between a rail and ground sees exactly that rail, which equals the limit, so the settled run is solved with a relative tolerance of 1e-5 and its figures are given to 0.1 mV.
+
+The table gives the largest figures at each corner (extracted core, ``signoff sim -j 2 --out build/runs/stress signoff/tusk.toml stress``, the stress run, 15 s a run on one thread), and at ff, 125 C and vdd 1.98 V, which no sign-off corner covers (``--corner ff_cold --at temp=125``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vhs
+     - 1.8 V devices on an edge
+     - 5 V devices on an edge
+     - 1.8 V devices settled
+     - 5 V gates settled
+   * - tt
+     - 3.0 V
+     - 1.843 V
+     - 3.229 V
+     - 1.8000 V
+     - 3.0339 V
+   * - tt
+     - 5.5 V
+     - 1.843 V
+     - 5.648 V
+     - 1.8000 V
+     - 5.5418 V
+   * - ss_cold
+     - 3.0 V
+     - 1.677 V
+     - 3.121 V
+     - 1.6204 V
+     - 3.0422 V
+   * - ss_cold
+     - 5.5 V
+     - 1.677 V
+     - 5.648 V
+     - 1.6204 V
+     - 5.5469 V
+   * - ff_cold
+     - 3.0 V
+     - 2.020 V
+     - 3.149 V
+     - 1.9800 V
+     - 3.0398 V
+   * - ff_cold
+     - 5.5 V
+     - 2.020 V
+     - 5.651 V
+     - 1.9800 V
+     - 5.5314 V
+   * - sf_hot
+     - 3.0 V
+     - 1.656 V
+     - 3.274 V
+     - 1.6200 V
+     - 3.0265 V
+   * - sf_hot
+     - 5.5 V
+     - 1.656 V
+     - 5.773 V
+     - 1.6200 V
+     - 5.5373 V
+   * - fs_hot
+     - 3.0 V
+     - 1.663 V
+     - 3.159 V
+     - 1.6200 V
+     - 3.0190 V
+   * - fs_hot
+     - 5.5 V
+     - 1.663 V
+     - 5.630 V
+     - 1.6200 V
+     - 5.5282 V
+   * - ff, 125 C, vdd 1.98 V
+     - 5.5 V
+     - 2.013 V
+     - 5.699 V
+     - 1.9800 V
+     - 5.5304 V
+
+On the edges of d, d and its local inverse dn ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. The kit's buffer that drives d takes it to about 2.00 V at ff_cold with no help from the channel, so a limit equal to vdd cannot be met on an edge. At vhs 5.5 V the holders of the predriver stack nodes in tusk_buffer see up to 5.65 V, and XM4 of tusk_mirror sees up to 5.77 V when the fall of d kicks the pull-down diode na from ground to -0.27 V at sf_hot. The six edge rows carry the review's judgement that they are out of reach, with three recorded attempts each, and stay on the open-items list with their figures. Settled, the 1.8 V devices see no more than vdd. The 5 V gates see up to 48 mV more than vhs from 20 to about 120 ns after an edge, where the mirror diode pb and the latch nodes stand above vhs and come back only through their weak holders, so stress_settled_hv_gate is not met at 5.5 V. Once they are back, no 5 V gate sees more than vhs.
 
 Edge time against high-side supply
 ----------------------------------

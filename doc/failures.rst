@@ -106,3 +106,13 @@ Layout fault refused by the script's own check
 ----------------------------------------------
 
 The planted layout fault strapped the output PMOS's sources and well ring to the vdd track in place of the vhs track. After the mirror's diode nodes got a track of their own, the vdd track lies lower in the channel, and the slipped straps crossed the metal3 drops of dn, nb, lp and ln. The script's spacing check then stopped the build, so the fault was no catch for LVS (CI run of this session, error under faults of `signoff run signoff/tusk_channel.toml`). The slip is now the output PMOS's gate dropped to the ng track in place of the pg track, which draws clean and is caught by LVS (`signoff run signoff/tusk_channel.toml --only faults`).
+
+Stress windows opened before the channel had settled
+----------------------------------------------------
+
+The stress bench ran its fall window from 290 ns after the rise of d. The armed steering drain had then reached 1.62 V of its DC level of 1.78 V at ff, 125 C and vdd 1.98 V, and the pull-down diode na of tusk_mirror still stood at 0.21 V at sf_hot and 5.5 V. The armed drain creeps up through leakage for about 20 us after an edge, and na decays towards ground more slowly still at the cold corners. Each edge window now opens from the operating point of the level of d before it, and a settled run holds each level for 30 us. At ff, 125 C and vdd 1.98 V the armed drain is kicked from 1.78 to 1.92 V (extracted core) and 2.01 V (schematic). From ground, na is kicked to -0.27 V by the fall of d, so XM4 of tusk_mirror sees 5.76 V between its gate (pa, at vhs) and na and 5.77 V between vhs and na at sf_hot and 5.5 V, where the old window read 5.63 V (extracted core, ``signoff sim signoff/tusk.toml stress --corner sf_hot --at vhs=5.5`` with the old and the new bench).
+
+5 V gates above vhs after an edge
+---------------------------------
+
+From 20 to 30 ns after each edge of d, the mirror diode pb and the latch nodes lp and ln stand up to 48 mV above vhs at 5.5 V, so XM9, XM10 and XM14 of tusk_mirror and the latch PMOS see up to 5.55 V from gate to source or drain (ss_cold, extracted core, stress run of the datasheet). The nodes come back within vhs 70 to 120 ns after the edge, through the 0.42/10 keeper on pb and the 0.42/4 latch PMOS, which are the only devices that pull them down towards vhs once the firing branch is cut. The 10 ps edge windows show the same levels as the settled run within 0.3 mV over the 80 ns that they share, so the tail is no artefact of the settled run's coarser step. No change has been tried yet, and stress_settled_hv_gate stands on the open-items list.
