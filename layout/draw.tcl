@@ -62,10 +62,12 @@ proc layers {rects names} {
 # devices
 
 # A device faces its gate contacts up or down; its guard ring's metal is on
-# the other side, where the row's rail runs.
-proc device {name model w l nf facing} {
+# the other side, where the row's rail runs, or on all four sides.
+proc device {name model w l nf facing {contacts rail}} {
     set up [expr {$facing eq "up" ? 1 : -1}]
-    if {$up > 0} {
+    if {$contacts eq "all"} {
+        set sides [list topc [expr {$up > 0}] botc [expr {$up < 0}] viagb 100 viagt 100 viagl 80 viagr 80]
+    } elseif {$up > 0} {
         set sides {topc 1 botc 0 viagb 100}
     } else {
         set sides {topc 0 botc 1 viagt 100}
@@ -83,9 +85,13 @@ proc device {name model w l nf facing} {
     set ring [lsort -integer -index 1 [layers $rects {psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont}]]
     set row [expr {$up > 0 ? [lindex $ring 0] : [lindex $ring end]}]
 
+    set xs [lsort -integer [lmap r $ring {expr {([lindex $r 0] + [lindex $r 2]) / 2}}]]
+    set ys [lsort -integer [lmap r $ring {expr {([lindex $r 1] + [lindex $r 3]) / 2}}]]
+
     set ::dev($name) [dict create cell $cell up $up stripes $stripes span $span \
         pads [list [lindex $pads 0 0] [lindex $pads end 2] [lindex $pads 0 1] [lindex $pads 0 3]] \
         row [list [lindex $row 0] [lindex $row 1] [lindex $row 2] [lindex $row 3]] \
+        ringline [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]] \
         well [lindex [layers $rects {nwell pwell}] 0] flip 0 x 0 y 0]
 }
 
@@ -348,6 +354,141 @@ proc pin {net layer x y {port 1}} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $net c $layer
     if {$port} { port make }
+}
+
+# output devices
+
+# An outer ring at the given distances (west south east north) from the
+# device's own well to the ring's centre line: p+ in the substrate, or n+ in an
+# n-well of its own. The ring's outer edge, with aside more to the west and
+# east, becomes the outline that placement sees, and its metal row on the
+# rail side, moved out by inset, the rail line.
+proc guard {name type distances {inset 0} {aside 0}} {
+    lassign [at $name well] x1 y1 x2 y2
+    lassign $distances west south east north
+    set l1 [expr {$x1 - $west}]
+    set l2 [expr {$y1 - $south}]
+    set l3 [expr {$x2 + $east}]
+    set l4 [expr {$y2 + $north}]
+    set half [expr {$type eq "n" ? 475 : 145}]
+    if {[at $name up] > 0} {
+        set row [list $l1 [expr {$l2 - 145 - $inset}] $l3 [expr {$l2 + 145}]]
+    } else {
+        set row [list $l1 [expr {$l4 - 145}] $l3 [expr {$l4 + 145 + $inset}]]
+    }
+    dict set ::dev($name) core [at $name well]
+    dict set ::dev($name) guard [list $type [list $l1 $l2 $l3 $l4]]
+    dict set ::dev($name) row $row
+    dict set ::dev($name) well [list [expr {$l1 - $half - $aside}] [expr {min($l2 - $half, [lindex $row 1])}] \
+        [expr {$l3 + $half + $aside}] [expr {max($l4 + $half, [lindex $row 3])}]]
+}
+
+# width added by the outer ring
+proc grown {name} {
+    lassign [at $name core] x1 y1 x2 y2
+    return [expr {[width $name] - ($x2 - $x1)}]
+}
+
+# four sides around a centre-line box, each half wide on either side of the
+# line and shortened at both ends
+proc frame {layer x1 y1 x2 y2 half {short 0}} {
+    set from [expr {$half - $short}]
+    rect $layer [expr {$x1 - $from}] [expr {$y1 - $half}] [expr {$x2 + $from}] [expr {$y1 + $half}]
+    rect $layer [expr {$x1 - $from}] [expr {$y2 - $half}] [expr {$x2 + $from}] [expr {$y2 + $half}]
+    rect $layer [expr {$x1 - $half}] [expr {$y1 - $from}] [expr {$x1 + $half}] [expr {$y2 + $from}]
+    rect $layer [expr {$x2 - $half}] [expr {$y1 - $from}] [expr {$x2 + $half}] [expr {$y2 + $from}]
+}
+
+# centre line of a device's own ring, or of its outer ring
+proc ringline {name {which own}} {
+    if {$which eq "own"} {
+        lassign [at $name ringline] x1 y1 x2 y2
+    } else {
+        lassign [lindex [at $name guard] 1] x1 y1 x2 y2
+    }
+    set ox [at $name x]
+    set oy [at $name y]
+    return [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
+}
+
+# the outer ring, contacted to metal1 along every side
+proc rings {name} {
+    set type [lindex [at $name guard] 0]
+    lassign [ringline $name outer] x1 y1 x2 y2
+    if {$type eq "n"} {
+        frame nwell $x1 $y1 $x2 $y2 475
+        set tap mvnsubdiff
+    } else {
+        set tap mvpsubdiff
+    }
+    frame $tap $x1 $y1 $x2 $y2 145
+    frame locali $x1 $y1 $x2 $y2 85
+    frame ${tap}cont $x1 $y1 $x2 $y2 85 400
+    frame viali $x1 $y1 $x2 $y2 85 400
+    frame metal1 $x1 $y1 $x2 $y2 145
+}
+
+# via1 along a ring's metal1 row
+proc rowvia {x1 x2 y} {
+    rect metal1 $x1 [expr {$y - 160}] $x2 [expr {$y + 160}]
+    rect via1 [expr {$x1 + 30}] [expr {$y - 130}] [expr {$x2 - 30}] [expr {$y + 130}]
+}
+
+# metal2 between two metal1 rows of one net, across a ring of another
+proc bridge {x y1 y2 net} {
+    foreach y [list $y1 $y2] {
+        rect metal1 [expr {$x - 300}] [expr {$y - 160}] [expr {$x + 300}] [expr {$y + 160}]
+        rect via1 [expr {$x - 270}] [expr {$y - 130}] [expr {$x + 270}] [expr {$y + 130}]
+    }
+    rect metal2 [expr {$x - 300}] [expr {min($y1, $y2) - 160}] [expr {$x + 300}] [expr {max($y1, $y2) + 160}] $net
+}
+
+# Poly contacts joined by a metal1 bar, which leaves on metal2, because the
+# rings carry metal1 on the gate side too.
+proc gateover {name track dx} {
+    lassign [at $name pads] x1 x2 y1 y2
+    set ox [at $name x]
+    set oy [at $name y]
+    set up [at $name up]
+    set x [expr {[centre $name] + $dx}]
+    set bar [expr {$oy + ($y1 + $y2) / 2}]
+    rect metal1 [expr {$ox + $x1 - 5}] [expr {$oy + $y1 - 30}] [expr {$ox + $x2 + 5}] [expr {$oy + $y2 + 30}]
+    rect metal1 [expr {$x - 300}] [expr {$bar - 130}] [expr {$x + 300}] [expr {$bar + 130}]
+    rect via1 [expr {$x - 270}] [expr {$bar - 130}] [expr {$x + 270}] [expr {$bar + 130}]
+    set y [expr {$up > 0 ? [edge $name top] + 250 : [edge $name bottom] - 250}]
+    rect metal2 [expr {$x - 300}] [expr {$bar - $up * 130}] [expr {$x + 300}] [expr {$y + $up * 185}] [lindex $::track($track) 0]
+    drop $x $y $track
+}
+
+# drain stripes on a metal2 strap with metal3 above it, both out to the bus
+proc drains {name y height bus} {
+    strap out $y [list $name d] [expr {$bus + 1200}] $height
+    set x [expr {[lindex [stripes $name d] 0] - 200}]
+    set half [expr {$height / 2}]
+    rect metal3 $x [expr {$y - $half + 200}] $bus [expr {$y + $half - 200}] out
+    rect via2 [expr {$x + 100}] [expr {$y - $half + 300}] [expr {$bus + 1100}] [expr {$y + $half - 300}]
+}
+
+# Source stripes on a metal2 strap that also covers the own ring's rail-side
+# row, then via2 and via3 arrays over the whole strap to collectors on metal3
+# and metal4. far is the collector's far edge, from the strap towards the rail.
+proc sources {name net height far x1 x2} {
+    lassign [span $name] low high
+    lassign [ringline $name] r1 r2 r3 r4
+    set up [at $name up]
+    set y [expr {$up > 0 ? $low + $height / 2 : $high - $height / 2}]
+    set inner [expr {$up > 0 ? $low + $height : $high - $height}]
+    set row [expr {$up > 0 ? $r2 : $r4}]
+    strap $net $y [list $name s] {} $height
+    set xs [stripes $name s]
+    set s1 [expr {[lindex $xs 0] - 200}]
+    set s2 [expr {[lindex $xs end] + 200}]
+    rowvia [expr {$s1 + 100}] [expr {$s2 - 100}] $row
+    rect metal2 $s1 $inner $s2 [expr {$row - $up * 160}] $net
+    rect via2 [expr {$s1 + 100}] [expr {$inner - $up * 100}] [expr {$s2 - 100}] [expr {$row - $up * 60}]
+    rect metal3 $s1 $inner $s2 $far $net
+    rect via3 [expr {$s1 + 100}] [expr {$inner - $up * 100}] [expr {$s2 - 100}] [expr {$far + $up * 100}]
+    rect metal4 $x1 $inner $x2 $far $net
 }
 
 # spacing between nets on metal2 to metal4

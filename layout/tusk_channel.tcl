@@ -71,8 +71,8 @@ device snp pfet_g5v0d10v5 2 0.5 1 up
 device snn nfet_g5v0d10v5 4 0.5 1 down
 device spp pfet_g5v0d10v5 8 0.5 1 up
 device spn nfet_g5v0d10v5 1 0.5 1 down
-device outp pfet_g5v0d10v5 10 0.5 20 up
-device outn nfet_g5v0d10v5 8 0.5 12 down
+device outp pfet_g5v0d10v5 10 0.5 20 up all
+device outn nfet_g5v0d10v5 8 0.5 12 down all
 
 units microns
 load tusk_channel
@@ -90,6 +90,16 @@ set row1 0
 set channel1 [expr {$row1 + [tallest S1 S2 S4 S5 S6 S7 M1 M5 M6 M7 M11 M12 M19 M20 M21 M22 M25 M26 R1 R3] + 900}]
 set row2 [expr {$channel1 + 14 * $pitch + 500 + [tallest M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4]}]
 set row3 [expr {$row2 + 800}]
+
+# The output pmos has an n-well of its own, kept the kit's 2 um of high-side
+# well spacing from the wells of rows 2 and 3, inside a p+ ring that keeps
+# 0.76 um from their n+ rings. The output nmos sits in an n-well ring, which
+# stays 1 um inside the cell's top edge so that a mirrored neighbour's ring
+# can share the vss rail.
+set lower {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4}
+set above [tcl::mathfunc::max {*}[lmap name $lower {expr {[lindex [at $name well] 3] - [lindex [at $name row] 3]}}]]
+guard outp p [list 1300 [expr {$above + 2050 - ($row3 - $row2) - 145 - 300}] 1000 1000] 300 500
+guard outn n {900 900 900 900} 300
 set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp] + 900}]
 set row4 [expr {$channel2 + 5 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn outn]}]
 
@@ -135,6 +145,8 @@ set east [expr {max([right S1], [right M14])}]
 
 # rows 3 and 4 in columns from the right edge, each pmos above the nmos of
 # the same nets so that their drops to the tracks between them coincide
+# the output column grows east by its rings, so the columns west of it keep their places
+set east [expr {$east + [grown outp]}]
 set x [column outp outn $east]
 set x [column spp spn $x]
 set x [column snp snn $x]
@@ -153,10 +165,14 @@ set east [expr {$east + 3200}]
 
 # One n-well under rows 2 and 3, so that no gap between two high-side wells
 # is narrower than the 2 um that the kit asks for.
-set upper {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp}
-set bottom [tcl::mathfunc::min {*}[lmap name $upper {edge $name bottom}]]
+# The output pmos is left out of it.
+set upper {M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp}
+set bottom [tcl::mathfunc::min {*}[lmap name $lower {edge $name bottom}]]
+set middle [tcl::mathfunc::max {*}[lmap name $lower {edge $name top}]]
 set top [tcl::mathfunc::max {*}[lmap name $upper {edge $name top}]]
-rect nwell {*}[lindex [extent {*}$upper] 0] $bottom [lindex [extent {*}$upper] 1] $top
+lassign [extent {*}$lower {*}$upper] x1 x2
+rect nwell $x1 $bottom $x2 $middle
+rect nwell $x1 $bottom [lindex [extent {*}$upper] 1] $top
 
 # tracks
 set riser_p [expr {[left M17] - 700}]
@@ -199,14 +215,14 @@ track pg_n pg_n $u(4) {*}[extent ngs spp ngh spn]
 
 # supplies: vss rails below row 1 and above row 4, vhs between rows 2 and 3
 track vss0 vss -300 $west $east 1600
-track vss4 vss [expr {$row4 + 300}] $west $east 1600
-track vhs vhs [expr {($row2 + $row3) / 2}] $west $east 1600
+track vss4 vss [expr {$row4 + 300}] $west [left outn] 1600
+track vhs vhs [expr {($row2 + $row3) / 2}] $west [left outp] 1600
 rect metal1 [left S3] -300 [right S2] 170
-rect metal1 [left M18] [expr {$row4 - 170}] [right outn] [expr {$row4 + 300}]
+rect metal1 [left M18] [expr {$row4 - 170}] [expr {[left outn] - 400}] [expr {$row4 + 300}]
 rect metal1 [left M13] [expr {$row2 - 170}] [right M14] [expr {$row2 + 300}]
-rect metal1 [left M13] [expr {$row2 - 170}] [expr {[left outp] + 100}] [expr {$row3 + 170}]
+rect metal1 [left M13] [expr {$row2 - 170}] [expr {[left outp] - 400}] [expr {$row3 + 170}]
 for {set x [expr {[left S3] + 600}]} {$x < [right S2] - 400} {incr x 4000} { stack $x -65 vss }
-for {set x [expr {[left M18] + 600}]} {$x < [right outn] - 400} {incr x 4000} { stack $x [expr {$row4 + 65}] vss }
+for {set x [expr {[left M18] + 600}]} {$x < [left outn] - 400} {incr x 4000} { stack $x [expr {$row4 + 65}] vss }
 for {set x [expr {[left M13] + 600}]} {$x < [left outp] - 400} {incr x 3000} {
     if {min(abs($x - $riser), abs($x - $riser_p), abs($x - $riser_nn)) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
 }
@@ -216,15 +232,14 @@ foreach y [list -300 $t(2) $t(7) [expr {$row4 + 300}]] {
 }
 
 # vss: sources of the nmos, gates of the diode resets
-foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn outn} { ring $name s }
+foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn} { ring $name s }
 ring pgs d
 gate M13 vss1 [expr {[left M13] + 3600 - [centre M13]}]
 gate M14 vss0 [expr {([right R3] + [left S2]) / 2 - [centre M14]}]
 
-# vhs: sources of the pmos, the output pmos on a strap of its own
-foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snp spp outp} { ring $name s }
+# vhs: sources of the pmos
+foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snp spp} { ring $name s }
 ring ngs d
-supply outp vhs {400 4840 6840 8840 10840 12840}
 
 # inverse of d, tail, steering pair, cascodes
 gate S1 d
@@ -372,21 +387,29 @@ gate spn pg
 term spp d pg_n 300
 term spn d pg_n 300
 
-# output pair: wide drain straps to a metal3 bus at the edge
-gate outp pg -1580
-gate outn ng 1580
+# output pair: drains on metal2 and metal3 to a bus at the edge, sources
+# on straps of the drains' height to collectors on metal3 and metal4, which
+# meet the rest of their supply only at the port
+rings outp
+rings outn
+gateover outp pg -1580
+gateover outn ng 1580
 set bus [expr {[right outp] + 200}]
 set outhigh [level outp middle]
 set outlow [level outn middle]
-strap out $outhigh {outp d} [expr {$bus + 1200}] 3000
-strap out $outlow {outn d} [expr {$bus + 1200}] 2400
+drains outp $outhigh 3000 $bus
+drains outn $outlow 2400 $bus
 rect metal3 $bus [expr {$outhigh - 1500}] [expr {$bus + 2600}] [expr {$outlow + 1200}] out
-rect via2 [expr {$bus + 100}] [expr {$outhigh - 1400}] [expr {$bus + 1300}] [expr {$outhigh + 1400}]
-rect via2 [expr {$bus + 100}] [expr {$outlow - 1100}] [expr {$bus + 1300}] [expr {$outlow + 1100}]
+sources outp vhs 3000 [expr {[lindex $::track(vhs) 1] - 400}] [left outp] [right outp]
+sources outn vss 2400 [expr {$row4 + 1100}] [left outn] [right outn]
+
+# rings to their nets, across the ring between them
+bridge [expr {[centre outn] + 3600}] [lindex [ringline outp outer] 3] [lindex [ringline outn] 1] vss
+bridge [expr {[centre outn] + 4600}] [lindex [ringline outp] 3] [lindex [ringline outn outer] 1] vhs
 
 # ports
-pin vss metal3 [expr {$west + 800}] [expr {$row2 - 2000}]
-pin vhs metal4 [expr {$east - 800}] [lindex $::track(vhs) 1]
+pin vss metal4 [left outn] [expr {$row4 + 300}]
+pin vhs metal4 [left outp] [lindex $::track(vhs) 1]
 pin d metal4 [expr {$west + 2500}] $t(4)
 pin vdd metal4 [expr {$west + 2500}] $t(5)
 pin nbias metal4 [expr {$west + 2500}] $t(0)
