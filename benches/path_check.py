@@ -1,0 +1,383 @@
+"""Series resistance and current density of the output pair's paths, from the GDS."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.csgraph import connected_components
+from scipy.sparse.linalg import spsolve
+
+# GDS numbers of the kit, drawing and label purposes
+METALS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20), "met5": (72, 20)}
+LABELS = {(67, 5): "li1", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3", (71, 5): "met4", (72, 5): "met5"}
+CUTS = {"mcon": ((67, 44), "li1", "met1"), "via": ((68, 44), "met1", "met2"), "via2": ((69, 44), "met2", "met3"),
+        "via3": ((70, 44), "met3", "met4"), "via4": ((71, 44), "met4", "met5")}
+DIFF = (65, 20)
+LICON = (66, 44)
+NAME_PROPERTY = 61
+
+# load and rate
+LOAD_F = 100e-12
+VHS_MAX = 5.5
+EDGE_RATE = 2e6
+# Peak of the output pair's current at ff_cold and 5.5 V, edge bench. It bounds
+# the RMS current as sqrt(peak * average) whatever the edge's shape.
+PEAK_A = 0.083
+
+# Black's equation, for the margin left at 125 C by limits given at 90 C
+ACTIVATION_EV = 0.9
+CURRENT_EXPONENT = 2.0
+BOLTZMANN_EV = 8.617e-5
+
+# Current leaves at the port through the metal within this radius of its label.
+PORT_RADIUS_UM = 0.5
+# largest grid step inside a shape
+STEP_UM = 0.5
+
+# net, device whose contacts on that net start the path
+PATHS = [("out_pmos", "out", "outp"), ("out_nmos", "out", "outn"), ("vhs", "vhs", "outp"), ("vss", "vss", "outn")]
+
+
+class PathError(Exception):
+    pass
+
+
+def read_lef(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"no technology LEF at {path}")
+    text = re.sub(r"#.*", "", path.read_text())
+    rules = {}
+    for name, body in re.findall(r"^\s*LAYER\s+(\S+)\s*\n(.*?)^\s*END\s+\1\b", text, re.S | re.M):
+        rule = {}
+        for key, pattern in (("sheet", r"RESISTANCE\s+RPERSQ\s+([\d.eE+-]+)"), ("cut", r"RESISTANCE\s+([\d.eE+-]+)\s*;"),
+                             ("average", r"DCCURRENTDENSITY\s+AVERAGE\s+([\d.eE+-]+)"),
+                             ("rms", r"ACCURRENTDENSITY\s+RMS\s+([\d.eE+-]+)")):
+            found = re.search(pattern, body)
+            if found:
+                rule[key] = float(found.group(1))
+        rules[name] = rule
+    for name in list(METALS) + list(CUTS):
+        if name not in rules:
+            raise PathError(f"{path.name} has no layer {name}")
+    for name in METALS:
+        if "sheet" not in rules[name]:
+            raise PathError(f"{path.name} gives no sheet resistance for {name}")
+    for name in CUTS:
+        if "cut" not in rules[name] or "average" not in rules[name]:
+            raise PathError(f"{path.name} gives no resistance or current limit for {name}")
+    return rules
+
+
+def load(gds):
+    gds = Path(gds)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise PathError(f"no GDS at {gds}")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PathError(f"{gds} cannot be read: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise PathError(f"{gds} has {len(tops)} top cells")
+    return layout, tops[0]
+
+
+def flat(layout, top, key):
+    index = layout.find_layer(*key)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def label(layout, top, net):
+    for key, metal in LABELS.items():
+        index = layout.find_layer(*key)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text() and shape.text.string == net:
+                return metal, shape.text.x, shape.text.y
+    raise PathError(f"no port label {net} in {top.name}")
+
+
+def device(layout, top, name):
+    for instance in top.each_inst():
+        if instance.property(NAME_PROPERTY) == name:
+            return instance.bbox()
+    raise PathError(f"no device {name} in {top.name}")
+
+
+def trace(metals, cuts, metal, x, y):
+    """Shapes of the net under a label, layer by layer, through the cuts."""
+    seed = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+    net = {name: db.Region() for name in metals}
+    net[metal] = metals[metal].interacting(seed)
+    if net[metal].is_empty():
+        raise PathError(f"label at ({x}, {y}) is on no {metal}")
+    while True:
+        before = sum(region.count() for region in net.values())
+        for cut, (shapes, lower, upper) in cuts.items():
+            joined = shapes.overlapping(net[lower]) + shapes.overlapping(net[upper])
+            net[lower] = (net[lower] + metals[lower].overlapping(joined)).merged()
+            net[upper] = (net[upper] + metals[upper].overlapping(joined)).merged()
+        if sum(region.count() for region in net.values()) == before:
+            return net
+
+
+class Grid:
+    """Cells of one layer's net shapes on a grid made of their own edges."""
+
+    def __init__(self, region, dbu):
+        boxes = [box for polygon in region.each() for box in
+                 (part.bbox() for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids))]
+        self.xs = refine(sorted({value for box in boxes for value in (box.left, box.right)}), STEP_UM / dbu)
+        self.ys = refine(sorted({value for box in boxes for value in (box.bottom, box.top)}), STEP_UM / dbu)
+        self.filled = np.zeros((len(self.xs) - 1, len(self.ys) - 1), bool)
+        for box in boxes:
+            i = np.searchsorted(self.xs, [box.left, box.right])
+            j = np.searchsorted(self.ys, [box.bottom, box.top])
+            self.filled[i[0]:i[1], j[0]:j[1]] = True
+        self.dx = np.diff(self.xs) * dbu
+        self.dy = np.diff(self.ys) * dbu
+        self.index = np.full(self.filled.shape, -1)
+        self.count = int(self.filled.sum())
+
+    def number(self, offset):
+        self.index[self.filled] = offset + np.arange(self.count)
+
+    def cell(self, x, y):
+        i = np.searchsorted(self.xs, x, side="right") - 1
+        j = np.searchsorted(self.ys, y, side="right") - 1
+        inside = (i >= 0) & (i < len(self.dx)) & (j >= 0) & (j < len(self.dy))
+        node = np.full(np.shape(x), -1)
+        node[inside] = self.index[i[inside], j[inside]]
+        return node
+
+    def links(self, sheet):
+        both = self.filled[:-1, :] & self.filled[1:, :]
+        i, j = np.nonzero(both)
+        across = sheet * (self.dx[i] + self.dx[i + 1]) / 2 / self.dy[j]
+        x_links = (self.index[i, j], self.index[i + 1, j], 1 / across)
+        both = self.filled[:, :-1] & self.filled[:, 1:]
+        i, j = np.nonzero(both)
+        along = sheet * (self.dy[j] + self.dy[j + 1]) / 2 / self.dx[i]
+        y_links = (self.index[i, j], self.index[i, j + 1], 1 / along)
+        return x_links, y_links
+
+
+def refine(values, step):
+    points = [values[0]]
+    for value in values[1:]:
+        start = points[-1]
+        parts = max(1, math.ceil((value - start) / step))
+        points.extend(start + (value - start) * k // parts for k in range(1, parts + 1))
+    return np.array(points, dtype=np.int64)
+
+
+def centres(region):
+    boxes = [polygon.bbox() for polygon in region.each()]
+    x = np.array([(box.left + box.right) // 2 for box in boxes], dtype=np.int64)
+    y = np.array([(box.bottom + box.top) // 2 for box in boxes], dtype=np.int64)
+    return x, y
+
+
+def solve(layout, top, rules, net_name, device_name):
+    """Resistance from a device's contacts on a net to the net's port, for 1 A."""
+    dbu = layout.dbu
+    area = device(layout, top, device_name)
+    metals = {name: flat(layout, top, key).merged() for name, key in METALS.items()}
+    metals["li1"] = metals["li1"] & db.Region(area)
+    cuts = {name: (flat(layout, top, key), lower, upper) for name, (key, lower, upper) in CUTS.items()}
+    cuts["mcon"] = (cuts["mcon"][0] & db.Region(area), "li1", "met1")
+
+    metal, px, py = label(layout, top, net_name)
+    net = trace(metals, cuts, metal, px, py)
+    contacts = (flat(layout, top, LICON) & db.Region(area)).overlapping(flat(layout, top, DIFF)).overlapping(net["li1"])
+    if contacts.is_empty():
+        raise PathError(f"{device_name} has no contact on {net_name}")
+
+    grids = {name: Grid(region, dbu) for name, region in net.items() if not region.is_empty()}
+    offset = 0
+    for grid in grids.values():
+        grid.number(offset)
+        offset += grid.count
+
+    first, second, conductance, kinds = [], [], [], []
+    for name, grid in grids.items():
+        for link in grid.links(rules[name]["sheet"]):
+            first.append(link[0])
+            second.append(link[1])
+            conductance.append(link[2])
+            kinds.append(np.full(len(link[0]), name, dtype=object))
+    cut_records = {}
+    for name, (shapes, lower, upper) in cuts.items():
+        if lower not in grids or upper not in grids:
+            continue
+        x, y = centres(shapes.overlapping(net[lower]).overlapping(net[upper]))
+        a = grids[lower].cell(x, y)
+        b = grids[upper].cell(x, y)
+        keep = (a >= 0) & (b >= 0)
+        cut_records[name] = (a[keep], b[keep])
+        first.append(a[keep])
+        second.append(b[keep])
+        conductance.append(np.full(int(keep.sum()), 1 / rules[name]["cut"]))
+        kinds.append(np.full(int(keep.sum()), name, dtype=object))
+    first = np.concatenate(first)
+    second = np.concatenate(second)
+    conductance = np.concatenate(conductance)
+    kinds = np.concatenate(kinds)
+
+    radius = PORT_RADIUS_UM / dbu
+    grid = grids[metal]
+    cx = (grid.xs[:-1] + grid.xs[1:]) / 2
+    cy = (grid.ys[:-1] + grid.ys[1:]) / 2
+    near = (np.abs(cx[:, None] - px) <= radius) & (np.abs(cy[None, :] - py) <= radius) & grid.filled
+    port = np.union1d(grid.index[near], grid.cell(np.array([px]), np.array([py])))
+    port = port[port >= 0]
+    sources = grids["li1"].cell(*centres(contacts))
+    if (sources < 0).any() or len(port) == 0:
+        raise PathError(f"contacts of {device_name} or port {net_name} fall outside the traced net")
+
+    count = offset
+    matrix = coo_matrix((np.concatenate([conductance, conductance, -conductance, -conductance]),
+                         (np.concatenate([first, second, first, second]),
+                          np.concatenate([first, second, second, first]))), shape=(count, count)).tocsr()
+    _, component = connected_components(matrix, directed=False)
+    reached = component == component[port[0]]
+    if not reached[sources].all():
+        raise PathError(f"{device_name} does not connect to port {net_name}")
+    grounded = np.zeros(count, bool)
+    grounded[port] = True
+    free = np.nonzero(reached & ~grounded)[0]
+    current = np.zeros(count)
+    np.add.at(current, sources, 1 / len(sources))
+    voltage = np.zeros(count)
+    voltage[free] = spsolve(matrix[free][:, free].tocsc(), current[free])
+
+    flow = conductance * (voltage[first] - voltage[second])
+    parts = {}
+    for name in np.unique(kinds):
+        chosen = kinds == name
+        parts[name] = float(np.sum(flow[chosen] ** 2 / conductance[chosen]))
+    resistance = float(voltage[sources].mean())
+    if not resistance > 0:
+        raise PathError(f"no resistance found from {device_name} to port {net_name}")
+
+    per_cut = {name: float(np.abs(flow[kinds == name]).max()) for name in cut_records if (kinds == name).any()}
+    per_width = {}
+    for name, grid in grids.items():
+        density = np.zeros(grid.filled.shape)
+        sums = {}
+        for axis, links in zip((0, 1), grid.links(rules[name]["sheet"])):
+            a, b, g = links
+            amount = g * (voltage[a] - voltage[b])
+            total = np.zeros(count)
+            np.add.at(total, a, amount / 2)
+            np.add.at(total, b, amount / 2)
+            sums[axis] = total
+        i, j = np.nonzero(grid.filled)
+        nodes = grid.index[i, j]
+        density[i, j] = np.hypot(sums[0][nodes] / grid.dy[j], sums[1][nodes] / grid.dx[i])
+        per_width[name] = float(density.max())
+    return {"ohm": resistance, "parts": parts, "contacts": len(sources), "per_cut": per_cut, "per_width": per_width}
+
+
+def derating():
+    hot, warm = 398.15, 363.15
+    return math.exp(ACTIVATION_EV / (CURRENT_EXPONENT * BOLTZMANN_EV) * (1 / hot - 1 / warm))
+
+
+def ports(netlist, cell):
+    """Ports of the cell in its extracted netlist, to tie the GDS to the circuit that was simulated."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise PathError(f"no netlist at {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return set(words[2:])
+    raise PathError(f"{path} has no subcircuit {cell}")
+
+
+def measure(gds, lef, cell=None, paths=PATHS):
+    rules = read_lef(lef)
+    layout, top = load(gds)
+    if cell and top.name != cell:
+        raise PathError(f"{gds} holds {top.name}, not {cell}")
+    return rules, {name: solve(layout, top, rules, net, dev) for name, net, dev in paths}
+
+
+def worst(rules, per_amp, amps, limit_key, factor=1.0):
+    """Largest share of a limit among layers, with its layer, value and limit."""
+    rows = [(value * amps * 1e3 / (rules[name][limit_key] * factor), name, value * amps * 1e3,
+             rules[name][limit_key] * factor) for name, value in per_amp.items() if limit_key in rules[name]]
+    if not rows:
+        raise PathError(f"no {limit_key} current limit applies to the path")
+    return max(rows)
+
+
+def report(rules, results, rate=EDGE_RATE):
+    average = LOAD_F * VHS_MAX * rate
+    rms = math.sqrt(PEAK_A * average)
+    factor = derating()
+    print(f"average {average * 1e3:.3f} mA at {rate / 1e6:g} M edges/s, rms at most {rms * 1e3:.3f} mA "
+          f"with a {PEAK_A * 1e3:g} mA peak")
+    print(f"limits at 125 C are {factor:.3f} of those at 90 C (Black, {ACTIVATION_EV} eV, exponent {CURRENT_EXPONENT:g})")
+    figures = {}
+    for path, result in results.items():
+        print(f"{path}: {result['contacts']} contacts, " +
+              ", ".join(f"{name} {ohm:.4f}" for name, ohm in sorted(result["parts"].items())) + " ohm")
+        hot = []
+        for title, kind, unit, amps, key, scale in (
+                ("average", "per_cut", "mA per cut", average, "average", 1.0),
+                ("average", "per_width", "mA/um", average, "average", 1.0),
+                ("rms", "per_width", "mA/um", rms, "rms", 1.0),
+                ("average at 125 C", "per_cut", "mA per cut", average, "average", factor),
+                ("average at 125 C", "per_width", "mA/um", average, "average", factor)):
+            share, layer, value, limit = worst(rules, result[kind], amps, key, scale)
+            print(f"  {title}: {value:.4f} {unit} on {layer}, limit {limit:.4g}, share {share:.3f}")
+            hot.append((scale, share))
+        figures[f"{path}_ohm"] = result["ohm"]
+        figures[f"{path}_share"] = max(share for scale, share in hot if scale == 1.0)
+        figures[f"{path}_share_125c"] = max(share for scale, share in hot if scale != 1.0)
+    if "out_pmos_ohm" in figures and "out_nmos_ohm" in figures:
+        figures["out_ohm"] = max(figures["out_pmos_ohm"], figures["out_nmos_ohm"])
+    figures["current_share"] = max(value for name, value in figures.items() if name.endswith("_share"))
+    figures["current_share_125c"] = max(value for name, value in figures.items() if name.endswith("_share_125c"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    parser.add_argument("--lef", default=os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
+                                                      "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--rate", type=float, default=EDGE_RATE)
+    args = parser.parse_args(argv)
+    try:
+        if args.netlist:
+            missing = {net for _, net, _ in PATHS} - ports(args.netlist, args.cell or "tusk_channel")
+            if missing:
+                raise PathError(f"{', '.join(sorted(missing))} not ports of the extracted cell")
+        rules, results = measure(args.gds, args.lef, args.cell)
+    except PathError as error:
+        print(f"path_check: {error}", file=sys.stderr)
+        return 1
+    report(rules, results, args.rate)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
