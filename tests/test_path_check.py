@@ -1,0 +1,275 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import path_check  # noqa: E402
+from path_check import PathError  # noqa: E402
+
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+
+# round values, so that every answer below can be worked by hand
+LEF = """
+LAYER li1
+  TYPE ROUTING ;
+  RESISTANCE RPERSQ 10 ;
+END li1
+LAYER mcon
+  TYPE CUT ;
+  RESISTANCE 10 ;
+  DCCURRENTDENSITY AVERAGE 0.4 ; # mA per via
+END mcon
+LAYER met1
+  TYPE ROUTING ;
+  DCCURRENTDENSITY AVERAGE 2 ;
+  ACCURRENTDENSITY RMS 5 ;
+  RESISTANCE RPERSQ 0.1 ;
+END met1
+LAYER via
+  TYPE CUT ;
+  RESISTANCE 5 ;
+  DCCURRENTDENSITY AVERAGE 0.3 ;
+END via
+LAYER met2
+  TYPE ROUTING ;
+  RESISTANCE RPERSQ 0.1 ;
+  DCCURRENTDENSITY AVERAGE 2 ;
+END met2
+LAYER via2
+  TYPE CUT ;
+  RESISTANCE 2 ;
+  DCCURRENTDENSITY AVERAGE 0.5 ;
+END via2
+LAYER met3
+  TYPE ROUTING ;
+  RESISTANCE RPERSQ 0.05 ;
+END met3
+LAYER via3
+  TYPE CUT ;
+  RESISTANCE 2 ;
+  DCCURRENTDENSITY AVERAGE 0.5 ;
+END via3
+LAYER met4
+  TYPE ROUTING ;
+  RESISTANCE RPERSQ 0.05 ;
+END met4
+LAYER via4
+  TYPE CUT ;
+  RESISTANCE 0.5 ;
+  DCCURRENTDENSITY AVERAGE 2 ;
+END via4
+LAYER met5
+  TYPE ROUTING ;
+  RESISTANCE RPERSQ 0.02 ;
+END met5
+"""
+
+
+@pytest.fixture
+def lef(tmp_path):
+    path = tmp_path / "test.tlef"
+    path.write_text(LEF)
+    return path
+
+
+def box(x1, y1, x2, y2):
+    return db.DBox(x1, y1, x2, y2)
+
+
+def square(x, y, size):
+    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("top")
+
+    def shape(self, cell, key, shape):
+        cell.shapes(self.layout.layer(*key)).insert(shape)
+
+    def device(self, name, x, y):
+        """A 1 um square of diffusion with four contacts, li1 over it and four mcon cuts."""
+        cell = self.layout.create_cell(f"dev_{name}")
+        self.shape(cell, (65, 20), box(0, 0, 1, 1))
+        self.shape(cell, (67, 20), box(0, 0, 1, 1))
+        for cx in (0.25, 0.75):
+            for cy in (0.25, 0.75):
+                self.shape(cell, (66, 44), square(cx, cy, 0.17))
+                self.shape(cell, (67, 44), square(cx, cy, 0.17))
+        instance = self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        instance.set_property(61, name)
+
+    def metal(self, layer, shape):
+        self.shape(self.top, path_check.METALS[layer], shape)
+
+    def cut(self, layer, shape):
+        self.shape(self.top, path_check.CUTS[layer][0], shape)
+
+    def label(self, layer, text, x, y):
+        key = next(key for key, name in path_check.LABELS.items() if name == layer)
+        self.top.shapes(self.layout.layer(*key)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def strap(tmp_path, length, name="strap.gds"):
+    """A met1 strap 1 um wide from a device to the port label at its far end."""
+    drawing = Drawing()
+    drawing.device("m1", 0, 0)
+    drawing.metal("met1", box(0, 0, length + 1, 1))
+    drawing.label("met1", "a", length + 0.75, 0.5)
+    return drawing.write(tmp_path / name)
+
+
+def via_array(tmp_path, cuts, name="array.gds"):
+    """A device on a met1 plate, cuts of via1 in a row to a met2 strap 10 um long, the port at its end."""
+    drawing = Drawing()
+    drawing.device("m1", 0, 0)
+    drawing.metal("met1", box(0, 0, 8, 2))
+    drawing.metal("met2", box(1, 0, 16, 2))
+    for k in range(cuts):
+        drawing.cut("via", square(2.5 + 0.5 * k, 1.0, 0.15))
+    drawing.label("met2", "a", 15.75, 1.0)
+    return drawing.write(tmp_path / name)
+
+
+def resistance(gds, lef, device="m1", net="a"):
+    rules, results = path_check.measure(gds, lef, paths=[("a", net, device)])
+    return results["a"]
+
+
+def test_strap_squares(tmp_path, lef):
+    short = resistance(strap(tmp_path, 10, "short.gds"), lef)["ohm"]
+    long = resistance(strap(tmp_path, 20, "long.gds"), lef)["ohm"]
+    assert long - short == pytest.approx(0.1 * 10, rel=0.01)
+    # squares from the contacts' middle to the port's near edge, four mcon cuts in parallel
+    assert long == pytest.approx(0.1 * (20.25 - 0.5) + 10 / 4, rel=0.03)
+
+
+def test_strap_current_per_width(tmp_path, lef):
+    result = resistance(strap(tmp_path, 20), lef)
+    assert result["per_width"]["met1"] == pytest.approx(1.0, rel=0.1)
+    assert result["per_cut"]["mcon"] == pytest.approx(0.25, rel=0.1)
+
+
+def test_via_array_cut_count(tmp_path, lef):
+    four = resistance(via_array(tmp_path, 4, "four.gds"), lef)
+    eight = resistance(via_array(tmp_path, 8, "eight.gds"), lef)
+    assert four["parts"]["via"] == pytest.approx(5 / 4, rel=0.05)
+    assert eight["parts"]["via"] == pytest.approx(5 / 8, rel=0.05)
+    assert four["ohm"] - eight["ohm"] == pytest.approx(5 / 4 - 5 / 8, rel=0.1)
+    assert four["per_cut"]["via"] == pytest.approx(1 / 4, rel=0.2)
+    assert eight["per_cut"]["via"] == pytest.approx(1 / 8, rel=0.2)
+
+
+def test_missing_cut_raises_path(tmp_path, lef):
+    two = resistance(via_array(tmp_path, 2, "two.gds"), lef)["ohm"]
+    one = resistance(via_array(tmp_path, 1, "one.gds"), lef)["ohm"]
+    assert one - two == pytest.approx(5 / 1 - 5 / 2, rel=0.1)
+
+
+def test_missing_cut_breaks_path(tmp_path, lef):
+    with pytest.raises(PathError, match="no contact"):
+        resistance(via_array(tmp_path, 0), lef)
+
+
+def test_worse_device_in_both_orders(tmp_path, lef, capsys):
+    for pmos, nmos in ((10, 20), (20, 10)):
+        drawing = Drawing()
+        drawing.device("outp", 30 - pmos, 0)
+        drawing.device("outn", 30 - nmos, 10)
+        drawing.metal("met1", box(30 - pmos, 0, 31, 1))
+        drawing.metal("met1", box(30 - nmos, 10, 31, 11))
+        drawing.metal("met1", box(30, 0, 31, 11))
+        drawing.label("met1", "out", 30.5, 5.5)
+        gds = drawing.write(tmp_path / f"pair_{pmos}.gds")
+        paths = [("out_pmos", "out", "outp"), ("out_nmos", "out", "outn")]
+        rules, results = path_check.measure(gds, lef, paths=paths)
+        figures = path_check.report(rules, results)
+        farther = "out_pmos_ohm" if pmos > nmos else "out_nmos_ohm"
+        nearer = "out_nmos_ohm" if pmos > nmos else "out_pmos_ohm"
+        assert figures[farther] - figures[nearer] == pytest.approx(0.1 * 10, rel=0.02)
+        assert figures["out_ohm"] == figures[farther]
+    assert "out_ohm = " in capsys.readouterr().out
+
+
+def test_report_scales_with_rate(tmp_path, lef, capsys):
+    rules, results = path_check.measure(strap(tmp_path, 20), lef, paths=[("a", "a", "m1")])
+    slow = path_check.report(rules, results, rate=1e6)
+    fast = path_check.report(rules, results, rate=2e6)
+    assert fast["a_share_125c"] == pytest.approx(2 * slow["a_share_125c"], rel=1e-6)
+    # a quarter of the current in each mcon cut, 550 pC an edge at 1 M edges/s, limit 0.4 mA a cut
+    assert slow["a_share_125c"] == pytest.approx(0.25 * 0.55 / (0.4 * path_check.derating()), rel=0.1)
+
+
+def test_derating_to_125c():
+    assert path_check.derating() == pytest.approx(0.282, abs=0.003)
+
+
+def test_kit_lef_values():
+    rules = path_check.read_lef(KIT_LEF)
+    assert rules["met1"]["sheet"] == 0.125
+    assert rules["li1"]["sheet"] == 12.8
+    assert rules["mcon"]["cut"] == 9.3
+    assert rules["via"]["cut"] == 4.5
+    assert rules["via"]["average"] == 0.29
+    assert rules["met1"]["average"] == 2.8
+    assert rules["met1"]["rms"] == 6.1
+    assert rules["met4"]["sheet"] == 0.047
+
+
+def test_lef_without_layer_fails(tmp_path):
+    path = tmp_path / "short.tlef"
+    path.write_text(LEF.split("LAYER via2")[0])
+    with pytest.raises(PathError, match="has no layer"):
+        path_check.read_lef(path)
+
+
+def test_missing_gds_fails(tmp_path, lef):
+    with pytest.raises(PathError, match="no GDS"):
+        path_check.measure(tmp_path / "none.gds", lef)
+    assert path_check.main([str(tmp_path / "none.gds"), "--lef", str(lef)]) == 1
+
+
+def test_garbled_gds_fails(tmp_path, lef):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(range(256)) * 8)
+    with pytest.raises(PathError):
+        path_check.measure(garbled, lef)
+    assert path_check.main([str(garbled), "--lef", str(lef)]) == 1
+
+
+def test_missing_label_and_device_fail(tmp_path, lef):
+    gds = strap(tmp_path, 10)
+    with pytest.raises(PathError, match="no port label"):
+        resistance(gds, lef, net="b")
+    with pytest.raises(PathError, match="no device"):
+        resistance(gds, lef, device="m2")
+
+
+def test_unconnected_port_fails(tmp_path, lef):
+    drawing = Drawing()
+    drawing.device("m1", 0, 0)
+    drawing.metal("met1", box(0, 0, 5, 1))
+    drawing.metal("met1", box(6, 0, 10, 1))
+    drawing.label("met1", "a", 9.5, 0.5)
+    with pytest.raises(PathError, match="no contact"):
+        resistance(drawing.write(tmp_path / "open.gds"), lef)
+
+
+def test_netlist_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt tusk_channel d out nbias vdd vhs vss\n.ends\n")
+    assert path_check.ports(netlist, "tusk_channel") == {"d", "out", "nbias", "vdd", "vhs", "vss"}
+    with pytest.raises(PathError, match="no subcircuit"):
+        path_check.ports(netlist, "tusk_bias")
+    with pytest.raises(PathError, match="no netlist"):
+        path_check.ports(tmp_path / "none.spice", "tusk_channel")
