@@ -206,7 +206,11 @@ Layout
 
 tusk_bias and tusk_channel are drawn by the Magic scripts in layout/, which share their drawing procedures in layout/draw.tcl. They place the kit's device generators, strap them with straight metal and label the ports on metal in the top cell. ``make layout`` writes build/gds/tusk_bias.gds and build/gds/tusk_channel.gds, and ``make layout-png`` renders doc/tusk_bias_layout.png and doc/tusk_channel_layout.png. The sign-off configuration of the drawn core is signoff/tusk_channel.toml, and the models configuration simulates both cells from their extracted layouts.
 
-Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. Going out from the axis, row 1 holds the steering pair, the cascodes, the two series devices of each branch, the diode pull-down and the NMOS mirror, so that every pair of branch devices lies at equal distance from the axis. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. In each final predriver the stack node lies on the outer stripes of both series devices, and the two holders on a_n share a column between the predrivers, each beside the stack node that it holds. The output pair is at the right edge beside the out bus and the vhs track, and the output PMOS has its own strap onto the vhs track. The two inverters that derive the series gates a_p and a_nn from a_n sit at the left end of rows 3 and 4, and their outputs reach row 1 on two metal3 risers across rows 2 and 3. The 1.8 V nets d and dn enter the high-side rows only at the gates of the two diode pull-downs. One n-well covers rows 2 and 3 and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 14 um from that well.
+Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS, and the output pair has a second ring, described below. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. Going out from the axis, row 1 holds the steering pair, the cascodes, the two series devices of each branch, the diode pull-down and the NMOS mirror, so that every pair of branch devices lies at equal distance from the axis. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. In each final predriver the stack node lies on the outer stripes of both series devices, and the two holders on a_n share a column between the predrivers, each beside the stack node that it holds. The output pair is at the right edge beside the out bus. The two inverters that derive the series gates a_p and a_nn from a_n sit at the left end of rows 3 and 4, and their outputs reach row 1 on two metal3 risers across rows 2 and 3. The 1.8 V nets d and dn enter the high-side rows only at the gates of the two diode pull-downs. One n-well covers rows 2 and 3 except the output PMOS and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 14 um from that well.
+
+The output pair is drawn as an I/O driver, because its row line leaves the chip and its edges carry up to 83 mA. Each output device has a double ring contacted to metal1 on all four sides: the NMOS its p+ ring on vss inside an n-well ring on vhs, the PMOS its n+ ring on vhs inside a p+ ring on vss. The PMOS has an n-well of its own, 2 um from the well of rows 2 and 3, and its p+ ring keeps 0.76 um from their n+ rings. The n-well ring of the NMOS stays 1 um inside the cell's top edge, so that a mirrored neighbour can share the vss rail. Because the rings carry metal1 on the gate side too, the gate bars of the pair leave on metal2, and metal2 bridges tie the inner ring of each device to the outer ring of the other across the rings between them.
+
+The sources of the pair are strapped on metal2 as tall as the drains' straps, with via1 on every source stripe and on the own ring's rail-side row, and via2 and via3 arrays over the whole strap reach collectors on metal3 and metal4 over the device. The vhs collector ends the vhs track beside the PMOS and the vss collector ends the upper vss rail above the NMOS, and each supply port is labelled where its collector meets the track, so the output current never flows in the rails of the predrivers and the shifter. The rest of vss, the lower rail and the tracks of row 1, reaches the same port through the metal3 strap at the west end and the upper rail. The drain straps carry metal3 on via2 arrays along their whole length into the out bus. The path check of the datasheet (section Output paths) measures these paths on the GDS.
 
 Nets run on metal4 tracks between the rows and reach the devices on metal3, so every net's wiring is written out in the script. A device's size and its placement are one line each, and straps are found from the terminals read back from the generated cell. Before writing the cell, the script checks the spacing between nets on metal2 to metal4 and stops on a fault.
 
@@ -222,11 +226,11 @@ Nets run on metal4 tracks between the rows and reach the devices on metal3, so e
      - clean
      - 7 devices and 4 ports match
    * - tusk_channel
-     - 4543 um2
+     - 4927 um2
      - clean
      - 59 devices and 6 ports match
 
-The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 77.5 by 58.6 um. The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5 --samples 0`` and the same at fs_hot, with ``--schematic`` for the schematic columns).
+The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 81.1 by 60.8 um. The tables were made on the layout before the output pair was redrawn with its double rings and collectors. On the redrawn layout the extracted edge bench at 3.0 V reads a rise of 19.21 ns, a fall of 14.50 ns, delays of 13.42 and 12.51 ns and a fall charge of 3.23 pC at sf_hot, and a rise of 17.42 ns, a fall of 15.99 ns and delays of 12.84 and 13.62 ns at fs_hot (capacitance-only extraction, ``signoff sim -j 2 signoff/tusk_channel.toml edge --corner sf_hot,fs_hot --at vhs=3.0``). The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5 --samples 0`` and the same at fs_hot, with ``--schematic`` for the schematic columns).
 
 .. list-table::
    :header-rows: 1

@@ -106,3 +106,13 @@ Layout fault refused by the script's own check
 ----------------------------------------------
 
 The planted layout fault strapped the output PMOS's sources and well ring to the vdd track in place of the vhs track. After the mirror's diode nodes got a track of their own, the vdd track lies lower in the channel, and the slipped straps crossed the metal3 drops of dn, nb, lp and ln. The script's spacing check then stopped the build, so the fault was no catch for LVS (CI run of this session, error under faults of `signoff run signoff/tusk_channel.toml`). The slip is now the output PMOS's gate dropped to the ng track in place of the pg track, which draws clean and is caught by LVS (`signoff run signoff/tusk_channel.toml --only faults`).
+
+Contacts at the corners of a ring with metal on every side
+----------------------------------------------------------
+
+With the kit's generator asked for vias on all four sides of a guard ring at full length, the side rows of mcon met the top and bottom rows at the corners, 0.14 um apart against the 0.19 um rule, and left metal1 slivers narrower than 0.14 um there (Magic and KLayout DRC). The side rows of the output devices' own rings are now drawn at 80% of their length, which keeps every side contacted.
+
+Outer rings of the output pair too close to other taps
+-------------------------------------------------------
+
+The first outer rings failed the 0.76 um spacing between a 5 V n+ tap in an n-well and a p+ tap: the NMOS's n-well ring against its own p+ ring, and the PMOS's p+ ring against the n+ rings of rows 2 and 3 and of the sense PMOS beside it (Magic DRC, 180 to 316 places). The n-well ring now lies 0.9 um outside the NMOS's p-well, and the PMOS's p+ ring sits 0.3 um above the rail line of row 3 with 0.5 um more room to the west and east.
