@@ -317,24 +317,6 @@ proc tie {name track dx} {
     drop $x $y $track
 }
 
-# the ring's metal row widened away from the device, and dropped to a track at
-# the given distances from the row's left end
-proc supply {name track offsets} {
-    lassign [at $name row] r1 r2 r3 r4
-    set ox [at $name x]
-    set oy [at $name y]
-    set up [at $name up]
-    set y1 [expr {$up > 0 ? $oy + $r2 - 200 : $oy + $r2}]
-    set y2 [expr {$up > 0 ? $oy + $r4 : $oy + $r4 + 200}]
-    rect metal1 [expr {$ox + $r1}] $y1 [expr {$ox + $r3}] $y2
-    set y [expr {($y1 + $y2) / 2}]
-    foreach offset $offsets {
-        set x [expr {$ox + $r1 + $offset}]
-        square via1 $x $y 260
-        drop $x $y $track
-    }
-}
-
 # a gate to its track, dx from the gate's centre
 proc gate {name track {dx 0}} {
     set x [expr {[centre $name] + $dx}]

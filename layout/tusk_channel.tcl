@@ -143,10 +143,12 @@ place M14 [after R4 0] $row2
 set west [expr {min([left S3], [left M13]) - 2000}]
 set east [expr {max([right S1], [right M14])}]
 
+# The output column grows east by its outer rings, so that the columns west
+# of it keep their places.
+set east [expr {$east + [grown outp]}]
+
 # rows 3 and 4 in columns from the right edge, each pmos above the nmos of
 # the same nets so that their drops to the tracks between them coincide
-# the output column grows east by its rings, so the columns west of it keep their places
-set east [expr {$east + [grown outp]}]
 set x [column outp outn $east]
 set x [column spp spn $x]
 set x [column snp snn $x]
