@@ -198,12 +198,14 @@ def solve(layout, top, rules, net_name, device_name):
     cuts = {name: (flat(layout, top, key), lower, upper) for name, (key, lower, upper) in CUTS.items()}
     cuts["mcon"] = (cuts["mcon"][0] & db.Region(area), "li1", "met1")
 
+    # net and its contacts
     metal, px, py = label(layout, top, net_name)
     net = trace(metals, cuts, metal, px, py)
     contacts = (flat(layout, top, LICON) & db.Region(area)).overlapping(flat(layout, top, DIFF)).overlapping(net["li1"])
     if contacts.is_empty():
         raise PathError(f"{device_name} has no contact on {net_name}")
 
+    # conductances, in the sheets and through the cuts
     grids = {name: Grid(region, dbu) for name, region in net.items() if not region.is_empty()}
     offset = 0
     for grid in grids.values():
@@ -236,6 +238,7 @@ def solve(layout, top, rules, net_name, device_name):
     conductance = np.concatenate(conductance)
     kinds = np.concatenate(kinds)
 
+    # port and sources
     radius = PORT_RADIUS_UM / dbu
     grid = grids[metal]
     cx = (grid.xs[:-1] + grid.xs[1:]) / 2
@@ -247,6 +250,7 @@ def solve(layout, top, rules, net_name, device_name):
     if (sources < 0).any() or len(port) == 0:
         raise PathError(f"contacts of {device_name} or port {net_name} fall outside the traced net")
 
+    # node voltages for 1 A, the port at 0 V
     count = offset
     matrix = coo_matrix((np.concatenate([conductance, conductance, -conductance, -conductance]),
                          (np.concatenate([first, second, first, second]),
@@ -263,6 +267,7 @@ def solve(layout, top, rules, net_name, device_name):
     voltage = np.zeros(count)
     voltage[free] = spsolve(matrix[free][:, free].tocsc(), current[free])
 
+    # series resistance, and its share in each layer by dissipated power
     flow = conductance * (voltage[first] - voltage[second])
     parts = {}
     for name in np.unique(kinds):
@@ -272,6 +277,7 @@ def solve(layout, top, rules, net_name, device_name):
     if not resistance > 0:
         raise PathError(f"no resistance found from {device_name} to port {net_name}")
 
+    # largest current through a cut, and across a micrometre of each sheet
     per_cut = {name: float(np.abs(flow[kinds == name]).max()) for name in cut_records if (kinds == name).any()}
     per_width = {}
     for name, grid in grids.items():
@@ -332,6 +338,14 @@ def report(rules, results, rate=EDGE_RATE):
     print(f"average {average * 1e3:.3f} mA at {rate / 1e6:g} M edges/s, rms at most {rms * 1e3:.3f} mA "
           f"with a {PEAK_A * 1e3:g} mA peak")
     print(f"limits at 125 C are {factor:.3f} of those at 90 C (Black, {ACTIVATION_EV} eV, exponent {CURRENT_EXPONENT:g})")
+    for name in list(METALS) + list(CUTS):
+        rule = rules[name]
+        words = [f"{rule['sheet']:g} ohm/sq" if "sheet" in rule else f"{rule['cut']:g} ohm a cut"]
+        if "average" in rule:
+            words.append(f"{rule['average']:g} mA{'/um' if 'sheet' in rule else ' a cut'} average")
+        if "rms" in rule:
+            words.append(f"{rule['rms']:g} mA/um rms")
+        print(f"lef {name}: " + ", ".join(words))
     figures = {}
     for path, result in results.items():
         print(f"{path}: {result['contacts']} contacts, " +
