@@ -405,9 +405,10 @@ rect metal3 $bus [expr {$outhigh - 1500}] [expr {$bus + 2600}] [expr {$outlow + 
 sources outp vhs 3000 [expr {[lindex $::track(vhs) 1] - 400}] [left outp] [right outp]
 sources outn vss 2400 [expr {$row4 + 1100}] [left outn] [right outn]
 
-# rings to their nets, across the ring between them
-bridge [expr {[centre outn] + 3600}] [lindex [ringline outp outer] 3] [lindex [ringline outn] 1] vss
-bridge [expr {[centre outn] + 4600}] [lindex [ringline outp] 3] [lindex [ringline outn outer] 1] vhs
+# Rings to their nets, across the ring between them. The bridges run
+# between the two gate drops, so that a narrower device still meets them.
+bridge [expr {[centre outn] - 450}] [lindex [ringline outp outer] 3] [lindex [ringline outn] 1] vss
+bridge [expr {[centre outn] + 450}] [lindex [ringline outp] 3] [lindex [ringline outn outer] 1] vhs
 
 # ports
 pin vss metal4 [left outn] [expr {$row4 + 300}]
