@@ -39,6 +39,10 @@ BOLTZMANN_EV = 8.617e-5
 PORT_RADIUS_UM = 0.5
 # largest grid step inside a shape
 STEP_UM = 0.5
+# Current per width is judged on cells at least this wide both ways, because
+# the corners where two shapes of one layer meet leave slivers of a few nm whose
+# density belongs to the grid, not to the wire.
+CELL_MIN_UM = 0.1
 
 # net, device whose contacts on that net start the path
 PATHS = [("out_pmos", "out", "outp"), ("out_nmos", "out", "outn"), ("vhs", "vhs", "outp"), ("vss", "vss", "outn")]
@@ -290,7 +294,7 @@ def solve(layout, top, rules, net_name, device_name):
             np.add.at(total, a, amount / 2)
             np.add.at(total, b, amount / 2)
             sums[axis] = total
-        i, j = np.nonzero(grid.filled)
+        i, j = np.nonzero(grid.filled & (grid.dx[:, None] >= CELL_MIN_UM) & (grid.dy[None, :] >= CELL_MIN_UM))
         nodes = grid.index[i, j]
         density[i, j] = np.hypot(sums[0][nodes] / grid.dy[j], sums[1][nodes] / grid.dx[i])
         per_width[name] = float(density.max())

@@ -145,7 +145,7 @@ set east [expr {max([right S1], [right M14])}]
 
 # The output column grows east by its outer rings, so that the columns west
 # of it keep their places.
-set east [expr {$east + [grown outp]}]
+set east [expr {$east + [grown outp outn]}]
 
 # rows 3 and 4 in columns from the right edge, each pmos above the nmos of
 # the same nets so that their drops to the tracks between them coincide
@@ -391,7 +391,8 @@ term spn d pg_n 300
 
 # output pair: drains on metal2 and metal3 to a bus at the edge, sources
 # on straps of the drains' height to collectors on metal3 and metal4, which
-# meet the rest of their supply only at the port
+# meet the rest of their supply only at the port, each strap three tenths
+# of the fingers' width
 rings outp
 rings outn
 gateover outp pg -1580
@@ -399,11 +400,11 @@ gateover outn ng 1580
 set bus [expr {[right outp] + 200}]
 set outhigh [level outp middle]
 set outlow [level outn middle]
-drains outp $outhigh 3000 $bus
-drains outn $outlow 2400 $bus
-rect metal3 $bus [expr {$outhigh - 1500}] [expr {$bus + 2600}] [expr {$outlow + 1200}] out
-sources outp vhs 3000 [expr {[lindex $::track(vhs) 1] - 400}] [left outp] [right outp]
-sources outn vss 2400 [expr {$row4 + 1100}] [left outn] [right outn]
+drains outp $outhigh [third outp] $bus
+drains outn $outlow [third outn] $bus
+rect metal3 $bus [expr {$outhigh - [third outp] / 2}] [expr {$bus + 2600}] [expr {$outlow + [third outn] / 2}] out
+sources outp vhs [third outp] [expr {[lindex $::track(vhs) 1] - 400}] [left outp] [right outp]
+sources outn vss [third outn] [expr {$row4 + 1100}] [left outn] [right outn]
 
 # Rings to their nets, across the ring between them. The bridges run
 # between the two gate drops, so that a narrower device still meets them.

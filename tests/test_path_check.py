@@ -273,3 +273,13 @@ def test_netlist_ports(tmp_path):
         path_check.ports(netlist, "tusk_bias")
     with pytest.raises(PathError, match="no netlist"):
         path_check.ports(tmp_path / "none.spice", "tusk_channel")
+
+
+def test_sliver_at_a_corner_is_not_judged(tmp_path, lef):
+    drawing = Drawing()
+    drawing.device("m1", 0, 0)
+    drawing.metal("met1", box(0, 0, 21, 1))
+    drawing.metal("met1", box(5, 0.995, 15, 1.01))
+    drawing.label("met1", "a", 20.75, 0.5)
+    result = resistance(drawing.write(tmp_path / "sliver.gds"), lef)
+    assert result["per_width"]["met1"] == pytest.approx(1.0, rel=0.1)
