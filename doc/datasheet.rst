@@ -484,7 +484,7 @@ Output paths
 
 The sources of the output pair are strapped on metal2 with at least as many via1 cuts as the drains (99 against 90 on the PMOS, 49 against 42 on the NMOS), and via2 and via3 arrays over the whole strap lift them to collectors on metal3 and metal4. The vhs and vss ports sit where each collector meets the rest of its supply, beside the output device, so that the output current never flows in the rails of the predrivers and the shifter. The drains reach the out port on metal2 and metal3 through a bus at the cell's east edge.
 
-The sign-off extraction is capacitance-only, so these paths are held small by construction and measured by the path check (``benches/path_check.py``, bench path of ``signoff/tusk_channel.toml``). It reads the GDS, solves the resistance of each net's metal on a grid from the output device's diffusion contacts to the port label, with via resistances per cut, and takes the sheet and via resistances and the current limits from the kit's hd technology LEF (nom). The current is the charge of an edge, 100 pF at 5.5 V, times the rate of edges on one row line, 2 million a second, which is 1.1 mA. This counts every edge on every path, so it is twice the average that vhs and vss carry. The RMS current is bounded by the square root of that average times the 83 mA peak of the edge bench at ff_cold and 5.5 V. The LEF gives its limits at 90 C. They are carried to 125 C by Black's equation with 0.9 eV and a current exponent of 2, which leaves 0.282 of each average limit. The local current of every grid cell counts, so crowding at the port label and at the ends of the straps is included.
+The sign-off extraction is capacitance-only, so these paths are held small by construction and measured by the path check (``benches/path_check.py``, bench path of ``signoff/tusk_channel.toml``). It reads the GDS, solves the resistance of each net's metal on a grid from the output device's diffusion contacts to the port label, with via resistances per cut, and takes the sheet and via resistances and the current limits from the kit's hd technology LEF (nom). The current is the charge of an edge, 100 pF at 5.5 V, times the rate of edges on one row line, 2 million a second, which is 1.1 mA. This counts every edge on every path, so it is twice the average that vhs and vss carry. The RMS current is bounded by the square root of that average times the 83 mA peak of the edge bench at ff_cold and 5.5 V. The LEF gives its limits at 90 C. They are carried to 125 C by Black's equation with 0.9 eV and a current exponent of 2, which leaves 0.282 of each average limit. The local current of every grid cell at least 0.1 um on a side counts, so crowding at the port label and at the ends of the straps is included, while the slivers of a few nm where two shapes meet are left out.
 
 .. list-table::
    :header-rows: 1
@@ -496,14 +496,14 @@ The sign-off extraction is capacitance-only, so these paths are held small by co
      - where
    * - out, from the PMOS drains
      - 0.41 ohm
-     - 0.39
+     - 0.40
      - 0.35
      - metal3 bus, RMS 5.9 mA/um
    * - out, from the NMOS drains
      - 0.58 ohm
-     - 0.42
+     - 0.43
      - 0.38
-     - metal3 bus, RMS 6.3 mA/um
+     - metal3 bus, RMS 6.4 mA/um
    * - vhs, from the PMOS sources
      - 0.26 ohm
      - 0.47
@@ -511,11 +511,11 @@ The sign-off extraction is capacitance-only, so these paths are held small by co
      - metal4 at the port, RMS 7.0 mA/um
    * - vss, from the NMOS sources
      - 0.36 ohm
-     - 0.66
-     - 0.58
-     - metal1 of the source stripes, RMS 4.0 mA/um
+     - 0.63
+     - 0.56
+     - metal1 of the source stripes, RMS 3.9 mA/um
 
-Each path is held to 1 ohm (5% of the row resistor) and each share to 1, at 90 C and at 125 C, by the rows path_out, path_vhs, path_vss, path_current and path_current_125c (``signoff sim signoff/tusk_channel.toml path``, on the GDS of ``make layout``). The largest current per via cut is 0.028 mA, on a via1 cut under the NMOS sources, against 0.29 mA. Each channel's paths carry only its own current as long as the slice feeds each channel's vhs and vss ports from its collectors, so four channels switching together may each run at the same rate, and the slice's collectors carry four times 1.1 mA.
+Each path is held to 1 ohm (5% of the row resistor) and each share to 1, at 90 C and at 125 C, by the rows path_out, path_vhs, path_vss, path_current and path_current_125c (``signoff sim signoff/tusk_channel.toml path``, on the GDS of ``make layout``). The largest current per via cut is 0.029 mA, on a via1 cut under the NMOS sources, against 0.29 mA. Each channel's paths carry only its own current as long as the slice feeds each channel's vhs and vss ports from its collectors, so four channels switching together may each run at the same rate, and the slice's collectors carry four times 1.1 mA.
 
 .. image:: tusk_channel_layout.png
 

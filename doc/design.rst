@@ -210,7 +210,7 @@ Each device carries its own guard ring, a p+ ring on vss around every NMOS and a
 
 The output pair is drawn as an I/O driver, because its row line leaves the chip and its edges carry up to 83 mA. Each output device has a double ring contacted to metal1 on all four sides: the NMOS its p+ ring on vss inside an n-well ring on vhs, the PMOS its n+ ring on vhs inside a p+ ring on vss. The PMOS has an n-well of its own, 2 um from the well of rows 2 and 3, and its p+ ring keeps 0.76 um from their n+ rings. The n-well ring of the NMOS stays 1 um inside the cell's top edge, so that a mirrored neighbour can share the vss rail. Because the rings carry metal1 on the gate side too, the gate bars of the pair leave on metal2, and metal2 bridges tie the inner ring of each device to the outer ring of the other across the rings between them.
 
-The sources of the pair are strapped on metal2 as tall as the drains' straps, with via1 on every source stripe and on the own ring's rail-side row, and via2 and via3 arrays over the whole strap reach collectors on metal3 and metal4 over the device. The vhs collector ends the vhs track beside the PMOS and the vss collector ends the upper vss rail above the NMOS, and each supply port is labelled where its collector meets the track, so the output current never flows in the rails of the predrivers and the shifter. The rest of vss, the lower rail and the tracks of row 1, reaches the same port through the metal3 strap at the west end and the upper rail. The drain straps carry metal3 on via2 arrays along their whole length into the out bus. The path check of the datasheet (section Output paths) measures these paths on the GDS.
+The sources of the pair are strapped on metal2 as tall as the drains' straps, three tenths of the fingers' width, with via1 on every source stripe and on the own ring's rail-side row, and via2 and via3 arrays over the whole strap reach collectors on metal3 and metal4 over the device. The vhs collector ends the vhs track beside the PMOS and the vss collector ends the upper vss rail above the NMOS, and each supply port is labelled where its collector meets the track, so the output current never flows in the rails of the predrivers and the shifter. The rest of vss, the lower rail and the tracks of row 1, reaches the same port through the metal3 strap at the west end and the upper rail. The drain straps carry metal3 on via2 arrays along their whole length into the out bus. The path check of the datasheet (section Output paths) measures these paths on the GDS.
 
 Nets run on metal4 tracks between the rows and reach the devices on metal3, so every net's wiring is written out in the script. A device's size and its placement are one line each, and straps are found from the terminals read back from the generated cell. Before writing the cell, the script checks the spacing between nets on metal2 to metal4 and stops on a fault.
 
@@ -230,7 +230,7 @@ Nets run on metal4 tracks between the rows and reach the devices on metal3, so e
      - clean
      - 59 devices and 6 ports match
 
-The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 81.1 by 60.8 um. The tables were made on the layout before the output pair was redrawn with its double rings and collectors. On the redrawn layout the extracted edge bench at 3.0 V reads a rise of 19.21 ns, a fall of 14.50 ns, delays of 13.42 and 12.51 ns and a fall charge of 3.23 pC at sf_hot, and a rise of 17.42 ns, a fall of 15.99 ns and delays of 12.84 and 13.62 ns at fs_hot (capacitance-only extraction, ``signoff sim -j 2 signoff/tusk_channel.toml edge --corner sf_hot,fs_hot --at vhs=3.0``). The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5 --samples 0`` and the same at fs_hot, with ``--schematic`` for the schematic columns).
+The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 81.1 by 60.8 um. The tables were made on the layout before the output pair was redrawn with its double rings and collectors. On the redrawn layout the extracted edge bench at 3.0 V reads a rise of 19.21 ns, a fall of 14.50 ns, delays of 13.42 and 12.51 ns and a fall charge of 3.22 pC at sf_hot, and a rise of 17.42 ns, a fall of 15.99 ns and delays of 12.84 and 13.62 ns at fs_hot (capacitance-only extraction, ``signoff sim -j 2 signoff/tusk_channel.toml edge --corner sf_hot,fs_hot --at vhs=3.0``). The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5 --samples 0`` and the same at fs_hot, with ``--schematic`` for the schematic columns).
 
 .. list-table::
    :header-rows: 1
