@@ -116,3 +116,13 @@ The stress bench ran its fall window from 290 ns after the rise of d. The armed 
 ---------------------------------
 
 From 20 to 30 ns after each edge of d, the mirror diode pb and the latch nodes lp and ln stand up to 48 mV above vhs at 5.5 V, so XM9, XM10 and XM14 of tusk_mirror and the latch PMOS see up to 5.55 V from gate to source or drain (ss_cold, extracted core, stress run of the datasheet). The nodes come back within vhs 70 to 120 ns after the edge, through the 0.42/10 keeper on pb and the 0.42/4 latch PMOS, which are the only devices that pull them down towards vhs once the firing branch is cut. The 10 ps edge windows show the same levels as the settled run within 0.3 mV over the 80 ns that they share, so the tail is no artefact of the settled run's coarser step. No change has been tried yet, and stress_settled_hv_gate stands on the open-items list.
+
+Contacts at the corners of a ring with metal on every side
+----------------------------------------------------------
+
+With the kit's generator asked for vias on all four sides of a guard ring at full length, the side rows of mcon met the top and bottom rows at the corners, 0.14 um apart against the 0.19 um rule, and left metal1 slivers narrower than 0.14 um there (Magic and KLayout DRC). The side rows of the output devices' own rings are now drawn at 80% of their length, which keeps every side contacted.
+
+Outer rings of the output pair too close to other taps
+-------------------------------------------------------
+
+The first outer rings failed the 0.76 um spacing between a 5 V n+ tap in an n-well and a p+ tap: the NMOS's n-well ring against its own p+ ring, and the PMOS's p+ ring against the n+ rings of rows 2 and 3 and of the sense PMOS beside it (Magic DRC, 180 to 316 places). The n-well ring now lies 0.9 um outside the NMOS's p-well, and the PMOS's p+ ring sits 0.3 um above the rail line of row 3 with 0.5 um more room to the west and east.
