@@ -5,10 +5,6 @@ XM17 a_p a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.12
 XM18 a_p a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two small gates
 XM23 a_nn a_p vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds a_nn at vhs while ca re-arms under XM1
 XM24 a_nn a_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a_nn at ground against its input's step
-XM27 a_q a_nn vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a_q at vhs while a_nn rises
-XM28 a_q a_nn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, ln is up before branch b is cut
-XM29 a_r a_q vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high threshold, a_r falls once a_q is up
-XM30 a_r a_q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold, a_r falls once a_q is up
 
 * branch a, conducts while lp is below the buffer's threshold
 XM1 pa a_nn ca vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little charge on re-arm
@@ -20,7 +16,7 @@ XM5 na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XM6 ln na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x the diode, 160 uA against the latch wiring
 
 * branch b, conducts while lp is above the buffer's threshold
-XM7 pb a_q cb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches branch a, cut after ln is up
+XM7 pb a_p cb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches branch a
 XM22 pb lp cb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches branch a
 XM8 pb pb vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches branch a
 XM9 ln pb vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches branch a
@@ -33,16 +29,10 @@ XM12 lp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * near threshold leaks through the barrier lowering of its outputs.
 XM13 pa vss vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a few uA at most
 XM14 pb vss vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a few uA at most
-* Each diode is held at vhs from the cut of its branch until the next edge
-* fires it, and while the other branch conducts. A diode that came back slowly
-* lifted the latch node and the other diode past vhs for up to 120 ns.
-XM15 pb a_q vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a half-open gate cannot stall branch b in dc
-XM16 pa a_nn vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns pa within 1 ns
-* A diode that is let go is kicked up by the return of the other diode and by
-* the gate of its own holder, and only the long reset brings it back. A dummy
-* gated one inverter later takes it below vhs instead.
-XM31 pa a_q pa vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outweighs the return of pb
-XM32 pb a_r pb vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outweighs the turn-off of XM15
+* While one branch conducts, the other diode is held at vhs. Otherwise the
+* miller step of its output and the re-arm charge of its cascode drain fire it.
+XM15 pb pa vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources the re-arm pulse
+XM16 pa pb vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources the re-arm pulse
 * The steering side that is off holds its pull-down diode at ground, so the
 * re-arm charge of its branch cannot pull the latch node back.
 XM19 na dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at vdd level

@@ -61,6 +61,8 @@ At vhs 5.5 V a node that sits at a rail overstresses a device with any kick past
 
 On the extracted core at ff_cold and 5.5 V, nb now dips to -0.07 V instead of -0.32 V, ln to -0.04 V instead of -0.17 V, and pa stays at vhs (``signoff sim signoff/tusk.toml stress --corner ff_cold --at vhs=5.5``). The largest voltage on a device of tusk_mirror or tusk_regen is then 5.65 V on XM1 and XM21, between pa at vhs and ca, which the steering side takes to -0.15 V as d falls. The stronger latch NMOS slow the rise of lp. The extracted shifter takes 3.74 ns on the rise and 4.22 ns on the fall at ss_cold and 3.0 V, 3.20 and 3.56 ns at sf_hot, and 3.42 and 3.84 ns at fs_hot, and lp settles at least 1.27 V beyond the buffer's threshold (``signoff sim signoff/tusk.toml edge --samples 0`` at each of these corners at 3.0 V, nominal devices).
 
+Once a branch is cut, its mirror diode comes back to vhs only through its 0.42/10 keeper. On the way it lets go of the other diode, which the cross-coupled pair held, and lifts it and the high latch node, so at 5.5 V pb and lp or ln stand up to 48 mV above vhs 20 ns after an edge and come back within 70 to 120 ns (extracted core, ``signoff sim -j 2 signoff/tusk.toml stress``). The row stress_settled_hv_gate is open on these levels. Holders timed from the buffer's inverter chain brought the settled level to within 0.2 mV of vhs, but such a holder is half open while the chain sits at the buffer's threshold, which gives the latch a DC state there that the operating point of the stress bench found at ff_cold and fs_hot. The attempts are listed in the design failures, section "5 V gates above vhs after an edge".
+
 Output buffer
 -------------
 

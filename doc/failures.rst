@@ -115,4 +115,14 @@ The stress bench ran its fall window from 290 ns after the rise of d. The armed 
 5 V gates above vhs after an edge
 ---------------------------------
 
-From 20 to 30 ns after each edge of d, the mirror diode pb and the latch nodes lp and ln stand up to 48 mV above vhs at 5.5 V, so XM9, XM10 and XM14 of tusk_mirror and the latch PMOS see up to 5.55 V from gate to source or drain (ss_cold, extracted core, stress run of the datasheet). The nodes come back within vhs 70 to 120 ns after the edge, through the 0.42/10 keeper on pb and the 0.42/4 latch PMOS, which are the only devices that pull them down towards vhs once the firing branch is cut. The 10 ps edge windows show the same levels as the settled run within 0.3 mV over the 80 ns that they share, so the tail is no artefact of the settled run's coarser step. No change has been tried yet, and stress_settled_hv_gate stands on the open-items list.
+From 20 to 30 ns after each edge of d, the mirror diode pb and the latch nodes lp and ln stand up to 48 mV above vhs at 5.5 V, so XM9, XM10 and XM14 of tusk_mirror and the latch PMOS see up to 5.55 V from gate to source or drain (ss_cold, extracted core, stress run of the datasheet). The nodes come back within vhs 70 to 120 ns after the edge, through the 0.42/10 keeper on pb and the 0.42/4 latch PMOS, which are the only devices that pull them down towards vhs once the firing branch is cut. The 10 ps edge windows show the same levels as the settled run within 0.3 mV over the 80 ns that they share, so the tail is no artefact of the settled run's coarser step.
+
+The cause was found in design-time copies of the settled run on the extracted core at tt and 5.5 V, with the edges 1 us apart and every node saved. After the rise of d, branch A is cut at a_nn about 5 ns after the edge, and pa then comes back to vhs only through XM13 and the tail of its own diode, from 4.3 V at 6 ns to 5.1 V at 20 ns. While pa rises, the cross-coupled XM15 lets go of pb, and the rise of pa reaches pb through the 5.1 fF between the adjacent pa and pb tracks and the gate-drain capacitance of XM15 and XM16, and reaches lp through that of the 20 um XM3. pb stands 42 mV and lp 20 mV above vhs at 20 ns. After the fall, pb comes back in the same way and lifts ln by 13 mV through XM9. With the 5.1 fF taken out of the copy, pb rose only 15 mV. Once a branch is cut, the diodes and the high latch node are held towards vhs only by devices that the next flip must overcome, the 0.42/10 keepers (about 200 kOhm) and the latch PMOS (79 kOhm at 0.42/4), with time constants of 6 to 20 ns. The row's figure is rounded to 0.1 mV against a limit equal to vhs, so any lift that reaches these nodes after about 5 ns stays above the limit at 20 ns.
+
+Three changes were tried, and none was kept. The first was tried in copies of the extracted core with the devices edited into it, the other two were drawn, extracted and run with ``signoff sim -j 2 signoff/tusk.toml stress --at vhs=5.5``.
+
+- Each diode was held at vhs from the cut of its branch, XM16 regated from pb to a_n and XM15 from pa to a_p. lp and ln then came up to vhs from below, but the diode that is let go was lifted by the return of the other one and by the end of the latch node's rise, pb by 25 mV after the rise and pa by 28.5 mV after the fall. The figure went from 5.5419 to 5.5275 V at tt, and the peak gate-source figure from 5.637 to 5.731 V. It was dropped.
+- A third inverter a_q after a_nn cut branch B (XM7) and gated the pb holder XM15, XM16 held pa from a_nn, a fourth inverter a_r followed a_q, a 2/0.5 dummy on each diode, gated by a_q on pa and by a_r on pb, left each diode below vhs after it was let go, and the latch PMOS were 0.42/1. Six devices more took the channel from 4543 to 5343 um2, DRC and LVS clean. The figure fell to 5.5002 V at tt and ss_cold and 5.5001 V at sf_hot, but at ff_cold and fs_hot the operating point of the rise window settled at a metastable state, lp at 2.65 V (the buffer's threshold), pb at 4.46 V and XM15 half open from a_q at 4.1 V, so the bench stopped because the row line did not start at 0 V. In transient that state falls to the right one within 10 ns. The largest peak figure was 5.90 V, from a_q lifted past vhs by a_nn on the track beside it. With the latch PMOS at 0.42/2, a_q on a track of its own and XM16 at 2/0.5, the figure was 5.5006 V at tt and 5.5005 V at sf_hot, the peak 5.77 V, and the operating point stalled at ss_cold, ff_cold and fs_hot. It was dropped.
+- XM15 at 0.42/4 cannot stall branch B in DC, and the operating point was right at all five corners (0.42/2.5 still stalled at ff_cold). pb then came back over about 20 ns after the fall and lifted ln again, to 5.5010 V at ff_cold and 5.5159 V at sf_hot. The peak gate-drain figure rose from 5.651 to 5.73 V, so this was dropped too. In a copy of that extraction, a strong pb holder gated by an inverter of ln, with XM15 back on pa, kept the operating point right at all five corners and read 5.5001 to 5.5002 V, but the buffer holder XMpgk read 5.67 V from gate to drain, where 5.651 V is the worst today. It was not drawn.
+
+The channel is as before these attempts. A timed holder on the diodes brings the settled level to within 0.2 mV of vhs, but every holder that a chain signal gates is half open when the chain sits at the buffer's threshold, which gives the latch a DC state that the operating point can find. Design-time copies of the benches must read the sign-off's .spiceinit (ngbehavior=hsa), since without it the operating point of the same netlist found the right state.

@@ -33,8 +33,8 @@ device M11 nfet_g5v0d10v5 1 0.5 1 up
 device M12 nfet_g5v0d10v5 4 0.5 1 up
 device M13 pfet_g5v0d10v5 0.42 10 1 down
 device M14 pfet_g5v0d10v5 0.42 10 1 down
-device M15 pfet_g5v0d10v5 0.42 4 1 down
-device M16 pfet_g5v0d10v5 2 0.5 1 down
+device M15 pfet_g5v0d10v5 4 0.5 1 down
+device M16 pfet_g5v0d10v5 4 0.5 1 down
 device M17 pfet_g5v0d10v5 0.42 0.5 1 up
 device M18 nfet_g5v0d10v5 0.42 0.5 1 down
 device M19 nfet_g5v0d10v5 0.42 0.5 1 up
@@ -45,17 +45,11 @@ device M23 pfet_g5v0d10v5 4 0.5 1 up
 device M24 nfet_g5v0d10v5 2 0.5 1 down
 device M25 nfet_g5v0d10v5 0.42 0.5 1 up
 device M26 nfet_g5v0d10v5 0.42 0.5 1 up
-device M27 pfet_g5v0d10v5 2 0.5 1 down
-device M28 nfet_g5v0d10v5 0.42 2 1 up
-device M29 pfet_g5v0d10v5 1 0.5 1 down
-device M30 nfet_g5v0d10v5 0.42 1.5 1 up
-device M31 pfet_g5v0d10v5 2 0.5 1 down
-device M32 pfet_g5v0d10v5 2 0.5 1 down
 
 device R1 nfet_g5v0d10v5 1 0.5 1 up
-device R2 pfet_g5v0d10v5 0.42 2 1 down
+device R2 pfet_g5v0d10v5 0.42 4 1 down
 device R3 nfet_g5v0d10v5 1 0.5 1 up
-device R4 pfet_g5v0d10v5 0.42 2 1 down
+device R4 pfet_g5v0d10v5 0.42 4 1 down
 
 device inp pfet_g5v0d10v5 2 0.5 1 up
 device inn nfet_g5v0d10v5 1 0.5 1 down
@@ -93,8 +87,8 @@ set gap 200
 set split 1000
 set pitch 700
 set row1 0
-set channel1 [expr {$row1 + [tallest S1 S2 S4 S5 S6 S7 M1 M5 M6 M7 M11 M12 M19 M20 M21 M22 M25 M26 M28 M30 R1 R3] + 900}]
-set row2 [expr {$channel1 + 15 * $pitch + 500 + [tallest M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 M27 M29 M31 M32 R2 R4]}]
+set channel1 [expr {$row1 + [tallest S1 S2 S4 S5 S6 S7 M1 M5 M6 M7 M11 M12 M19 M20 M21 M22 M25 M26 R1 R3] + 900}]
+set row2 [expr {$channel1 + 14 * $pitch + 500 + [tallest M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4]}]
 set row3 [expr {$row2 + 800}]
 set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp] + 900}]
 set row4 [expr {$channel2 + 5 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn outn]}]
@@ -109,8 +103,7 @@ place M26 [before M19 $gap M26] $row1 1
 place M5 [before M26 $gap M5] $row1 1
 place M6 [before M5 $gap M6] $row1 1
 place R1 [before M6 $gap R1] $row1 1
-place M28 [before R1 $gap M28] $row1 1
-place S3 [before M28 $split S3] $row1
+place S3 [before R1 $split S3] $row1
 place S5 [expr {$axis + 100}] $row1
 place S7 [after S5 $split] $row1
 place M7 [after S7 $gap] $row1
@@ -120,8 +113,7 @@ place M25 [after M20 $gap] $row1
 place M11 [after M25 $gap] $row1
 place M12 [after M11 $gap] $row1
 place R3 [after M12 $gap] $row1
-place M30 [after R3 $gap] $row1
-place S2 [after M30 $split] $row1
+place S2 [after R3 $split] $row1
 place S1 [after S2 600] $row1
 
 # row 2
@@ -131,19 +123,15 @@ place M3 [before M2 0 M3] $row2 1
 place M16 [before M3 0 M16] $row2 1
 place R2 [before M16 0 R2] $row2 1
 place M13 [before R2 0 M13] $row2 1
-place M31 [before M13 0 M31] $row2 1
-place M27 [before M31 0 M27] $row2 1
 place M10 $axis $row2
 place M8 [after M10 0] $row2
 place M9 [after M8 0] $row2
 place M15 [after M9 0] $row2
 place R4 [after M15 0] $row2
-place M14 [after R4 1500] $row2
-place M32 [after M14 0] $row2
-place M29 [after M32 0] $row2
+place M14 [after R4 0] $row2
 
-set west [expr {min([left S3], [left M27]) - 2000}]
-set east [expr {max([right S1], [right M29])}]
+set west [expr {min([left S3], [left M13]) - 2000}]
+set east [expr {max([right S1], [right M14])}]
 
 # rows 3 and 4 in columns from the right edge, each pmos above the nmos of
 # the same nets so that their drops to the tracks between them coincide
@@ -165,7 +153,7 @@ set east [expr {$east + 3200}]
 
 # One n-well under rows 2 and 3, so that no gap between two high-side wells
 # is narrower than the 2 um that the kit asks for.
-set upper {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 M27 M29 M31 M32 R2 R4 M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp}
+set upper {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp}
 set bottom [tcl::mathfunc::min {*}[lmap name $upper {edge $name bottom}]]
 set top [tcl::mathfunc::max {*}[lmap name $upper {edge $name top}]]
 rect nwell {*}[lindex [extent {*}$upper] 0] $bottom [lindex [extent {*}$upper] 1] $top
@@ -173,7 +161,7 @@ rect nwell {*}[lindex [extent {*}$upper] 0] $bottom [lindex [extent {*}$upper] 1
 # tracks
 set riser_p [expr {[left M17] - 700}]
 set riser_nn [expr {$riser_p - 1000}]
-for {set i 0} {$i < 15} {incr i} { set t($i) [expr {$channel1 + 300 + $i * $pitch}] }
+for {set i 0} {$i < 14} {incr i} { set t($i) [expr {$channel1 + 300 + $i * $pitch}] }
 track nbias nbias $t(0) $west [right S3]
 track ca ca $t(0) [left M21] [right S6]
 track sb sb $t(0) [left S5] [right S7]
@@ -184,16 +172,15 @@ track vss1 vss $t(2) $west [expr {[left M13] + 4000}]
 track na na $t(3) [left M6] [expr {$axis - 400}]
 track d d $t(4) $west [expr {[right S1] + 600}]
 track vdd vdd $t(5) $west $east
-track pa pa $t(8) [left M31] [right M15]
-track pb pb $t(9) [left M16] [right M32]
+track pa pa $t(8) [left M13] [right M15]
+track pb pb $t(9) [left M16] [right M14]
 track ln ln $t(10) [left R1] [right R3]
 track lp1 lp $t(11) [left R1] [right R3]
-track a_nn0 a_nn $t(12) [expr {min($riser_nn - 400, [left M27])}] [expr {[centre M1] + 600}]
+track a_nn0 a_nn $t(12) [expr {$riser_nn - 400}] [expr {[centre M1] + 600}]
 # The falling edge of d would pull nb below ground beside it, so nb shares a
 # high track with a_nn, and a vss track separates dn from pa and pb.
 track nb nb $t(12) [expr {$axis + 400}] [right M12]
-track a_q a_q $t(14) [left M27] [right M29]
-track a_r a_r $t(11) [expr {[right R3] + 1000}] [right M29]
+track a_p0 a_p $t(13) [expr {$riser_p - 400}] [expr {[centre M7] + 600}]
 track dn dn $t(6) [left M19] [expr {[right S1] + 600}]
 track vss7 vss $t(7) $west $east
 
@@ -216,11 +203,11 @@ track vss4 vss [expr {$row4 + 300}] $west $east 1600
 track vhs vhs [expr {($row2 + $row3) / 2}] $west $east 1600
 rect metal1 [left S3] -300 [right S2] 170
 rect metal1 [left M18] [expr {$row4 - 170}] [right outn] [expr {$row4 + 300}]
-rect metal1 [left M27] [expr {$row2 - 170}] [right M29] [expr {$row2 + 300}]
-rect metal1 [left M27] [expr {$row2 - 170}] [expr {[left outp] + 100}] [expr {$row3 + 170}]
+rect metal1 [left M13] [expr {$row2 - 170}] [right M14] [expr {$row2 + 300}]
+rect metal1 [left M13] [expr {$row2 - 170}] [expr {[left outp] + 100}] [expr {$row3 + 170}]
 for {set x [expr {[left S3] + 600}]} {$x < [right S2] - 400} {incr x 4000} { stack $x -65 vss }
 for {set x [expr {[left M18] + 600}]} {$x < [right outn] - 400} {incr x 4000} { stack $x [expr {$row4 + 65}] vss }
-for {set x [expr {[left M27] + 600}]} {$x < [left outp] - 400} {incr x 3000} {
+for {set x [expr {[left M13] + 600}]} {$x < [left outp] - 400} {incr x 3000} {
     if {min(abs($x - $riser), abs($x - $riser_p), abs($x - $riser_nn)) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
 }
 rect metal3 $west -1100 [expr {$west + 1600}] [expr {$row4 + 1100}] vss
@@ -229,13 +216,13 @@ foreach y [list -300 $t(2) $t(7) [expr {$row4 + 300}]] {
 }
 
 # vss: sources of the nmos, gates of the diode resets
-foreach name {S2 S3 M5 M6 M11 M12 M19 M20 M28 M30 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn outn} { ring $name s }
+foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn outn} { ring $name s }
 ring pgs d
 gate M13 vss1 [expr {[left M13] + 3600 - [centre M13]}]
-gate M14 vss0 [expr {([right M30] + [left S2]) / 2 - [centre M14]}]
+gate M14 vss0 [expr {([right R3] + [left S2]) / 2 - [centre M14]}]
 
 # vhs: sources of the pmos, the output pmos on a strap of its own
-foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 M27 M29 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snp spp outp} { ring $name s }
+foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snp spp outp} { ring $name s }
 ring ngs d
 supply outp vhs {400 4840 6840 8840 10840 12840}
 
@@ -283,14 +270,14 @@ term M5 d na -300
 gate M6 na
 term M6 d ln -300
 term M13 d pa 1500
-gate M15 a_q
+gate M15 pa
 term M16 d pa -300
-gate M16 a_nn0
+gate M16 pb
 
 # mirror, branch b
 term M7 s cb -300
 term M7 d pb 300
-gate M7 a_q
+gate M7 a_p0
 term M22 s cb -300
 term M22 d pb 300
 gate M22 lp1
@@ -317,11 +304,11 @@ term M9 d ln 1580
 gate R1 ln -800
 term R1 d lp1 300
 gate R2 ln
-term R2 d lp1 -100
+term R2 d lp1 300
 gate R3 lp1 800
 term R3 d ln -300
-gate R4 lp1 -640
-term R4 d ln -360
+gate R4 lp1
+term R4 d ln -300
 
 riser $riser lp1 lp2
 
@@ -334,23 +321,8 @@ gate M23 a_p1
 gate M24 a_p1
 term M23 d a_nn1 300
 term M24 d a_nn1 [expr {[inner M23 d] - [inner M24 d] + 300}]
+riser $riser_p a_p0 a_p1
 riser $riser_nn a_nn0 a_nn1
-
-# a_q and a_r, and the dummies that they gate on the diodes
-gate M27 a_nn0
-gate M28 a_nn0 -400
-term M27 d a_q -500
-term M28 d a_q -100
-gate M29 a_q
-gate M30 a_q
-term M29 d a_r 300
-term M30 d a_r 300
-strap pa [level M31 middle] {M31 s M31 d} [expr {[inner M31 d] - 300}]
-drop [expr {[inner M31 d] - 300}] [level M31 middle] pa
-gate M31 a_q
-strap pb [level M32 middle] {M32 s M32 d} [expr {[inner M32 d] + 300}]
-drop [expr {[inner M32 d] + 300}] [level M32 middle] pb
-gate M32 a_r
 
 # buffer input and predrivers
 gate inp lp2
