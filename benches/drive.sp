@@ -4,11 +4,11 @@ vhs vhs 0 {vhs}
 vlow low 0 0
 
 * output high: PMOS on, its drain held at 0 V, then 0.1 V below vhs
-xhigh vhs a_n_high out_high vhs 0 tusk_buffer
+xhigh vhs a_n_high out_high pg_high ng_high vhs 0 tusk_buffer
 vout_high out_high 0 0
 
 * output low: NMOS on, its drain held at vhs, then at 0.1 V
-xlow low a_n_low out_low vhs 0 tusk_buffer
+xlow low a_n_low out_low pg_low ng_low vhs 0 tusk_buffer
 vout_low out_low 0 {vhs}
 
 .control

@@ -173,15 +173,45 @@ def latch_figures(time, latch, vhs, d_rise, d_fall, threshold):
     }
 
 
+def gate_level(time, gate, current, level=1e-3):
+    """Gate voltage at which a spare output device, its gate ramped, first carries level of drain current."""
+    if not current[0] < level < np.max(current):
+        raise MeasureError(f"the spare's current does not start below {level:.3g} A and pass it")
+    return level_at(time, gate, crossing(time, current, level, "rise"))
+
+
+def dead_times(time, pg, ng, pg_level, ng_level, d_rise, d_fall):
+    """Time from one output device falling below its 1 mA gate level to the other rising above its own,
+    for the rising and the falling row line; negative where both carry more than 1 mA.
+
+    The device that turns off is taken at its last crossing and the one that turns on at its first,
+    so that a gate that dips and recovers cannot hide an overlap.
+    """
+    def last(signal, level, edge, after, before):
+        found = [when for when in crossings(time, signal, level, edge) if after <= when <= before]
+        if not found:
+            raise MeasureError(f"no {edge} crossing of {level:.4g} between {after:.4g} and {before:.4g} s")
+        return found[-1]
+
+    end = time[-1]
+    return {
+        "dead_time_rise_ns": (crossing(time, pg, pg_level, "fall", d_rise, d_fall) - last(ng, ng_level, "fall", d_rise, d_fall)) * 1e9,
+        "dead_time_fall_ns": (crossing(time, ng, ng_level, "rise", d_fall, end) - last(pg, pg_level, "rise", d_fall, end)) * 1e9,
+    }
+
+
 def edge_figures(table, charge_window=300e-9):
     """Rise, fall and delays at the row line for one pulse on d, the charge from vhs during the fall,
-    and the latch node's figures against the threshold of a spare of the buffer's input inverter."""
+    the latch node's figures against the threshold of a spare of the buffer's input inverter, and the
+    dead times of the output pair against the 1 mA gate levels of spares of its devices."""
     time, vdd, vhs, d_rise, d_fall = input_pulse(table)
     row, vhs_current = column(table, "v(row)"), column(table, "i(vhs)")
     row_rise = crossing(time, row, vhs / 2, "rise", d_rise, d_fall)
     row_fall = crossing(time, row, vhs / 2, "fall", d_fall)
     start = d_fall - 5e-9
     threshold = spare_threshold(table)
+    pg_level = gate_level(time, column(table, "v(spare_pg)"), column(table, "i(vspare_pdrain)"))
+    ng_level = gate_level(time, column(table, "v(spare_ng)"), -column(table, "i(vspare_ndrain)"))
     return {
         "rise_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "rise", d_rise) * 1e9,
         "fall_ns": transition(time, row, 0.1 * vhs, 0.9 * vhs, "fall", d_fall) * 1e9,
@@ -190,6 +220,9 @@ def edge_figures(table, charge_window=300e-9):
         **latch_figures(time, column(table, "v(xchannel.lp)"), vhs, d_rise, d_fall, threshold),
         # ngspice gives a source's current into its positive node
         "fall_charge_pc": -integral(time, vhs_current, start, start + charge_window) * 1e12,
+        **dead_times(time, column(table, "v(xchannel.pg)"), column(table, "v(xchannel.ng)"), pg_level, ng_level, d_rise, d_fall),
+        "pg_1ma_v": pg_level,
+        "ng_1ma_v": ng_level,
     }
 
 

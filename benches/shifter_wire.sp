@@ -15,7 +15,7 @@ xdriver dsrc 0 0 vdriver vdriver d sky130_fd_sc_hd__buf_2
 xsteer d dn ca cb nbias vdd 0 tusk_steer
 xmirror ca cb d dn a_n lp ln vhs 0 tusk_mirror
 xregen lp ln vhs 0 tusk_regen
-xbuffer lp a_n out vhs 0 tusk_buffer
+xbuffer lp a_n out pg ng vhs 0 tusk_buffer
 rrow out row 20
 crow row 0 100p
 

@@ -1,4 +1,4 @@
-.subckt tusk_buffer a a_n out vhs vss
+.subckt tusk_buffer a a_n out pg ng vhs vss
 
 * input stage
 XMinp a_n a vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the weak latch
@@ -16,7 +16,7 @@ XMndn ndrive a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 
 * sense node past the rails (6.5 V at 5.5 V). On the rail side it turns off
 * into the floating stack node instead. A holder on a_n, which switches before
 * either driver, keeps that node within about 0.2 V of its rail at 5.5 V.
-XMpgp pg pdrive vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ turns the output pmos off fast
+XMpgp pg pdrive vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ a faster pg kicks the pg sense node past vhs
 XMpgh pg ng_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds pg high, never switches it
 XMpgn pg pdrive pg_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ series pair matches the pull-up
 XMpgk pg_stack a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off before pdrive rises
@@ -25,16 +25,31 @@ XMpgs pg_stack ng_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 
 * nmos gate, high only while pg is high
 XMngp ng ndrive ng_stack vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ series pair turns the nmos on
 XMngs ng_stack pg_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 $ late input, outer strips on the stack node
-XMngn ng ndrive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns the output nmos off fast
+XMngn ng ndrive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a faster ng kicks the ng sense node below ground
 XMngk ng_stack a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ off before ndrive falls, larger holds no better
 XMngh ng pg_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ng low, never switches it
 
 * gate sensing
-* The ng sense trips low and the pg sense trips high, so each output device is off before the other is released.
-XMsnp ng_n ng vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-up, trips near ground
-XMsnn ng_n ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-down, trips near ground
-XMspp pg_n pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong pull-up, trips near vhs
-XMspn pg_n pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down, trips near vhs
+* Each sense device is a copy of one or two fingers of its output device,
+* ratioed against a long pull of the other type, so it trips at a set fraction
+* of the output current. The pull is enabled by a_n only while that gate is to
+* turn off; otherwise a_n holds the sense node where it reads the gate as on.
+XMsns ng_sense ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the output nmos
+XMsne ng_sense a_n ng_pull vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so that its turn-off kicks the pull node and not the sense node
+XMsnl ng_pull vss vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trips at 0.73 mA in the output nmos at ff, -40 C, 5.5 V
+XMsnr ng_sense a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reads ng as on while a_n is high
+XMsnip ng_sense_n ng_sense vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, and its gate keeps the ng kick off the sense node
+XMsnin ng_sense_n ng_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold near ground
+XMsnop ng_n ng_sense_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the pmos stack
+XMsnon ng_n ng_sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pmos stack
+XMsps pg_sense pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the output pmos
+XMspe pg_sense a_n pg_pull vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so that its turn-off kicks the pull node and not the sense node
+XMspl pg_pull vhs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trips at 0.69 mA in the output pmos at ff, -40 C, 5.5 V
+XMspr pg_sense a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reads pg as on while a_n is low
+XMspip pg_sense_n pg_sense vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near vhs
+XMspin pg_sense_n pg_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, and its gate keeps the pg kick off the sense node
+XMspop pg_n pg_sense_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the nmos stack
+XMspon pg_n pg_sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the nmos stack
 
 * output pair
 XMoutp out pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 22 mA at sf, 125 C, 3 V

@@ -57,7 +57,7 @@ device pdp pfet_g5v0d10v5 6 0.5 1 up
 device pdn nfet_g5v0d10v5 3 0.5 1 down
 device ndp pfet_g5v0d10v5 6 0.5 1 up
 device ndn nfet_g5v0d10v5 3 0.5 1 down
-device pgp pfet_g5v0d10v5 10 0.5 2 up
+device pgp pfet_g5v0d10v5 3 0.5 2 up
 device pgh pfet_g5v0d10v5 2 0.5 1 up
 device pgn nfet_g5v0d10v5 10 0.5 2 down
 device pgk nfet_g5v0d10v5 2 0.5 1 down
@@ -65,12 +65,24 @@ device pgs nfet_g5v0d10v5 10 0.5 2 down
 device ngp pfet_g5v0d10v5 12 0.5 2 up
 device ngs pfet_g5v0d10v5 12 0.5 2 up
 device ngk pfet_g5v0d10v5 6 0.5 1 up
-device ngn nfet_g5v0d10v5 8 0.5 1 down
+device ngn nfet_g5v0d10v5 2 0.5 1 down
 device ngh nfet_g5v0d10v5 1 0.5 1 down
-device snp pfet_g5v0d10v5 2 0.5 1 up
-device snn nfet_g5v0d10v5 4 0.5 1 down
-device spp pfet_g5v0d10v5 8 0.5 1 up
-device spn nfet_g5v0d10v5 1 0.5 1 down
+device sns nfet_g5v0d10v5 8 0.5 1 down
+device sne pfet_g5v0d10v5 0.42 0.5 1 up
+device snl pfet_g5v0d10v5 0.42 8 1 up
+device snr nfet_g5v0d10v5 1 0.5 1 down
+device snip pfet_g5v0d10v5 2 2 1 up
+device snin nfet_g5v0d10v5 2 0.5 1 down
+device snop pfet_g5v0d10v5 4 0.5 1 up
+device snon nfet_g5v0d10v5 2 0.5 1 down
+device sps pfet_g5v0d10v5 10 0.5 2 up
+device spe nfet_g5v0d10v5 0.42 0.5 1 down
+device spl nfet_g5v0d10v5 0.42 16 1 down
+device spr pfet_g5v0d10v5 2 0.5 1 up
+device spip pfet_g5v0d10v5 4 0.5 1 up
+device spin nfet_g5v0d10v5 2 2 1 down
+device spop pfet_g5v0d10v5 2 0.5 1 up
+device spon nfet_g5v0d10v5 4 0.5 1 down
 device outp pfet_g5v0d10v5 10 0.5 20 up
 device outn nfet_g5v0d10v5 8 0.5 12 down
 
@@ -90,8 +102,8 @@ set row1 0
 set channel1 [expr {$row1 + [tallest S1 S2 S4 S5 S6 S7 M1 M5 M6 M7 M11 M12 M19 M20 M21 M22 M25 M26 R1 R3] + 900}]
 set row2 [expr {$channel1 + 14 * $pitch + 500 + [tallest M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4]}]
 set row3 [expr {$row2 + 800}]
-set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp] + 900}]
-set row4 [expr {$channel2 + 5 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn outn]}]
+set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk sne snl snip snop sps spr spip spop outp] + 900}]
+set row4 [expr {$channel2 + 7 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh sns snr snin snon spe spl spin spon outn]}]
 
 # placement, row 1
 place S4 [expr {$axis - 100 - [width S4]}] $row1
@@ -136,8 +148,14 @@ set east [expr {max([right S1], [right M14])}]
 # rows 3 and 4 in columns from the right edge, each pmos above the nmos of
 # the same nets so that their drops to the tracks between them coincide
 set x [column outp outn $east]
-set x [column spp spn $x]
-set x [column snp snn $x]
+set x [column spop spon $x]
+set x [column spip spin $x]
+set x [column spr spe $x]
+set x [column sps spl $x]
+set x [column snl sns $x]
+set x [column sne snr $x]
+set x [column snip snin $x]
+set x [column snop snon $x]
 set x [column pgp pgn $x]
 set x [column pgh pgs $x]
 set x [column ngk pgk $x ngk]
@@ -149,11 +167,13 @@ set x [column inp inn $x]
 set x [column M23 M24 $x]
 set x [column M17 M18 $x]
 
+# The buffer reaches past the shifter's rows, so the west edge follows it.
+set west [expr {min($west, [left M17] - 4500)}]
 set east [expr {$east + 3200}]
 
 # One n-well under rows 2 and 3, so that no gap between two high-side wells
 # is narrower than the 2 um that the kit asks for.
-set upper {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp}
+set upper {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngp ngs ngk sne snl snip snop sps spr spip spop outp}
 set bottom [tcl::mathfunc::min {*}[lmap name $upper {edge $name bottom}]]
 set top [tcl::mathfunc::max {*}[lmap name $upper {edge $name top}]]
 rect nwell {*}[lindex [extent {*}$upper] 0] $bottom [lindex [extent {*}$upper] 1] $top
@@ -175,7 +195,9 @@ track vdd vdd $t(5) $west $east
 track pa pa $t(8) [left M13] [right M15]
 track pb pb $t(9) [left M16] [right M14]
 track ln ln $t(10) [left R1] [right R3]
-track lp1 lp $t(11) [left R1] [right R3]
+set riser [expr {[centre inp] - 300}]
+set riser_vhs [expr {[centre spl] + 1900}]
+track lp1 lp $t(11) [expr {min([left R1], $riser - 400)}] [right R3]
 track a_nn0 a_nn $t(12) [expr {$riser_nn - 400}] [expr {[centre M1] + 600}]
 # The falling edge of d would pull nb below ground beside it, so nb shares a
 # high track with a_nn, and a vss track separates dn from pa and pb.
@@ -184,18 +206,27 @@ track a_p0 a_p $t(13) [expr {$riser_p - 400}] [expr {[centre M7] + 600}]
 track dn dn $t(6) [left M19] [expr {[right S1] + 600}]
 track vss7 vss $t(7) $west $east
 
-for {set i 0} {$i < 5} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
-set riser [expr {[centre inp] - 300}]
+for {set i 0} {$i < 7} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
 track lp2 lp $u(0) {*}[extent inp inn]
 track ndrive ndrive $u(0) {*}[extent ndp ngp ndn ngn]
 track pg pg $u(0) {*}[extent pgh outp pgs outn]
-track a_n a_n $u(1) [left M17] [expr {[centre ngk] + 600}]
-track ng_n ng_n $u(1) [expr {[centre pgh] - 1100}] [right snp]
+track a_n a_n $u(1) [left M17] [expr {[centre spe] + 2000}]
+track ng_n ng_n $u(6) [expr {[centre pgh] - 1100}] [expr {[centre snon] + 1100}]
 track a_p1 a_p $u(2) [expr {$riser_p - 400}] [expr {[centre M23] + 600}]
 track a_nn1 a_nn $u(3) [expr {$riser_nn - 400}] [expr {[right M23] + 200}]
 track pdrive pdrive $u(2) {*}[extent pdp pgp pdn pgn]
 track ng ng $u(3) {*}[extent ngp outp ngn outn]
-track pg_n pg_n $u(4) {*}[extent ngs spp ngh spn]
+track pg_n pg_n $u(4) [left ngs] [expr {[centre spon] + 1100}]
+
+# sense nodes and pulls, each in the columns that it joins
+track ng_sense ng_sense $u(2) [expr {[centre snin] - 1100}] [expr {[centre sns] + 1100}]
+track pg_sense pg_sense $u(2) [expr {[centre sps] - 1100}] [expr {[centre spin] + 1100}]
+track ng_sense_n ng_sense_n $u(5) [expr {[centre snon] - 1100}] [expr {[centre snin] + 1700}]
+track pg_sense_n pg_sense_n $u(5) [expr {[centre spin] - 1100}] [expr {[centre spon] + 1100}]
+track ng_pull ng_pull $u(5) [expr {[centre sne] - 1100}] [expr {[centre snl] + 4300}]
+track pg_pull pg_pull $u(5) [expr {[centre spl] + 7700}] [expr {[centre spe] + 400}]
+track vss2 vss $u(6) [expr {[centre snl] - 2500}] [expr {[centre snl] - 1300}]
+track vhs2 vhs $u(6) [expr {[centre spl] + 1300}] [expr {[centre spl] + 2500}]
 
 # supplies: vss rails below row 1 and above row 4, vhs between rows 2 and 3
 track vss0 vss -300 $west $east 1600
@@ -204,11 +235,11 @@ track vhs vhs [expr {($row2 + $row3) / 2}] $west $east 1600
 rect metal1 [left S3] -300 [right S2] 170
 rect metal1 [left M18] [expr {$row4 - 170}] [right outn] [expr {$row4 + 300}]
 rect metal1 [left M13] [expr {$row2 - 170}] [right M14] [expr {$row2 + 300}]
-rect metal1 [left M13] [expr {$row2 - 170}] [expr {[left outp] + 100}] [expr {$row3 + 170}]
+rect metal1 [expr {min([left M13], [left M17])}] [expr {$row2 - 170}] [expr {[left outp] + 100}] [expr {$row3 + 170}]
 for {set x [expr {[left S3] + 600}]} {$x < [right S2] - 400} {incr x 4000} { stack $x -65 vss }
 for {set x [expr {[left M18] + 600}]} {$x < [right outn] - 400} {incr x 4000} { stack $x [expr {$row4 + 65}] vss }
 for {set x [expr {[left M13] + 600}]} {$x < [left outp] - 400} {incr x 3000} {
-    if {min(abs($x - $riser), abs($x - $riser_p), abs($x - $riser_nn)) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
+    if {min(abs($x - $riser), abs($x - $riser_p), abs($x - $riser_nn), abs($x - $riser_vhs)) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
 }
 rect metal3 $west -1100 [expr {$west + 1600}] [expr {$row4 + 1100}] vss
 foreach y [list -300 $t(2) $t(7) [expr {$row4 + 300}]] {
@@ -216,13 +247,13 @@ foreach y [list -300 $t(2) $t(7) [expr {$row4 + 300}]] {
 }
 
 # vss: sources of the nmos, gates of the diode resets
-foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn outn} { ring $name s }
+foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh sns snr snin snon spl spin spon outn} { ring $name s }
 ring pgs d
 gate M13 vss1 [expr {[left M13] + 3600 - [centre M13]}]
 gate M14 vss0 [expr {([right R3] + [left S2]) / 2 - [centre M14]}]
 
 # vhs: sources of the pmos, the output pmos on a strap of its own
-foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snp spp outp} { ring $name s }
+foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snl snip snop sps spr spip spop outp} { ring $name s }
 ring ngs d
 supply outp vhs {400 4840 6840 8840 10840 12840}
 
@@ -362,15 +393,45 @@ gate pgh ng_n -500
 gate pgs ng_n -500
 term pgh d pg -95
 
-# gate sensing
-gate snp ng
-gate snn ng
-term snp d ng_n 300
-term snn d ng_n 300
-gate spp pg
-gate spn pg
-term spp d pg_n 300
-term spn d pg_n 300
+# ng sense: the sense device and its pull, the reset, two inverters
+gate sns ng
+term sns d ng_sense 300
+gate sne a_n
+term sne d ng_sense 300
+term sne s ng_pull -300
+gate snr a_n
+term snr d ng_sense [expr {[inner sne d] - [inner snr d] + 300}]
+gate snl vss2 -1900
+term snl d ng_pull -300
+riser [expr {[centre snl] - 1900}] vss2 vss4
+gate snip ng_sense
+gate snin ng_sense
+term snip d ng_sense_n 300
+term snin d ng_sense_n [expr {[inner snip d] - [inner snin d] + 300}]
+gate snop ng_sense_n
+gate snon ng_sense_n
+term snop d ng_n 300
+term snon d ng_n [expr {[inner snop d] - [inner snon d] + 300}]
+
+# pg sense: the sense device and its pull, the reset, two inverters
+gate sps pg -500
+term sps d pg_sense 300
+gate spr a_n
+term spr d pg_sense 300
+gate spe a_n
+term spe d pg_sense [expr {[inner spr d] - [inner spe d] + 300}]
+term spe s pg_pull -300
+gate spl vhs2 1900
+term spl d pg_pull 300
+riser $riser_vhs vhs vhs2
+gate spip pg_sense
+gate spin pg_sense
+term spip d pg_sense_n 300
+term spin d pg_sense_n [expr {[inner spip d] - [inner spin d] + 300}]
+gate spop pg_sense_n
+gate spon pg_sense_n
+term spop d pg_n 300
+term spon d pg_n [expr {[inner spop d] - [inner spon d] + 300}]
 
 # output pair: wide drain straps to a metal3 bus at the edge
 gate outp pg -1580
@@ -395,5 +456,9 @@ pin out metal3 [expr {$bus + 1900}] [expr {($outhigh + $outlow) / 2}]
 # The latch node is named in the top cell, so that benches can probe it in an
 # extraction that does not match the schematic.
 pin lp metal4 [expr {[lindex $::track(lp1) 2] + 500}] [lindex $::track(lp1) 1] 0
+
+# The output gates are named likewise, for the dead time benches.
+pin pg metal4 [expr {[lindex $::track(pg) 2] + 500}] [lindex $::track(pg) 1] 0
+pin ng metal4 [expr {[lindex $::track(ng) 2] + 500}] [lindex $::track(ng) 1] 0
 
 finish
