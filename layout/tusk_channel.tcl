@@ -80,7 +80,7 @@ device spe nfet_g5v0d10v5 0.42 0.5 1 down
 device spl nfet_g5v0d10v5 0.42 16 1 down
 device spr pfet_g5v0d10v5 2 0.5 1 up
 device spip pfet_g5v0d10v5 4 0.5 1 up
-device spin nfet_g5v0d10v5 2 2 1 down
+device spin nfet_g5v0d10v5 1 4 1 down
 device spop pfet_g5v0d10v5 2 0.5 1 up
 device spon nfet_g5v0d10v5 4 0.5 1 down
 device outp pfet_g5v0d10v5 10 0.5 20 up

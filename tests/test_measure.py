@@ -59,11 +59,39 @@ def latch_node(time, rise, fall, dips=(), bumps=(), edge=1e-9):
     return lp
 
 
-def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC, switching=2.2):
+PG_LEVEL, NG_LEVEL = 3.9, 0.9
+
+
+def spare_ramps(time, pg_level=PG_LEVEL, ng_level=NG_LEVEL, start=700e-9, span=400e-9):
+    """Gates of the spare output devices ramped across the rail from start, each drain current
+    rising linearly by 1 mA for every 0.1 V of gate drive past the level where it carries 1 mA."""
+    ng = VHS * np.clip((time - start) / span, 0, 1)
+    pg = VHS - ng
+    return {"v(spare_pg)": pg, "v(spare_ng)": ng,
+            "i(vspare_pdrain)": np.clip(1e-3 + (pg_level - pg) * 1e-2, 0, None),
+            "i(vspare_ndrain)": -np.clip(1e-3 + (ng - ng_level) * 1e-2, 0, None)}
+
+
+def output_gates(time, rise, fall, gaps=(2e-9, 3e-9), edge=1e-9):
+    """pg and ng around a row line rising at rise and falling at fall. As the line rises ng falls
+    through its 1 mA level at rise and pg through its own gaps[0] later; as it falls pg rises
+    through its level at fall and ng through its own gaps[1] later."""
+    def ramp(when, start_level, end_level, through):
+        # a linear edge of length edge that passes through at when
+        fraction = np.clip((time - when) / edge + (through - start_level) / (end_level - start_level), 0, 1)
+        return start_level + (end_level - start_level) * fraction
+
+    ng = np.where(time < (rise + fall) / 2, ramp(rise, VHS, 0, NG_LEVEL), ramp(fall + gaps[1], 0, VHS, NG_LEVEL))
+    pg = np.where(time < (rise + fall) / 2, ramp(rise + gaps[0], VHS, 0, PG_LEVEL), ramp(fall, 0, VHS, PG_LEVEL))
+    return {"v(xchannel.pg)": pg, "v(xchannel.ng)": ng}
+
+
+def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC, switching=2.2, gaps=(2e-9, 3e-9)):
     return {"time": time, **inverter_ramp(time, switching), "v(d)": pulse(time, d_start, d_stop, VDD), "v(xchannel.lp)": pulse(time, d_start + 2e-9, d_stop + 3e-9, VHS, 2e-9),
             "v(row)": rc_follow(time, row_start, row_stop, VHS, tau),
             "v(vdd)": np.full_like(time, VDD), "v(vhs)": np.full_like(time, VHS),
-            "i(vhs)": np.zeros_like(time) if vhs_current is None else vhs_current}
+            "i(vhs)": np.zeros_like(time) if vhs_current is None else vhs_current,
+            **spare_ramps(time), **output_gates(time, d_start + 5e-9, d_stop + 5e-9, gaps)}
 
 
 # primitives
@@ -129,6 +157,92 @@ def test_edge_without_response_fails():
     table["v(row)"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
         measure.edge_figures(table)
+
+
+# dead time of the output pair
+
+def test_gate_level_of_known_ramp():
+    time = timebase(1.2e-6)
+    spares = spare_ramps(time, 4.2, 0.8)
+    assert measure.gate_level(time, spares["v(spare_ng)"], -spares["i(vspare_ndrain)"]) == pytest.approx(0.8, abs=2e-3)
+    assert measure.gate_level(time, spares["v(spare_pg)"], spares["i(vspare_pdrain)"]) == pytest.approx(4.2, abs=2e-3)
+
+
+def test_gate_level_fails_below_1ma():
+    time = timebase(1.2e-6)
+    gate = VHS * np.clip((time - 700e-9) / 400e-9, 0, 1)
+    with pytest.raises(MeasureError):
+        measure.gate_level(time, gate, np.full_like(time, 0.5e-3))
+
+
+def test_dead_time_known_gap():
+    time = timebase(1e-6)
+    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9))
+    assert figures["dead_time_rise_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["dead_time_fall_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["pg_1ma_v"] == pytest.approx(PG_LEVEL, abs=2e-3)
+    assert figures["ng_1ma_v"] == pytest.approx(NG_LEVEL, abs=2e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.5e-9, 4e-9), (4e-9, 1.5e-9)])
+def test_dead_time_unequal_gaps_in_both_orders(rise, fall):
+    time = timebase(1e-6)
+    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9, gaps=(rise, fall)))
+    assert figures["dead_time_rise_ns"] == pytest.approx(rise * 1e9, abs=0.02)
+    assert figures["dead_time_fall_ns"] == pytest.approx(fall * 1e9, abs=0.02)
+
+
+def test_overlap_reads_negative():
+    time = timebase(1e-6)
+    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9, gaps=(-0.7e-9, -1.2e-9)))
+    assert figures["dead_time_rise_ns"] == pytest.approx(-0.7, abs=0.02)
+    assert figures["dead_time_fall_ns"] == pytest.approx(-1.2, abs=0.02)
+
+
+def test_gate_that_dips_back_is_taken_at_its_last_crossing():
+    time = timebase(1e-6)
+    table = channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9)
+    ng = table["v(xchannel.ng)"].copy()
+    # ng comes back above its level for 2 ns, 1 ns after pg has passed its own
+    back = (time > 58e-9) & (time < 60e-9)
+    ng[back] = 2.0
+    table["v(xchannel.ng)"] = ng
+    figures = measure.edge_figures(table)
+    assert figures["dead_time_rise_ns"] < 0
+
+
+def test_dead_time_without_gate_column_fails():
+    time = timebase(1e-6)
+    table = channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9)
+    del table["v(xchannel.ng)"]
+    with pytest.raises(MeasureError):
+        measure.edge_figures(table)
+
+
+def test_dead_time_without_spare_current_fails():
+    time = timebase(1e-6)
+    table = channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9)
+    del table["i(vspare_pdrain)"]
+    with pytest.raises(MeasureError):
+        measure.edge_figures(table)
+
+
+def test_dead_time_of_gate_that_never_switches_fails():
+    time = timebase(1e-6)
+    table = channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9)
+    table["v(xchannel.pg)"] = np.full_like(time, VHS)
+    with pytest.raises(MeasureError):
+        measure.edge_figures(table)
+
+
+def test_garbled_dead_time_table_fails(tmp_path):
+    time = timebase(1e-6)
+    write(tmp_path / "edge.txt", channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9))
+    lines = (tmp_path / "edge.txt").read_text().split("\n")
+    lines[3000] = lines[3000].rsplit(" ", 1)[0]
+    (tmp_path / "edge.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        measure.main(["edge", str(tmp_path)])
 
 
 # latch node against the buffer's threshold
