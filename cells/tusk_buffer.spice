@@ -44,7 +44,7 @@ XMsnop ng_n ng_sense_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 XMsnon ng_n ng_sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pmos stack
 XMsps pg_sense pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the output pmos
 XMspe pg_sense a_n pg_pull vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so that its turn-off kicks the pull node and not the sense node
-XMspl pg_pull vhs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trips at 0.69 mA in the output pmos at ff, -40 C, 5.5 V
+XMspl pg_pull vhs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trips at 0.78 mA in the output pmos at ff, -40 C, 5.5 V
 XMspr pg_sense a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reads pg as on while a_n is low
 XMspip pg_sense_n pg_sense vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near vhs
 XMspin pg_sense_n pg_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, and its gate keeps the pg kick off the sense node
