@@ -69,11 +69,11 @@ device ngn nfet_g5v0d10v5 2 0.5 1 down
 device ngh nfet_g5v0d10v5 1 0.5 1 down
 device sns nfet_g5v0d10v5 8 0.5 1 down
 device sne pfet_g5v0d10v5 0.42 0.5 1 up
-device snl pfet_g5v0d10v5 0.42 8 1 up
-device snr nfet_g5v0d10v5 1 0.5 1 down
+device snl pfet_g5v0d10v5 0.84 16 1 up
+device snr nfet_g5v0d10v5 2 0.5 1 down
 device snip pfet_g5v0d10v5 2 2 1 up
 device snin nfet_g5v0d10v5 2 0.5 1 down
-device snop pfet_g5v0d10v5 4 0.5 1 up
+device snop pfet_g5v0d10v5 1 0.5 1 up
 device snon nfet_g5v0d10v5 2 0.5 1 down
 device sps pfet_g5v0d10v5 10 0.5 2 up
 device spe nfet_g5v0d10v5 0.42 0.5 1 down
@@ -82,7 +82,7 @@ device spr pfet_g5v0d10v5 2 0.5 1 up
 device spip pfet_g5v0d10v5 4 0.5 1 up
 device spin nfet_g5v0d10v5 1 4 1 down
 device spop pfet_g5v0d10v5 2 0.5 1 up
-device spon nfet_g5v0d10v5 4 0.5 1 down
+device spon nfet_g5v0d10v5 2 0.5 1 down
 device outp pfet_g5v0d10v5 10 0.5 20 up
 device outn nfet_g5v0d10v5 8 0.5 12 down
 
@@ -223,7 +223,7 @@ track ng_sense ng_sense $u(2) [expr {[centre snin] - 1100}] [expr {[centre sns] 
 track pg_sense pg_sense $u(2) [expr {[centre sps] - 1100}] [expr {[centre spin] + 1100}]
 track ng_sense_n ng_sense_n $u(5) [expr {[centre snon] - 1100}] [expr {[centre snin] + 1700}]
 track pg_sense_n pg_sense_n $u(5) [expr {[centre spin] - 1100}] [expr {[centre spon] + 1100}]
-track ng_pull ng_pull $u(5) [expr {[centre sne] - 1100}] [expr {[centre snl] + 4300}]
+track ng_pull ng_pull $u(5) [expr {[centre sne] - 1100}] [expr {[centre snl] + 8300}]
 track pg_pull pg_pull $u(5) [expr {[centre spl] + 7700}] [expr {[centre spe] + 400}]
 track vss2 vss $u(6) [expr {[centre snl] - 2500}] [expr {[centre snl] - 1300}]
 track vhs2 vhs $u(6) [expr {[centre spl] + 1300}] [expr {[centre spl] + 2500}]
@@ -394,7 +394,7 @@ gate pgs ng_n -500
 term pgh d pg -95
 
 # ng sense: the sense device and its pull, the reset, two inverters
-gate sns ng
+gate sns ng 8800
 term sns d ng_sense 300
 gate sne a_n
 term sne d ng_sense 300
