@@ -32,15 +32,15 @@ XMngh ng pg_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * gate sensing
 * Each sense device is a copy of one or two fingers of its output device,
 * ratioed against a long pull of the other type, so it trips at a set fraction
-* of the output current. The pull is enabled by a_n only while that gate is to
-* turn off; otherwise a_n holds the sense node where it reads the gate as on.
+* of the output current. a_n enables the pull only while that gate is to turn
+* off, and otherwise holds the sense node where it reads the gate as on.
 XMsns ng_sense ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the output nmos
 XMsne ng_sense a_n ng_pull vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so that its turn-off kicks the pull node and not the sense node
 XMsnl ng_pull vss vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ trips at 0.67 mA in the output nmos at ff, -40 C, 5.5 V
 XMsnr ng_sense a_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reads ng as on while a_n is high, and pulls the pull node down through the switch as a_n rises
 XMsnip ng_sense_n ng_sense vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, and its gate keeps the ng kick off the sense node
 XMsnin ng_sense_n ng_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold near ground
-XMsnop ng_n ng_sense_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a faster pgs kicks a_n through its holder
+XMsnop ng_n ng_sense_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a stronger one kicks a_n through the pmos stack's holder
 XMsnon ng_n ng_sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pmos stack
 XMsps pg_sense pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the output pmos
 XMspe pg_sense a_n pg_pull vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so that its turn-off kicks the pull node and not the sense node
@@ -49,7 +49,7 @@ XMspr pg_sense a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 XMspip pg_sense_n pg_sense vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near vhs
 XMspin pg_sense_n pg_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, and its gate keeps the pg kick off the sense node
 XMspop pg_n pg_sense_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the nmos stack
-XMspon pg_n pg_sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds pg_n low as ng falls, faster kicks a_n through the ng holder
+XMspon pg_n pg_sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds pg_n low as ng falls
 
 * output pair
 XMoutp out pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 22 mA at sf, 125 C, 3 V

@@ -106,3 +106,34 @@ Layout fault refused by the script's own check
 ----------------------------------------------
 
 The planted layout fault strapped the output PMOS's sources and well ring to the vdd track in place of the vhs track. After the mirror's diode nodes got a track of their own, the vdd track lies lower in the channel, and the slipped straps crossed the metal3 drops of dn, nb, lp and ln. The script's spacing check then stopped the build, so the fault was no catch for LVS (CI run of this session, error under faults of `signoff run signoff/tusk_channel.toml`). The slip is now the output PMOS's gate dropped to the ng track in place of the pg track, which draws clean and is caught by LVS (`signoff run signoff/tusk_channel.toml --only faults`).
+
+Sense node kicked by the switch of its pull
+-------------------------------------------
+
+With the long pull itself gated by a_n, its channel charge was dumped onto the sense node at each edge of a_n, which took the pg sense node to -0.4 V and put 6.0 V on its inverter at ff_cold and 5.5 V (schematic, stress bench). The pull is now a long device with its gate at a rail behind a minimum switch on a_n, so that the switch kicks a node that the long device holds.
+
+Sense node kicked by its own gate
+---------------------------------
+
+The last volt of ng and pg passed in tens of picoseconds and coupled through the sense device onto its weakly held drain, -0.42 V on the ng sense node and 5.91 V on the pg one at ff_cold and 5.5 V (schematic). The turn-off predrivers of the output gates were cut from 20 to 6 um (pg) and from 8 to 2 um (ng), and the weak device of each first inverter is long, so that its gate holds the sense node.
+
+Fall charge over 10 pC on the extracted core
+--------------------------------------------
+
+The pg sense node falls more slowly on the extracted core, and its first inverter conducted through both devices meanwhile, 10.2 pC at sf_hot and 5.5 V. The inverter's NMOS is now 1/4, and the fall charge there is 8.49 pC.
+
+Pull node past vhs on the extracted core
+----------------------------------------
+
+a_n rose slowly enough to couple through the switch of the ng pull onto both of its nodes, which took the pull node to 5.70 V at ss_cold and 5.5 V (stress bench, extracted core). The long device is now 0.84/16, so that its channel holds the pull node, and the reset of the sense node is 2 um, so that it pulls both nodes down while a_n rises.
+
+Input node kicked by the stack of the PMOS predriver
+----------------------------------------------------
+
+A faster second inverter on the ng sense turned the series device of the PMOS predriver on faster, and its stack node coupled through the a_n holder onto a_n, 0.16 V below ground, which put 5.654 V on the input inverter at ss_cold and 5.5 V (stress bench, extracted core). The second inverters now drive with 1 um (ng) and 2 um (pg), and the largest 5 V device voltage at ss_cold is 5.646 V.
+
+Pull too weak near the trip
+---------------------------
+
+A diode-connected long pull carries little current once the sense node has risen towards the threshold of its inverter, which took the delays at sf_hot and 3.0 V to 55 ns (schematic). The pulls have their gates at a rail.
+
