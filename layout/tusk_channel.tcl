@@ -423,4 +423,8 @@ pin out metal3 [expr {$bus + 1900}] [expr {($outhigh + $outlow) / 2}]
 # extraction that does not match the schematic.
 pin lp metal4 [expr {[lindex $::track(lp1) 2] + 500}] [lindex $::track(lp1) 1] 0
 
+# The output gates are named likewise, for the dead time benches.
+pin pg metal4 [expr {[lindex $::track(pg) 2] + 500}] [lindex $::track(pg) 1] 0
+pin ng metal4 [expr {[lindex $::track(ng) 2] + 500}] [lindex $::track(ng) 1] 0
+
 finish
