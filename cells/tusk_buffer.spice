@@ -30,11 +30,13 @@ XMngk ng_stack a_n vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.7
 XMngh ng pg_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ng low, never switches it
 
 * gate sensing
-* The ng sense trips low and the pg sense trips high, so each output device is off before the other is released.
-XMsnp ng_n ng vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-up, trips near ground
-XMsnn ng_n ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-down, trips near ground
-XMspp pg_n pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong pull-up, trips near vhs
-XMspn pg_n pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down, trips near vhs
+* Each sense device is a slice of its output device against a weak pull, so it
+* trips only once the output device is down to a fraction of a milliamp. The
+* pulls set the dead time, which is shortest at ff_cold and 5.5 V.
+XMsnp ng_n ng vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull, sets the trip against XMsnn
+XMsnn ng_n ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1/8 of the output nmos, trips where it carries under 1%
+XMspp pg_n pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1/8 of the output pmos, trips where it carries under 1%
+XMspn pg_n pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull, ratioed against XMspp
 
 * output pair
 XMoutp out pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 22 mA at sf, 125 C, 3 V

@@ -67,10 +67,10 @@ device ngs pfet_g5v0d10v5 12 0.5 2 up
 device ngk pfet_g5v0d10v5 6 0.5 1 up
 device ngn nfet_g5v0d10v5 8 0.5 1 down
 device ngh nfet_g5v0d10v5 1 0.5 1 down
-device snp pfet_g5v0d10v5 2 0.5 1 up
-device snn nfet_g5v0d10v5 4 0.5 1 down
-device spp pfet_g5v0d10v5 8 0.5 1 up
-device spn nfet_g5v0d10v5 1 0.5 1 down
+device snp pfet_g5v0d10v5 0.42 1.5 1 up
+device snn nfet_g5v0d10v5 6 0.5 2 down
+device spp pfet_g5v0d10v5 8 0.5 3 up
+device spn nfet_g5v0d10v5 0.42 3 1 down
 device outp pfet_g5v0d10v5 10 0.5 20 up all
 device outn nfet_g5v0d10v5 8 0.5 12 down all
 
@@ -177,8 +177,9 @@ rect nwell $x1 $bottom $x2 $middle
 rect nwell $x1 $bottom [lindex [extent {*}$upper] 1] $top
 
 # tracks
-set riser_p [expr {[left M17] - 700}]
-set riser_nn [expr {$riser_p - 1000}]
+# a_p and a_nn cross row 2 over the long reset device M13
+set riser_p [expr {([left M13] + [right M13]) / 2 + 300}]
+set riser_nn [expr {$riser_p + 1000}]
 for {set i 0} {$i < 14} {incr i} { set t($i) [expr {$channel1 + 300 + $i * $pitch}] }
 track nbias nbias $t(0) $west [right S3]
 track ca ca $t(0) [left M21] [right S6]
@@ -209,7 +210,7 @@ track ndrive ndrive $u(0) {*}[extent ndp ngp ndn ngn]
 track pg pg $u(0) {*}[extent pgh outp pgs outn]
 track a_n a_n $u(1) [left M17] [expr {[centre ngk] + 600}]
 track ng_n ng_n $u(1) [expr {[centre pgh] - 1100}] [right snp]
-track a_p1 a_p $u(2) [expr {$riser_p - 400}] [expr {[centre M23] + 600}]
+track a_p1 a_p $u(2) [expr {min($riser_p, [left M17]) - 400}] [expr {[centre M23] + 600}]
 track a_nn1 a_nn $u(3) [expr {$riser_nn - 400}] [expr {[right M23] + 200}]
 track pdrive pdrive $u(2) {*}[extent pdp pgp pdn pgn]
 track ng ng $u(3) {*}[extent ngp outp ngn outn]
@@ -380,12 +381,12 @@ gate pgs ng_n -500
 term pgh d pg -95
 
 # gate sensing
-gate snp ng
-gate snn ng
+gate snp ng -700
+gate snn ng -700
 term snp d ng_n 300
 term snn d ng_n 300
-gate spp pg
-gate spn pg
+gate spp pg 700
+gate spn pg 700
 term spp d pg_n 300
 term spn d pg_n 300
 
