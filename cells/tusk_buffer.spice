@@ -33,10 +33,10 @@ XMngh ng pg_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * Each sense device is a slice of its output device against a weak pull, so it
 * trips only once the output device is down to a fraction of a milliamp. The
 * pulls set the dead time, which is shortest at ff_cold and 5.5 V.
-XMsnp ng_n ng vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull, sets the trip against XMsnn
+XMsnp ng_n ng vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull, sets the trip against XMsnn
 XMsnn ng_n ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1/8 of the output nmos, trips where it carries under 1%
 XMspp pg_n pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1/8 of the output pmos, trips where it carries under 1%
-XMspn pg_n pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull, ratioed against XMspp
+XMspn pg_n pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull, ratioed against XMspp
 
 * output pair
 XMoutp out pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 22 mA at sf, 125 C, 3 V

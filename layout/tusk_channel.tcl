@@ -67,10 +67,10 @@ device ngs pfet_g5v0d10v5 12 0.5 2 up
 device ngk pfet_g5v0d10v5 6 0.5 1 up
 device ngn nfet_g5v0d10v5 8 0.5 1 down
 device ngh nfet_g5v0d10v5 1 0.5 1 down
-device snp pfet_g5v0d10v5 0.42 1.5 1 up
+device snp pfet_g5v0d10v5 0.42 2.2 1 up
 device snn nfet_g5v0d10v5 6 0.5 2 down
 device spp pfet_g5v0d10v5 8 0.5 3 up
-device spn nfet_g5v0d10v5 0.42 3 1 down
+device spn nfet_g5v0d10v5 0.42 5 1 down
 device outp pfet_g5v0d10v5 10 0.5 20 up all
 device outn nfet_g5v0d10v5 8 0.5 12 down all
 
@@ -178,7 +178,7 @@ rect nwell $x1 $bottom [lindex [extent {*}$upper] 1] $top
 
 # tracks
 # a_p and a_nn cross row 2 over the long reset device M13
-set riser_p [expr {([left M13] + [right M13]) / 2 + 300}]
+set riser_p [expr {([left M13] + [right M13]) / 2 - 300}]
 set riser_nn [expr {$riser_p + 1000}]
 for {set i 0} {$i < 14} {incr i} { set t($i) [expr {$channel1 + 300 + $i * $pitch}] }
 track nbias nbias $t(0) $west [right S3]
@@ -211,7 +211,7 @@ track pg pg $u(0) {*}[extent pgh outp pgs outn]
 track a_n a_n $u(1) [left M17] [expr {[centre ngk] + 600}]
 track ng_n ng_n $u(1) [expr {[centre pgh] - 1100}] [right snp]
 track a_p1 a_p $u(2) [expr {min($riser_p, [left M17]) - 400}] [expr {[centre M23] + 600}]
-track a_nn1 a_nn $u(3) [expr {$riser_nn - 400}] [expr {[right M23] + 200}]
+track a_nn1 a_nn $u(3) [expr {min($riser_nn, [left M23]) - 400}] [expr {[right M23] + 200}]
 track pdrive pdrive $u(2) {*}[extent pdp pgp pdn pgn]
 track ng ng $u(3) {*}[extent ngp outp ngn outn]
 track pg_n pg_n $u(4) {*}[extent ngs spp ngh spn]
