@@ -68,7 +68,7 @@ Output buffer
 
 The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. In each final predriver the sensed input drives the series device on the rail side and the driver's input the one next to the output gate. The opposite order lets the channel of the 20 to 24 um sensed device swing with the output gate while its own gate is held by a 1 to 2 um device, which took the sense nodes to 6.5 V and -0.9 V at vhs 5.5 V. With the sensed device on the rail side, its turn-off on the rising edge of the row line, together with the rise of ndrive, steps the floating stack node past its rail. A holder gated by a_n, which switches before either driver, keeps that node within about 0.2 V of vhs at 5.5 V (stress bench at ff_cold, schematic). A holder gated by the opposite output gate would hold it tighter but opens a path around the break-before-make and raised the fall charge from 3.8 to 5.3 pC. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
 
-Each gate is sensed by a copy of part of its output device against a long pull of the other type. On ng the copy is one 8 um finger of the NMOS and the pull a 0.84/16 PMOS, on pg it is two 10 um fingers of the PMOS and the pull a 0.42/16 NMOS. Each pull sits behind a small switch on a_n, which closes it only while that gate is to turn off, and a reset on a_n holds the sense node where it reads the gate as on at all other times, so no current flows at rest. Two inverters restore the edge. A DC sweep of each sense stage alone (schematic, in a deck that is not kept in the project) puts the trips at these gate levels and currents of the output device, with its drain at the far rail.
+Each output gate is sensed by a slice of its own output device against a weak pull of the other type. On ng the slice is a 12 um NMOS (1/8 of the output NMOS) against a 0.42/2.2 PMOS, on pg a 24 um PMOS (1/8 of the output PMOS) against a 0.42/5 NMOS. A sense inverter trips where its slice carries the current of its pull, so the output device carries eight times that current at the trip. A DC sweep of each sense inverter beside a copy of its output device, with the drain at the far rail, puts the trips at these gate levels and output currents at the five corners (design-time deck on the schematic, not kept in the project).
 
 .. list-table::
    :header-rows: 1
@@ -79,42 +79,24 @@ Each gate is sensed by a copy of part of its output device against a long pull o
      - output current at the trip
    * - ng
      - 3.0 V
-     - 0.50 to 0.91 V
-     - 0.05 to 0.10 mA
+     - 0.51 to 0.88 V
+     - 0.04 to 0.07 mA
    * - ng
      - 5.5 V
-     - 0.59 to 0.97 V
-     - 0.33 to 0.67 mA
+     - 0.61 to 0.96 V
+     - 0.38 to 0.65 mA
    * - pg
      - 3.0 V
-     - 0.66 to 1.13 V below vhs
-     - 0.07 to 0.14 mA
+     - 0.66 to 1.11 V below vhs
+     - 0.06 to 0.11 mA
    * - pg
      - 5.5 V
-     - 0.76 to 1.21 V below vhs
-     - 0.39 to 0.78 mA
+     - 0.77 to 1.22 V below vhs
+     - 0.41 to 0.88 mA
 
-Every trip is under 1% of the device's current at full drive (77 mA for the NMOS and 92 mA for the PMOS at ff_cold and 5.5 V, DC, schematic), but at 5.5 V the trips at ff_cold and ss_cold, and that of the PMOS at tt, lie between 0.51 and 0.78 mA, above 0.5 mA. In a transient the gates fall through these levels faster than the sense nodes follow, so the other device is released only once the gate that turns off is near its rail. The edge bench times the dead time between the gates' crossings of the level at which each device carries 1 mA, which it finds on spares of the output pair in the same run. The figures below are from ``signoff sim -j 2 signoff/tusk_channel.toml edge`` (extracted core, capacitance only, every corner at 3.0 and 5.5 V, and 30 mismatch samples at ff_cold and 5.5 V).
+The highest trips, at ff_cold and 5.5 V, are 0.85% and 0.96% of the 77 mA and 92 mA that the NMOS and PMOS carry there at full drive. The pull follows vhs, so at 3.0 V the trips lie at about a tenth of the current of 5.5 V and the sense is slower, which makes the dead time longest at 3.0 V. The other output device is therefore released only once the device that turns off is down to a fraction of a milliamp.
 
-.. list-table::
-   :header-rows: 1
-
-   * - row line
-     - shortest dead time
-     - longest dead time
-     - 30 samples at ff_cold, 5.5 V
-   * - rising
-     - 4.93 ns at ff_cold, 5.5 V
-     - 20.6 ns at fs_hot, 3.0 V
-     - 4.80 to 5.10 ns
-   * - falling
-     - 3.83 ns at ff_cold, 5.5 V
-     - 20.9 ns at sf_hot, 3.0 V
-     - 3.62 to 3.78 ns
-
-The sense delay adds to both edges of the row line, most at 3.0 V, where the pulls carry about a fifth of their current at 5.5 V. The delays at fs_hot and 3.0 V are 34.2 ns (rise) and 34.9 ns (fall), and the charge from vhs during a fall reaches 8.49 pC at sf_hot and 5.5 V (same run). A 30 ns pulse on d now peaks at only 65.8% of vhs at sf_hot and 59.6% at fs_hot, both at 3.0 V (pulse bench, extracted core), below the 90% of the minimum width row, because the PMOS is released about 18 ns after the NMOS has turned off. A pull that keeps its current at 3.0 V without passing 1% at 5.5 V needs a reference that does not follow vhs, and none is drawn yet.
-
-Each sense node takes the kick of its own gate, whose last volt passes in tens of picoseconds. The turn-off predrivers of the output gates were therefore cut to 6 um (pg) and 2 um (ng), and the weak device of each first inverter is long, so that its gate holds the sense node near its rail. The largest 5 V device voltage at 5.5 V is 5.631 to 5.646 V over the five corners (stress bench, extracted core), below the figures recorded before the change.
+The edge bench times the dead time between the two gates' crossings of the level at which each output device carries 1 mA, which it finds on spare copies of the output pair whose gates are ramped after the pulse in the same run, each drain held at the far rail by a source of its own. A drain current of the channel's own devices cannot serve, because the device that turns off carries no current once the row line has settled. DEADTIME_TABLE
 
 Real-number model
 -----------------

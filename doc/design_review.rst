@@ -132,3 +132,73 @@ The slice as it first landed, with every row met on the schematic at the five co
      - minor
      - Areas follow the shared-diffusion finger layout, and the drawn core is simulated from its extracted layout.
      - Schematic against extracted figures in the design notes.
+
+Review of the drawn core
+------------------------
+
+The core with its repairs, the drawn channel and bias, the model, the logic's sign-off and the datasheet were read again from their netlists, layout scripts and GDS, and copies of the benches were simulated with more probes, one corner at a time, on the extracted core unless a case says otherwise. The cases below could damage a device, hide a slip from every row or make a published figure wrong. U6 to U9 concern the model and the routed register and are taken up by the work on the model that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - U1
+     - The break-before-make held by about 0.1 ns. The sense inverters tripped at ng 1.58 to 1.84 V and pg 3.48 to 3.76 V at 5.5 V, where the output device still carried 10 to 14 mA, and the design notes said that each device was off before the other was released. With both final predrivers fed from one node (schematic, ff_cold, 5.5 V) both devices carried over 1 mA for about 0.17 ns and the fall charge stayed far under 10 pC, so no row saw it.
+     - serious
+     - Each gate is sensed by a slice of its own output device (1/8) against a weak pull of the other type, so each sense trips where its device carries 0.04 to 0.88 mA, under 1% of its current at full drive (DC sweep of the sense inverters, schematic). The dead time is timed between the gates' crossings of each device's 1 mA level, found on spare copies of the output pair in the same run. The design notes no longer say that each device is off before the other is released.
+     - Rows dead_time_rise and dead_time_fall (0.5 ns or more) at every corner and at vhs 3.0 and 5.5 V on the extracted core, and with 30 mismatch samples at ff_cold and 5.5 V, where it is shortest. The planted fault shared_predriver, now drawn in the schematic and in the layout script, must fail them.
+   * - U2
+     - The output pair's sources reached vhs and vss through single-cut via stacks while the drains had 90 and 42 via1 cuts. At peaks of 83 and 74 mA and no stated highest toggle rate, the average current per via1 cut could reach five times the kit's rule, and dropping five of the six PMOS source stacks still passed every check.
+     - serious
+     - The sources of the output pair have as many via1 cuts as the drains or more (99 against 90 on the PMOS, 49 against 42 on the NMOS), with via2 and via3 arrays over the whole strap into metal3 and metal4 collectors beside the pair. The datasheet gives the highest toggle rate, 2 M edges/s a channel, for which the paths are sized.
+     - An own check of the GDS (path bench of the drawn core's configuration, no corners) prints the series resistance from the devices to out, vhs and vss, against 1 ohm (rows path_out, path_vhs, path_vss), and the largest current per via cut and per um of metal at the highest rate against the technology LEF's limits at 90 C and carried to 125 C (rows path_current and path_current_125c), with known-answer tests. The planted fault outp_supply_one_cut, which leaves one cut on each source stripe, must fail path_current_125c.
+   * - U3
+     - The output NMOS returned to the only vss port at the far end of the cell, 7.5 ohm away over a track shared with the predrivers (4.3 ohm on vhs). A capacitance-only extraction cannot show the drop.
+     - serious
+     - The vss port of the channel now sits where the output NMOS's collector meets the upper vss rail, and the vhs port where the output PMOS's collector meets the vhs track, so the output current meets the rest of each supply only at its port. The old vss port at the west end is gone.
+     - The same check, path by path, against 1 ohm.
+   * - U4
+     - The published edges were 9 to 18% fast against the same layout extracted with wire resistance, and the design notes' statement that layout moves the row-line edges by under 0.3% follows from the capacitance-only extraction.
+     - moderate
+     - Every extracted figure states that the sign-off extraction is capacitance-only. After the repair of U2 and U3 the edges were compared with an RC extraction of the same layout.
+     - ``make edge-rc``, recorded in the recorded runs: the edge bench with the kit's RC extraction at sf_hot and fs_hot and 3.0 V beside the capacitance-only figures.
+   * - U5
+     - The output devices' guard rings had metal on the rail side only, the sides facing each other being 11 to 17 um of li1, and the output PMOS shared its n-well with the latch and mirror PMOS.
+     - moderate
+     - Each output device has a double ring contacted on all four sides, a p+ ring on vss inside an n-well ring on vhs around the NMOS and an n+ ring on vhs inside a p+ ring on vss around the PMOS, and the output PMOS has an n-well of its own, at least 2 um from the well of the shifter and the predrivers.
+     - DRC and LVS of tusk_channel, and the layout picture.
+   * - U6
+     - The model row judged a model refitted in every run, while the shipped parameter include holds the typical corner alone (-17.3% on the rise at sf_hot, +18.4% at ff_cold, against the transistors at 3.0 V), so outp_finger_width moved no model figure.
+     - serious
+     - One parameter include a corner, written by the model bench and compared with the committed one in every run.
+     - Open, for the work on the model that follows.
+   * - U7
+     - The model held its last state for an unknown d, powered up low although the channel follows its latch until vdd and ibias are present, and gave no runt for a 3 ns pulse, where the transistors reach 39% of vhs.
+     - moderate
+     - Unknown drive and missing supplies give an unknown row line, and a pulse too short to follow is passed as a runt or reported.
+     - Open, for the work on the model that follows.
+   * - U8
+     - The model stepped on an external tick whose period was not checked against its step (a 0.2 ns tick doubled every delay) and cost about 12 ms of CPU per simulated microsecond per idle channel in Icarus.
+     - moderate
+     - An event-driven model without a tick port.
+     - Open, for the work on the model that follows.
+   * - U9
+     - The routed token register, with the buffers that the flow adds, was never simulated, and hold was timed at ss_100C_1v60 although ss_n40C_1v60 is slower.
+     - moderate
+     - The logic bench and the reset test also run on the routed netlist, and the slowest Liberty is timed.
+     - Open, for the work on the model that follows.
+   * - U10
+     - ff at 125 C with vdd 1.98 V was never run. The armed steering drain settles at 1.78 V there and is kicked to 1.92 V, and the stress bench's fall window opened before that node had settled.
+     - moderate
+     - Every stress window opens from a settled state, and the crossing is run.
+     - ``make crossings`` with ff at 125 C, vdd 1.98 V and vhs 5.5 V, recorded in the recorded runs.
+   * - U11
+     - The six stress rows cannot be met as worded. At ff_cold the kit's own hd buffer takes d to 1.998 V, a node held at a rail crosses a limit equal to that rail on any kick, the 5 V drain row holds the drain to 5.5 V although the kit rates it 10.5 V, and the kit models its 1.8 V devices only to 1.95 V.
+     - moderate
+     - The six rows keep their limits and are marked out of reach with their three recorded attempts, and stay on the open-items list with their best figures. Settled rows judge what can still catch a slip. The datasheet states the model range of the 1.8 V devices.
+     - Rows stress_settled_lv (1.98 V) and stress_settled_hv_gate (5.5 V) at every corner and at vhs 3.0 and 5.5 V, from 20 ns after each edge of d to the next, beside the six peak rows. stress_settled_hv_gate is missed by up to 47 mV at 5.5 V, where the mirror diodes and latch nodes return slowly to vhs after a branch is cut, and stands on the open-items list with three recorded attempts.

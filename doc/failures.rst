@@ -137,33 +137,47 @@ Outer rings of the output pair too close to other taps
 
 The first outer rings failed the 0.76 um spacing between a 5 V n+ tap in an n-well and a p+ tap: the NMOS's n-well ring against its own p+ ring, and the PMOS's p+ ring against the n+ rings of rows 2 and 3 and of the sense PMOS beside it (Magic DRC, 180 to 316 places). The n-well ring now lies 0.9 um outside the NMOS's p-well, and the PMOS's p+ ring sits 0.3 um above the rail line of row 3 with 0.5 um more room to the west and east.
 
+Dead time from switched pulls and restoring inverters
+----------------------------------------------------
+
+The first sensing that gave a real dead time had, on each gate, a copy of part of its output device (one 8 um NMOS finger, two 10 um PMOS fingers) against a pull of 0.84/16 or 0.42/16 behind a switch on a_n, a reset on a_n and two restoring inverters, 16 devices in all, and took the channel to 7394 um2. Its trips lay under 1% of the output current, but the pulls carry about a fifth of their 5.5 V current at 3.0 V, so the PMOS was released about 18 ns after the NMOS had turned off there. A 30 ns pulse on d then peaked at 65.8% of vhs at sf_hot and 59.6% at fs_hot, both at 3.0 V, against the 90% of min_pulse_swing, and the delays rose to 34.9 ns (extracted core, ``signoff sim -j 2 signoff/tusk_channel.toml edge`` and the pulse bench). A faster variant (a 16 um slice, an NMOS switch and a keeper) reached 88.9% but tripped at 1.32 mA, 1.7% of the NMOS current. The design was dropped for the two-device sense inverters below, and the notes that follow, down to the pull too weak near the trip, were met on its way.
+
 Sense node kicked by the switch of its pull
 -------------------------------------------
 
-With the long pull itself gated by a_n, its channel charge was dumped onto the sense node at each edge of a_n, which took the pg sense node to -0.4 V and put 6.0 V on its inverter at ff_cold and 5.5 V (schematic, stress bench). The pull is now a long device with its gate at a rail behind a minimum switch on a_n, so that the switch kicks a node that the long device holds.
+With the long pull itself gated by a_n, its channel charge was dumped onto the sense node at each edge of a_n, which took the pg sense node to -0.4 V and put 6.0 V on its inverter at ff_cold and 5.5 V (schematic, stress bench). The pull was made a long device with its gate at a rail behind a minimum switch on a_n, so that the switch kicked a node that the long device held.
 
 Sense node kicked by its own gate
 ---------------------------------
 
-The last volt of ng and pg passed in tens of picoseconds and coupled through the sense device onto its weakly held drain, -0.42 V on the ng sense node and 5.91 V on the pg one at ff_cold and 5.5 V (schematic). The turn-off predrivers of the output gates were cut from 20 to 6 um (pg) and from 8 to 2 um (ng), and the weak device of each first inverter is long, so that its gate holds the sense node.
+The last volt of ng and pg passed in tens of picoseconds and coupled through the sense device onto its weakly held drain, -0.42 V on the ng sense node and 5.91 V on the pg one at ff_cold and 5.5 V (schematic). The turn-off predrivers of the output gates were cut from 20 to 6 um (pg) and from 8 to 2 um (ng), and the weak device of each first inverter was made long, so that its gate held the sense node.
 
 Fall charge over 10 pC on the extracted core
 --------------------------------------------
 
-The pg sense node falls more slowly on the extracted core, and its first inverter conducted through both devices meanwhile, 10.2 pC at sf_hot and 5.5 V. The inverter's NMOS is now 1/4, and the fall charge there is 8.49 pC.
+The pg sense node falls more slowly on the extracted core, and its first inverter conducted through both devices meanwhile, 10.2 pC at sf_hot and 5.5 V. The inverter's NMOS was made 1/4, which brought the fall charge there to 8.49 pC.
 
 Pull node past vhs on the extracted core
 ----------------------------------------
 
-a_n rose slowly enough to couple through the switch of the ng pull onto both of its nodes, which took the pull node to 5.70 V at ss_cold and 5.5 V (stress bench, extracted core). The long device is now 0.84/16, so that its channel holds the pull node, and the reset of the sense node is 2 um, so that it pulls both nodes down while a_n rises.
+a_n rose slowly enough to couple through the switch of the ng pull onto both of its nodes, which took the pull node to 5.70 V at ss_cold and 5.5 V (stress bench, extracted core). The long device was made 0.84/16, so that its channel held the pull node, and the reset of the sense node 2 um, so that it pulled both nodes down while a_n rose.
 
 Input node kicked by the stack of the PMOS predriver
 ----------------------------------------------------
 
-A faster second inverter on the ng sense turned the series device of the PMOS predriver on faster, and its stack node coupled through the a_n holder onto a_n, 0.16 V below ground, which put 5.654 V on the input inverter at ss_cold and 5.5 V (stress bench, extracted core). The second inverters now drive with 1 um (ng) and 2 um (pg), and the largest 5 V device voltage at ss_cold is 5.646 V.
+A faster second inverter on the ng sense turned the series device of the PMOS predriver on faster, and its stack node coupled through the a_n holder onto a_n, 0.16 V below ground, which put 5.654 V on the input inverter at ss_cold and 5.5 V (stress bench, extracted core). The second inverters were cut to 1 um (ng) and 2 um (pg), which brought the largest 5 V device voltage at ss_cold to 5.646 V.
 
 Pull too weak near the trip
 ---------------------------
 
-A diode-connected long pull carries little current once the sense node has risen towards the threshold of its inverter, which took the delays at sf_hot and 3.0 V to 55 ns (schematic). The pulls have their gates at a rail.
+A diode-connected long pull carries little current once the sense node has risen towards the threshold of its inverter, which took the delays at sf_hot and 3.0 V to 55 ns (schematic). The pulls were given their gates at a rail.
 
+Sense trips above 1% at ff_cold
+-------------------------------
+
+The ratioed sense inverters first had pulls of 0.42/1.5 (ng) and 0.42/3 (pg). They gave dead times of 0.97 to 5.2 ns on the extracted core, but a DC sweep of each inverter beside its output device put the trips at ff_cold and 5.5 V at 0.91 mA on the NMOS and 1.25 mA on the PMOS, 1.2% and 1.4% of their current at full drive (design-time deck, schematic). The pulls are now 0.42/2.2 and 0.42/5, which puts every trip under 1%, and the 30 ns pulse still reaches 92.6% of vhs at sf_hot and 3.0 V (pulse bench, extracted core).
+
+PMOS sense output kicked below ground
+-------------------------------------
+
+With the weak pull-down of the pg sense, pg_n is held low only by a 0.42/5 device. About 5 ns after the rise of d, while pg_n is still low, the edges of the NMOS predriver couple onto pg_n through the gates that it drives (the 24 um XMngs and the 1 um XMngh) and take it about 0.38 V below ground at fs_hot and 5.5 V, so XMngs sees 5.88 V from gate to source (stress bench, extracted core), where the largest 5 V figure was 5.77 V before. The peak stress rows are out of reach as worded and stay listed. No holder for pg_n was drawn yet.

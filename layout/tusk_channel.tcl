@@ -204,7 +204,7 @@ track dn dn $t(6) [left M19] [expr {[right S1] + 600}]
 track vss7 vss $t(7) $west $east
 
 for {set i 0} {$i < 5} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
-set riser [expr {[centre inp] - 300}]
+set riser [expr {[centre inp] - 900}]
 track lp2 lp $u(0) {*}[extent inp inn]
 track ndrive ndrive $u(0) {*}[extent ndp ngp ndn ngn]
 track pg pg $u(0) {*}[extent pgh outp pgs outn]

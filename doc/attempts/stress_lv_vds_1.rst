@@ -1,0 +1,6 @@
+stress_lv_vds, attempt 1
+========================
+
+Row stress_lv_vds, the largest drain-source voltage of the 1.8 V devices over the edges of d, against 1.98 V.
+
+The inverse of d was made four times wider (kept), which took the largest drain-source figure from 2.024 to 2.013 V at ff_cold and 5.5 V (extracted core, 50 ps step).
