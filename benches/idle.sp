@@ -9,7 +9,8 @@ save v(d) v(vdd) v(vhs) i(vhs)
 tran 0.5n 3u
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* ten digits, since a step at a breakpoint can be shorter than 0.1 ps
+option numdgt=10
 wrdata idle.txt v(d) v(vdd) v(vhs) i(vhs)
 .endc
 .end

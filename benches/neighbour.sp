@@ -43,7 +43,8 @@ save v(vdd) v(vhs) v(d_neighbour) v(d_victim) v(row_victim) v(nbias_pair) v(d_al
 tran 0.05n 1200n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* ten digits, since a step at a breakpoint can be shorter than 0.1 ps
+option numdgt=10
 wrdata neighbour.txt v(vdd) v(vhs) v(d_neighbour) v(d_victim) v(row_victim) v(nbias_pair) v(d_alone) v(row_alone) v(nbias_alone)
 .endc
 .end

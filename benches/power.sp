@@ -24,7 +24,8 @@ save v(vdd) v(vhs) i(vdd) i(vhs) v(out0) v(out1) v(out2) v(out3) v(row0) v(row1)
 tran 0.5n 6.2u
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* ten digits, since a step at a breakpoint can be shorter than 0.1 ps
+option numdgt=10
 wrdata power.txt v(vdd) v(vhs) i(vdd) i(vhs) v(out0) v(out1) v(out2) v(out3) v(row0) v(row1) v(row2) v(row3)
 .endc
 .end

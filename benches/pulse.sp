@@ -14,7 +14,8 @@ save v(d) v(row) v(vdd) v(vhs)
 tran 0.05n 1600n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* ten digits, since a step at a breakpoint can be shorter than 0.1 ps
+option numdgt=10
 wrdata pulse.txt v(d) v(row) v(vdd) v(vhs)
 .endc
 .end

@@ -73,7 +73,8 @@ save v(avhs) v(arow0) v(arow1) v(arow2) v(arow3) v(bvhs) v(brow0) v(brow1) v(bro
 tran 1n 8u
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* ten digits, since a step at a breakpoint can be shorter than 0.1 ps
+option numdgt=10
 wrdata startup.txt v(avhs) v(arow0) v(arow1) v(arow2) v(arow3) v(bvhs) v(brow0) v(brow1) v(brow2) v(brow3)
 .endc
 .end

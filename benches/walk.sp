@@ -25,7 +25,8 @@ save v(vhs) v(row0) v(row1) v(row2) v(row3)
 tran 0.5n 4000n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* ten digits, since a step at a breakpoint can be shorter than 0.1 ps
+option numdgt=10
 wrdata walk.txt v(vhs) v(row0) v(row1) v(row2) v(row3)
 .endc
 .end

@@ -9,7 +9,8 @@ save v(d) v(row) v(vdd) v(vhs)
 tran 0.05n 600n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* ten digits, since a step at a breakpoint can be shorter than 0.1 ps
+option numdgt=10
 wrdata width.txt v(d) v(row) v(vdd) v(vhs)
 .endc
 .end

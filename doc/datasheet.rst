@@ -142,7 +142,7 @@ The walk bench checks this on the whole slice. The token walks forward with pol[
 Minimum input pulse width
 -------------------------
 
-A pulse on wid, and so on d, that is shorter than the shifter and buffer can follow leaves a runt on the row line. The latch always ends in the state of d with both shifter branches cut, so the channel's state is safe, but the row line may not reach its level. The minimum width on wid and d is 30 ns. The table gives the peak of the row line in percent of vhs for pulses on d (extracted core, pulse bench of the channel run below).
+A pulse on wid, and so on d, that is shorter than the shifter and buffer can follow leaves a runt on the row line. The latch always ends in the state of d with both shifter branches cut, so the channel's state is safe, but the row line may not reach its level. The minimum width on wid and d is 30 ns. The table gives the peak of the row line in percent of vhs for pulses on d (extracted core, pulse bench of the sign-off run below).
 
 .. list-table::
    :header-rows: 1
@@ -151,11 +151,11 @@ A pulse on wid, and so on d, that is shorter than the shifter and buffer can fol
      - sf_hot, 3.0 V (slowest case)
      - lowest at the other corners and supplies
    * - 15 ns
-     - 79.3%
-     - 82.6% (fs_hot, 3.0 V)
+     - 50.6%
+     - 53.3% (fs_hot, 3.0 V)
    * - 30 ns
-     - 97.4%
-     - 98.2% (fs_hot, 3.0 V)
+     - 92.6%
+     - 94.3% (fs_hot, 3.0 V)
 
 Power-up
 --------
@@ -206,9 +206,9 @@ The startup bench shows this on the whole slice with reset held and every latch 
 Results
 -------
 
-Every figure below comes from the benches of the sign-off configuration, run with ``signoff sim`` at the corners, supplies and mismatch samples of each row. The channel run is ``signoff sim -j 2 --out build/runs/datasheet_channel signoff/tusk.toml edge width idle pulse neighbour stress drive headroom`` and the slice run ``signoff sim -j 2 --out build/runs/datasheet_slice signoff/tusk.toml walk startup power``. The corners are tt (27 C, vdd 1.8 V), ss_cold (-40 C, vdd 1.62 V), ff_cold (-40 C, vdd 1.98 V), and sf_hot and fs_hot (125 C, vdd 1.62 V), each at the process corner of its name. A row that gives no supply runs at the corner's own vhs, 5.0 V at tt, 5.5 V at ff_cold and 3.0 V at the others.
+Every figure below comes from the sign-off runs of ``make test`` on this design, ``signoff run signoff/tusk.toml`` and ``signoff run signoff/tusk_channel.toml``, at the corners, supplies and mismatch samples of each row. A row that both configurations hold (rise_time to fall_charge) gives the worse of the two. The corners are tt (27 C, vdd 1.8 V), ss_cold (-40 C, vdd 1.62 V), ff_cold (-40 C, vdd 1.98 V), and sf_hot and fs_hot (125 C, vdd 1.62 V), each at the process corner of its name. A row that gives no supply runs at the corner's own vhs, 5.0 V at tt, 5.5 V at ff_cold and 3.0 V at the others.
 
-Extracted means that tusk_channel and tusk_bias are simulated from their extracted layouts, while the token register and the cells that drive the inputs are the kit's sky130_fd_sc_hd SPICE. signoff labels these runs schematic, because the kit's cells have no layout of the project's. The drawn core's configuration (signoff/tusk_channel.toml) holds the same five edge rows, rise_time to fall_charge, on the same extracted netlists, with DRC and LVS.
+Extracted means that tusk_channel and tusk_bias are simulated from their extracted layouts, while the token register and the cells that drive the inputs are the kit's sky130_fd_sc_hd SPICE. signoff labels these runs schematic, because the kit's cells have no layout of the project's. The sign-off extraction is capacitance-only, and the recorded runs give the edge figures with the kit's wire resistance, 5.0 to 6.6% slower at sf_hot and fs_hot and 3.0 V. The drawn core's configuration (signoff/tusk_channel.toml) holds the five edge rows, rise_time to fall_charge, on the same extracted netlists, with DRC and LVS, the dead-time rows and the output-path rows.
 
 .. list-table::
    :header-rows: 1
@@ -222,76 +222,76 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - 8
      - 8
      - tt
-     - walk bench, slice run, extracted
+     - walk bench, sign-off run, extracted
    * - walk_corners, good slots of 8
      - 8
      - 8
      - every corner
-     - walk bench, slice run, extracted
+     - walk bench, sign-off run, extracted
    * - startup, good outputs of 8
      - 8
      - 8
      - every corner
-     - startup bench, slice run, extracted
+     - startup bench, sign-off run, extracted
    * - rise_time, 10 to 90%
      - 60 ns
-     - 19.21 ns
+     - 19.30 ns
      - sf_hot, 3.0 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - fall_time, 90 to 10%
      - 60 ns
-     - 15.99 ns
+     - 16.17 ns
      - fs_hot, 3.0 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - delay_rise, d 50% to row line 50%, 3.0 and 5.5 V
      - 40 ns
-     - 13.36 ns
+     - 20.59 ns
      - sf_hot, 3.0 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - delay_fall, 3.0 and 5.5 V
      - 40 ns
-     - 13.61 ns
+     - 22.69 ns
      - fs_hot, 3.0 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - fall_charge, charge from vhs during a fall
      - 10 pC
-     - 6.68 pC
+     - 8.36 pC
      - sf_hot, 5.5 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - width_error, 200 ns pulse, 30 mismatch samples, 3.0 and 5.5 V
      - ±8 ns
-     - -0.59 ns
+     - 0.49 ns
      - tt, 3.0 V
-     - width bench, channel run, extracted
+     - width bench, sign-off run, extracted
    * - width_error_corners, 3.0 and 5.5 V
      - ±8 ns
-     - -0.94 ns
-     - sf_hot, 3.0 V
-     - width bench, channel run, extracted
+     - 2.59 ns
+     - fs_hot, 3.0 V
+     - width bench, sign-off run, extracted
    * - power, 1 MHz, load energy excluded
      - 0.25 mW
-     - 0.092 mW
+     - 0.104 mW
      - tt, 5.0 V
-     - power bench, slice run, extracted
+     - power bench, sign-off run, extracted
    * - rise_time_stretch (stretch)
      - 40 ns
-     - 19.21 ns
+     - 19.30 ns
      - sf_hot, 3.0 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - idle_high_stretch, vhs current with the output high (stretch)
      - 2 uA
-     - 0.20 uA
+     - 0.21 uA
      - sf_hot, 125 C, 5.5 V
-     - idle bench, channel run, extracted
+     - idle bench, sign-off run, extracted
    * - idle_low_stretch, vhs current with the output low (stretch)
      - 2 uA
      - 0.08 uA
      - sf_hot, 125 C, 5.5 V
-     - idle bench, channel run, extracted
+     - idle bench, sign-off run, extracted
    * - model_rise, model against transistors, 3.0 and 5.5 V
      - ±15%
-     - -0.23% (fall -0.32%)
-     - fs_hot, 3.0 V
+     - -0.83%
+     - sf_hot, 5.5 V
      - model bench, ``signoff sim signoff/tusk.toml model`` at each corner, model against extracted
    * - logic_bench, failed checks
      - 0
@@ -332,122 +332,157 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - 19 to 21 uA
      - 20.02 to 20.09 uA
      - ss_cold
-     - headroom bench, channel run, schematic steer and mirror, extracted bias
+     - headroom bench, sign-off run, schematic steer and mirror, extracted bias
    * - width_error_skew_mismatch, 30 mismatch samples
      - ±8 ns
-     - 0.98 ns
+     - 2.85 ns
      - fs_hot, 3.0 V
-     - width bench, channel run, extracted
+     - width bench, sign-off run, extracted
    * - drive_pmos_idsat, output PMOS at vsg 3.0 V
      - 12 mA or more
      - 21.9 mA
      - sf_hot
-     - drive bench, channel run, schematic
+     - drive bench, sign-off run, schematic
    * - drive_nmos_idsat, output NMOS at vgs 3.0 V
      - 12 mA or more
      - 22.4 mA
      - fs_hot
-     - drive bench, channel run, schematic
+     - drive bench, sign-off run, schematic
    * - drive_pmos_ron, output PMOS on-resistance
      - 90 ohm
      - 49.9 ohm
      - sf_hot, 3.0 V
-     - drive bench, channel run, schematic
+     - drive bench, sign-off run, schematic
    * - drive_nmos_ron, output NMOS on-resistance
      - 90 ohm
      - 34.8 ohm
      - fs_hot, 3.0 V
-     - drive bench, channel run, schematic
+     - drive bench, sign-off run, schematic
    * - min_pulse_swing, peak of a 30 ns pulse on d
      - 90% of vhs or more
-     - 97.4%
+     - 92.6%
      - sf_hot, 3.0 V
-     - pulse bench, channel run, extracted
+     - pulse bench, sign-off run, extracted
    * - neighbour_shift_rise, delay shift beside a channel switching 10 ns earlier
      - ±1 ns
-     - 0.52 ns
+     - 0.50 ns
      - ss_cold
-     - neighbour bench, channel run, extracted
+     - neighbour bench, sign-off run, extracted
    * - neighbour_shift_fall
      - ±1 ns
      - 0.44 ns
      - ss_cold
-     - neighbour bench, channel run, extracted
+     - neighbour bench, sign-off run, extracted
    * - nbias_settle, nbias back within 1 mV after an edge
      - 200 ns
      - 80 ns
      - ss_cold
-     - neighbour bench, channel run, extracted
+     - neighbour bench, sign-off run, extracted
    * - stress_lv_vgs, 1.8 V devices on an edge of d, 3.0 and 5.5 V
      - 1.98 V
      - 2.01 V, not met
      - ff_cold, 3.0 V
-     - stress bench, stress run, extracted
+     - stress bench, sign-off run, extracted
    * - stress_lv_vgd
      - 1.98 V
      - 2.01 V, not met
      - ff_cold, 5.5 V
-     - stress bench, stress run, extracted
+     - stress bench, sign-off run, extracted
    * - stress_lv_vds
      - 1.98 V
      - 2.02 V, not met
      - ff_cold, 3.0 V
-     - stress bench, stress run, extracted
+     - stress bench, sign-off run, extracted
    * - stress_hv_vgs, 5 V devices on an edge of d, 3.0 and 5.5 V
      - 5.5 V
-     - 5.76 V, not met
-     - sf_hot, 5.5 V
-     - stress bench, stress run, extracted
+     - 5.88 V, not met
+     - fs_hot, 5.5 V
+     - stress bench, sign-off run, extracted
    * - stress_hv_vgd
      - 5.5 V
-     - 5.65 V, not met
-     - ff_cold, 5.5 V
-     - stress bench, stress run, extracted
+     - 5.88 V, not met
+     - fs_hot, 5.5 V
+     - stress bench, sign-off run, extracted
    * - stress_hv_vds
      - 5.5 V
-     - 5.77 V, not met
-     - sf_hot, 5.5 V
-     - stress bench, stress run, extracted
+     - 5.88 V, not met
+     - fs_hot, 5.5 V
+     - stress bench, sign-off run, extracted
    * - stress_settled_lv, 1.8 V devices from 20 ns after each edge, 3.0 and 5.5 V
      - 1.98 V
      - 1.98 V
      - ff_cold
-     - stress bench, stress run, extracted
+     - stress bench, sign-off run, extracted
    * - stress_settled_hv_gate, 5 V gates from 20 ns after each edge, 3.0 and 5.5 V
      - 5.5 V
-     - 5.55 V, not met
+     - 5.546 V, not met
      - ss_cold, 5.5 V
-     - stress bench, stress run, extracted
+     - stress bench, sign-off run, extracted
    * - shift_delay_rise, d 50% to lp 50%, 3.0 and 5.5 V
      - 5 ns
      - 3.88 ns
      - ss_cold, 5.5 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - shift_delay_fall
      - 5 ns
-     - 3.86 ns
+     - 3.87 ns
      - ss_cold, 3.0 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - latch_margin_rise, lp beyond the buffer's threshold, 3.0 and 5.5 V
      - 0.5 V or more
      - 1.44 V
      - fs_hot, 3.0 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - latch_margin_fall
      - 0.5 V or more
-     - 1.27 V
+     - 1.26 V
      - sf_hot, 3.0 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - latch_margin_rise_mismatch, 30 mismatch samples
      - 0.5 V or more
-     - 2.47 V
+     - 2.44 V
      - ff_cold, 5.5 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
    * - latch_margin_fall_mismatch, 30 mismatch samples
      - 0.5 V or more
-     - 2.51 V
+     - 2.49 V
      - ff_cold, 5.5 V
-     - edge bench, channel run, extracted
+     - edge bench, sign-off run, extracted
+   * - dead_time_rise and dead_time_fall, 1 mA levels of the two gates, 3.0 and 5.5 V
+     - 0.5 ns or more
+     - 1.28 ns (rise), 1.52 ns (fall)
+     - ff_cold, 5.5 V
+     - edge bench, drawn core's sign-off run, extracted
+   * - dead_time_rise_mismatch and dead_time_fall_mismatch, 30 mismatch samples
+     - 0.5 ns or more
+     - 1.23 ns (rise), 1.43 ns (fall)
+     - ff_cold, 5.5 V
+     - edge bench, drawn core's sign-off run, extracted
+   * - path_out, output drains to the out port
+     - 1 ohm
+     - 0.58 ohm
+     - no corner
+     - path check of the GDS, drawn core's sign-off run
+   * - path_vhs, output PMOS sources to the vhs port
+     - 1 ohm
+     - 0.26 ohm
+     - no corner
+     - path check, same run
+   * - path_vss, output NMOS sources to the vss port
+     - 1 ohm
+     - 0.35 ohm
+     - no corner
+     - path check, same run
+   * - path_current, largest share of the technology LEF's current limits at 90 C, 2 M edges/s
+     - 1
+     - 0.64
+     - no corner
+     - path check, same run
+   * - path_current_125c, the same against the limits carried to 125 C
+     - 1
+     - 0.57
+     - no corner
+     - path check, same run
 
 The rows from headroom_tail_high on are the project's own, from the design reviews. Of the stress rows, only stress_settled_lv is met, and Device stress below gives their causes and figures.
 
@@ -477,7 +512,7 @@ The kit models its 1.8 V devices for drain, gate and body voltages up to 1.95 V,
 
 The stress bench reads every MOS device of one channel and the bias from the simulated netlist and takes the voltage between its terminals from the rawfiles of three runs. Each edge of d has a 90 ns window stepped at 10 ps at most, which opens from the operating point of the level of d before the edge. The settled run holds each level of d for 30 us, long enough for the armed steering drain to reach its DC level of 1.78 V at ff, 125 C and vdd 1.98 V, and is read from 20 ns after each edge of d to the next. At that corner each window's starting state agrees with the settled run's state before the same edge within 0.15 mV (extracted core). The edge rows (stress_lv_vgs to stress_hv_vds) take the largest gate-source, gate-drain and drain-source voltage over the windows. The settled rows take the largest voltage between any two of gate, source, drain and body of a 1.8 V device, and the largest gate-source or gate-drain voltage of a 5 V device, over the settled intervals. A settled device between a rail and ground sees exactly that rail, which equals the limit, so the settled run is solved with a relative tolerance of 1e-5 and its figures are given to 0.1 mV.
 
-The table gives the largest figures at each corner (extracted core, ``signoff sim -j 2 --out build/runs/stress signoff/tusk.toml stress``, the stress run, 15 s a run on one thread), and at ff, 125 C and vdd 1.98 V, which no sign-off corner covers (``--corner ff_cold --at temp=125``).
+The table gives the largest figures at each corner (extracted core, stress bench of the sign-off run, 15 s a run on one thread), and at ff, 125 C and vdd 1.98 V, which no sign-off corner covers (``signoff sim -j 2 --out build/runs/stress_ff125 --corner ff_cold --at temp=125 signoff/tusk.toml stress``).
 
 .. list-table::
    :header-rows: 1
@@ -491,78 +526,78 @@ The table gives the largest figures at each corner (extracted core, ``signoff si
    * - tt
      - 3.0 V
      - 1.843 V
-     - 3.229 V
+     - 3.244 V
      - 1.8000 V
-     - 3.0339 V
+     - 3.0335 V
    * - tt
      - 5.5 V
      - 1.843 V
-     - 5.648 V
+     - 5.868 V
      - 1.8000 V
-     - 5.5418 V
+     - 5.5410 V
    * - ss_cold
      - 3.0 V
      - 1.677 V
-     - 3.121 V
+     - 3.246 V
      - 1.6204 V
-     - 3.0422 V
+     - 3.0418 V
    * - ss_cold
      - 5.5 V
      - 1.677 V
-     - 5.648 V
+     - 5.869 V
      - 1.6204 V
-     - 5.5469 V
+     - 5.5459 V
    * - ff_cold
      - 3.0 V
      - 2.020 V
-     - 3.149 V
+     - 3.239 V
      - 1.9800 V
-     - 3.0398 V
+     - 3.0394 V
    * - ff_cold
      - 5.5 V
      - 2.020 V
-     - 5.651 V
+     - 5.856 V
      - 1.9800 V
-     - 5.5314 V
+     - 5.5293 V
    * - sf_hot
      - 3.0 V
      - 1.656 V
      - 3.274 V
      - 1.6200 V
-     - 3.0265 V
+     - 3.0262 V
    * - sf_hot
      - 5.5 V
      - 1.656 V
-     - 5.773 V
+     - 5.870 V
      - 1.6200 V
-     - 5.5373 V
+     - 5.5367 V
    * - fs_hot
      - 3.0 V
      - 1.663 V
-     - 3.159 V
+     - 3.211 V
      - 1.6200 V
      - 3.0190 V
    * - fs_hot
      - 5.5 V
      - 1.663 V
-     - 5.630 V
+     - 5.878 V
      - 1.6200 V
-     - 5.5282 V
+     - 5.5277 V
    * - ff, 125 C, vdd 1.98 V
      - 5.5 V
      - 2.013 V
-     - 5.699 V
+     - 5.868 V
      - 1.9800 V
-     - 5.5304 V
+     - 5.5299 V
 
-On the edges of d, d and its local inverse dn ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. The kit's buffer that drives d takes it to about 2.00 V at ff_cold with no help from the channel, so a limit equal to vdd cannot be met on an edge. At vhs 5.5 V the holders of the predriver stack nodes in tusk_buffer see up to 5.65 V, and XM4 of tusk_mirror sees up to 5.77 V when the fall of d kicks the pull-down diode na from ground to -0.27 V at sf_hot. The six edge rows carry the review's judgement that they are out of reach, with three recorded attempts each, and stay on the open-items list with their figures. Settled, the 1.8 V devices see no more than vdd. The 5 V gates see up to 48 mV more than vhs from 20 to about 120 ns after an edge, where the mirror diode pb and the latch nodes stand above vhs and come back only through their weak holders, so stress_settled_hv_gate is not met at 5.5 V. Once they are back, no 5 V gate sees more than vhs.
+On the edges of d, d and its local inverse dn ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. The kit's buffer that drives d takes it to about 2.00 V at ff_cold with no help from the channel, so a limit equal to vdd cannot be met on an edge. At vhs 5.5 V the output pg_n of the PMOS gate sense, held low only by the weak pull of the ratioed sense, is kicked about 0.38 V below ground on the rise of d, so XMngs and XMspp of tusk_buffer see up to 5.88 V at fs_hot. The six edge rows carry the review's judgement that they are out of reach, with three recorded attempts each, and stay on the open-items list with their figures. Settled, the 1.8 V devices see no more than vdd. The 5 V gates see up to 46 mV more than vhs from 20 to about 120 ns after an edge, where the mirror diode pb and the latch nodes stand above vhs and come back only through their weak holders, so stress_settled_hv_gate is not met at 5.5 V. Once they are back, no 5 V gate sees more than vhs.
 
 Edge time against high-side supply
 ----------------------------------
 
 .. image:: edge_vhs.png
 
-The rise and fall times at the row line fall with vhs, because the output pair's gate drive rises with it. The slowest rise is at sf_hot and the slowest fall at fs_hot, both at 3.0 V, with 19.2 and 16.0 ns against the limit of 60 ns. The plot is made by ``make edge-sweep``, which runs the edge bench of the extracted core at tt, sf_hot and fs_hot over vhs 3.0 to 5.5 V in 0.5 V steps (Recorded runs, section Edge time against high-side supply).
+The rise and fall times at the row line fall with vhs, because the output pair's gate drive rises with it. The slowest rise is at sf_hot and the slowest fall at fs_hot, both at 3.0 V, with 19.3 and 16.2 ns against the limit of 60 ns (extracted core, capacitance only). The plot is made by ``make edge-sweep``, which runs the edge bench of the extracted core at tt, sf_hot and fs_hot over vhs 3.0 to 5.5 V in 0.5 V steps (Recorded runs, section Edge time against high-side supply).
 
 Area and layout
 ---------------

@@ -96,7 +96,45 @@ Each output gate is sensed by a slice of its own output device against a weak pu
 
 The highest trips, at ff_cold and 5.5 V, are 0.85% and 0.96% of the 77 mA and 92 mA that the NMOS and PMOS carry there at full drive. The pull follows vhs, so at 3.0 V the trips lie at about a tenth of the current of 5.5 V and the sense is slower, which makes the dead time longest at 3.0 V. The other output device is therefore released only once the device that turns off is down to a fraction of a milliamp.
 
-The edge bench times the dead time between the two gates' crossings of the level at which each output device carries 1 mA, which it finds on spare copies of the output pair whose gates are ramped after the pulse in the same run, each drain held at the far rail by a source of its own. A drain current of the channel's own devices cannot serve, because the device that turns off carries no current once the row line has settled. DEADTIME_TABLE
+The edge bench times the dead time between the two gates' crossings of the level at which each output device carries 1 mA, which it finds on spare copies of the output pair whose gates are ramped after the pulse in the same run, each drain held at the far rail by a source of its own. A drain current of the channel's own devices cannot serve, because the device that turns off carries no current once the row line has settled. 
+
+The figures below are from the edge bench of the drawn core's sign-off run (``signoff run signoff/tusk_channel.toml``, extracted core, capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dead time, rising, 3.0 V
+     - dead time, falling, 3.0 V
+     - dead time, rising, 5.5 V
+     - dead time, falling, 5.5 V
+   * - tt
+     - 5.92 ns
+     - 6.86 ns
+     - 1.91 ns
+     - 1.97 ns
+   * - ss_cold
+     - 6.28 ns
+     - 6.79 ns
+     - 1.63 ns
+     - 1.92 ns
+   * - ff_cold
+     - 4.52 ns
+     - 4.71 ns
+     - 1.28 ns
+     - 1.52 ns
+   * - sf_hot
+     - 6.55 ns
+     - 8.41 ns
+     - 2.04 ns
+     - 2.67 ns
+   * - fs_hot
+     - 6.87 ns
+     - 8.35 ns
+     - 2.00 ns
+     - 2.51 ns
+
+With 30 mismatch samples at ff_cold and 5.5 V, where the dead time is shortest, it stays at 1.23 ns or more on the rise and 1.43 ns or more on the fall. The dead time adds to both delays of the row line, most at 3.0 V, where the delays reach 20.6 ns (rise, sf_hot) and 22.7 ns (fall, fs_hot) against 13.4 and 13.6 ns with the earlier sense inverters, which tripped while the output device still carried 10 to 14 mA. The charge from vhs during a fall rose from 6.7 to 8.4 pC at sf_hot and 5.5 V, and a 30 ns pulse on d still reaches 92.6% of vhs at sf_hot and 3.0 V (pulse bench of the sign-off run). The weak pull of the pg sense holds pg_n low only loosely, and on the rise of d it is kicked about 0.38 V below ground, which sets the largest 5 V device voltage at 5.88 V (stress bench, fs_hot, 5.5 V).
 
 Real-number model
 -----------------
@@ -148,7 +186,7 @@ The model switches its device on as a step, and a step that carries the same cha
 
 The model bench (benches/model.py, a command bench with the bias and the channel as its cells) runs these decks over the supply grid, writes the include into its run folder, compiles the model with Icarus and runs it on the edge bench's stimulus (model/tusk_channel_rn_edge.sv), and simulates the transistors' edge in the same run. It prints rise_error_pct and fall_error_pct, the model's 10 to 90% time less that of the transistors over that of the transistors, beside the DC currents at full swing (pmos_current_ma, nmos_current_ma) and the turn-on delays at the run's vhs, which a change of the output pair moves. ``make model-params`` writes the typical set, model/tusk_channel_rn_params.svh, from the bench's run at tt and 5.0 V.
 
-The table below compares the model with the extracted core (``signoff sim signoff/tusk.toml model --corner C --samples 0`` for each corner). The 50% delays of the row line agree within 0.14 ns at every corner and supply. A model run of the edge stimulus (700 ns in 0.1 ns ticks) takes 0.22 s in Icarus.
+The table below compares the model with the extracted core (model bench of the sign-off run, ``signoff run signoff/tusk.toml``, capacitance-only extraction). The 50% delays of the row line agree within 0.14 ns at every corner and supply but one, the fall at ff_cold and 3.0 V, where the model is 0.48 ns late. A model run of the edge stimulus (700 ns in 0.1 ns ticks) takes 0.22 s in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -162,73 +200,73 @@ The table below compares the model with the extracted core (``signoff sim signof
      - PMOS current, mA
    * - tt
      - 3.0
-     - 15.92
-     - -0.22
-     - 12.66
-     - -0.29
+     - 15.95
+     - -0.43
+     - 12.72
+     - -0.82
      - 26.2
    * - tt
      - 5.5
-     - 11.13
-     - -0.15
-     - 10.15
-     - -0.20
+     - 11.17
+     - -0.55
+     - 10.21
+     - -0.83
      - 79.8
    * - ss_cold
      - 3.0
-     - 14.85
-     - -0.21
-     - 11.67
-     - -0.27
+     - 14.87
+     - -0.32
+     - 11.69
+     - -0.50
      - 26.6
    * - ss_cold
      - 5.5
-     - 10.29
-     - -0.15
-     - 9.40
-     - -0.16
+     - 10.32
+     - -0.52
+     - 9.44
+     - -0.62
      - 82.8
    * - ff_cold
      - 3.0
-     - 13.42
-     - -0.18
-     - 10.80
-     - -0.21
+     - 13.44
+     - -0.34
+     - 10.84
+     - -0.52
      - 31.1
    * - ff_cold
      - 5.5
-     - 9.77
-     - -0.14
-     - 9.03
-     - -0.19
+     - 9.79
+     - -0.34
+     - 9.07
+     - -0.58
      - 91.6
    * - sf_hot
      - 3.0
-     - 19.21
-     - -0.22
-     - 14.50
-     - -0.31
+     - 19.30
+     - -0.69
+     - 14.69
+     - -1.60
      - 21.9
    * - sf_hot
      - 5.5
-     - 12.88
-     - -0.18
-     - 11.53
-     - -0.21
+     - 12.97
+     - -0.83
+     - 11.67
+     - -1.41
      - 69.3
    * - fs_hot
      - 3.0
-     - 17.42
-     - -0.23
-     - 16.00
-     - -0.32
+     - 17.49
+     - -0.67
+     - 16.17
+     - -1.37
      - 25.3
    * - fs_hot
      - 5.5
-     - 12.40
-     - -0.18
-     - 12.06
-     - -0.22
+     - 12.48
+     - -0.82
+     - 12.19
+     - -1.31
      - 73.9
 
 The planted fault outp_finger_width enters the width of one of five fingers (40 um) where the output PMOS's total of 200 um belongs, in the schematic and in the drawn channel. On a patched copy at sf_hot and 3.0 V the edge bench reads a rise of 84.4 ns against the limit of 60 ns, and the model bench reads pmos_current_ma at 4.36 mA instead of 21.9 mA, with the model's rise still within 0.06% of the transistors' (extracted core, ``signoff sim signoff/tusk.toml edge --corner sf_hot --at vhs=3.0 --samples 0`` and the model bench at the same corner).
@@ -262,7 +300,7 @@ Nets run on metal4 tracks between the rows and reach the devices on metal3, so e
      - clean
      - 59 devices and 6 ports match
 
-The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 81.1 by 60.8 um. The tables were made on the layout before the output pair was redrawn with its double rings and collectors. On the redrawn layout the extracted edge bench at 3.0 V reads a rise of 19.21 ns, a fall of 14.50 ns, delays of 13.42 and 12.51 ns and a fall charge of 3.22 pC at sf_hot, and a rise of 17.42 ns, a fall of 15.99 ns and delays of 12.84 and 13.62 ns at fs_hot (capacitance-only extraction, ``signoff sim -j 2 signoff/tusk_channel.toml edge --corner sf_hot,fs_hot --at vhs=3.0``). The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot --at vhs=3.0,5.5 --samples 0`` and the same at fs_hot, with ``--schematic`` for the schematic columns).
+The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 81.1 by 60.8 um. The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot,fs_hot --at vhs=3.0,5.5 --samples 0``, and the same with ``--schematic`` for the schematic columns, on the core with the ratioed gate sensing and the redrawn output pair).
 
 .. list-table::
    :header-rows: 1
@@ -273,25 +311,25 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - schematic, 5.5 V
      - extracted, 5.5 V
    * - rise, ns
-     - 19.18
-     - 19.21
-     - 12.87
-     - 12.88
+     - 19.22
+     - 19.30
+     - 12.92
+     - 12.97
    * - fall, ns
-     - 14.50
-     - 14.49
-     - 11.53
-     - 11.53
+     - 14.59
+     - 14.69
+     - 11.61
+     - 11.67
    * - delay, rising, ns
-     - 10.82
-     - 13.39
-     - 7.26
-     - 9.46
+     - 16.12
+     - 20.59
+     - 9.41
+     - 12.29
    * - delay, falling, ns
-     - 9.58
-     - 12.48
-     - 7.24
-     - 9.52
+     - 15.81
+     - 21.59
+     - 9.74
+     - 13.09
    * - shifter delay, rising, ns
      - 1.31
      - 3.15
@@ -301,22 +339,32 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 1.30
      - 3.29
      - 1.09
-     - 2.73
+     - 2.74
    * - latch margin, rising, V
      - 1.69
      - 1.67
      - 2.96
-     - 2.78
+     - 2.77
    * - latch margin, falling, V
      - 1.29
-     - 1.27
+     - 1.26
      - 2.46
-     - 2.45
+     - 2.44
    * - charge from vhs during a fall, pC
-     - 2.09
-     - 3.19
-     - 4.11
-     - 6.67
+     - 2.48
+     - 3.80
+     - 5.28
+     - 8.36
+   * - dead time, rising, ns
+     - 4.89
+     - 6.55
+     - 1.58
+     - 2.04
+   * - dead time, falling, ns
+     - 5.84
+     - 8.41
+     - 1.91
+     - 2.67
 
 .. list-table::
    :header-rows: 1
@@ -327,62 +375,72 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - schematic, 5.5 V
      - extracted, 5.5 V
    * - rise, ns
-     - 17.43
-     - 17.42
-     - 12.40
-     - 12.40
+     - 17.47
+     - 17.50
+     - 12.45
+     - 12.48
    * - fall, ns
-     - 15.96
-     - 15.99
-     - 12.04
-     - 12.05
+     - 16.03
+     - 16.17
+     - 12.11
+     - 12.19
    * - delay, rising, ns
-     - 10.16
-     - 12.81
-     - 7.21
-     - 9.43
+     - 15.44
+     - 20.23
+     - 9.45
+     - 12.24
    * - delay, falling, ns
-     - 10.57
-     - 13.58
-     - 7.65
-     - 9.95
+     - 16.74
+     - 22.66
+     - 10.05
+     - 13.36
    * - shifter delay, rising, ns
      - 1.50
-     - 3.39
+     - 3.38
      - 1.49
      - 3.23
    * - shifter delay, falling, ns
      - 1.47
-     - 3.59
+     - 3.60
      - 1.21
-     - 2.91
+     - 2.92
    * - latch margin, rising, V
      - 1.44
      - 1.44
      - 2.69
-     - 2.59
+     - 2.58
    * - latch margin, falling, V
      - 1.45
      - 1.51
      - 2.68
      - 2.67
    * - charge from vhs during a fall, pC
-     - 2.09
-     - 3.13
-     - 4.11
-     - 6.30
+     - 2.46
+     - 3.80
+     - 5.22
+     - 7.99
+   * - dead time, rising, ns
+     - 4.93
+     - 6.87
+     - 1.68
+     - 2.00
+   * - dead time, falling, ns
+     - 5.82
+     - 8.35
+     - 1.85
+     - 2.51
 
-The wiring adds 2.2 to 3.0 ns to each delay, most of it in the shifter, whose delays more than double. The latch nodes lp and ln carry 39 and 33 fF of extracted wiring, the mirror diodes pa and pb 30 and 29 fF, the series gates a_p and a_nn 22 and 19 fF, and dn 23 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The edges at the row line move by less than 0.3%, because they are set by the output pair and the 100 pF load, and the latch margins by at most 0.18 V. The fall charge rises by about half, by 1.1 pC at 3.0 V and 2.6 pC at 5.5 V. That is the charge of the wiring of the nets that switch in a fall, about 0.45 pF in all, which vhs refills once a cycle. With the capacitors taken out of the extracted netlist, the extracted devices alone draw 4.24 pC at sf_hot and 5.5 V, against 4.11 pC on the schematic (design-time copy of the extracted run at that corner). Over all five corners the extracted core meets every edge row of the channel's sign-off, and the shifter delay stays under 5 ns (``signoff sim signoff/tusk.toml edge --corner C --at vhs=3.0,5.5`` at each corner; the figures are in the README).
+The wiring adds 2.8 to 5.9 ns to each delay, 1.7 to 2.1 ns of it in the shifter, whose delays more than double, and up to 2.6 ns in the dead time, because the weak pulls of the sense inverters also charge the wiring of their nodes. The latch nodes lp and ln carry 40 and 32 fF of extracted wiring, the mirror diodes pa and pb 30 and 29 fF, the series gates a_p and a_nn 21 and 17 fF, dn 23 fF, and the sense outputs pg_n and ng_n 18 and 13 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The edges at the row line move by less than 1%, because they are set by the output pair and the 100 pF load, and the latch margins by at most 0.2 V. The fall charge rises by 1.3 pC at 3.0 V and by 2.8 to 3.1 pC at 5.5 V, the charge of the wiring of the nets that switch in a fall, which vhs refills once a cycle. Over all five corners the extracted core meets every edge row of the channel's sign-off, and the shifter delay stays under 5 ns (sign-off runs, figures in the README). The extraction is capacitance-only, and the recorded runs compare the edges with an RC extraction.
 
 Minimum input width
 -------------------
 
-A pulse on d shorter than the shifter and buffer can follow leaves a runt on the row line. The latch always ends in d's state with both branches cut, so the state is safe, but the row line may not reach its level. The minimum width on wid and d is 30 ns. A 30 ns pulse reaches 97.6% of vhs at sf_hot and 3.0 V, the slowest case, and at least 98.3% elsewhere, while a 15 ns pulse reaches only 79% there (schematic, pulse bench, ``signoff sim signoff/tusk.toml pulse`` at every corner and at vhs 3.0 and 5.5 V). The row min_pulse_swing holds the 30 ns pulse to 90% of vhs.
+A pulse on d shorter than the shifter and buffer can follow leaves a runt on the row line. The latch always ends in d's state with both branches cut, so the state is safe, but the row line may not reach its level. The minimum width on wid and d is 30 ns. A 30 ns pulse reaches 92.6% of vhs at sf_hot and 3.0 V, the slowest case, and at least 94.3% elsewhere, while a 15 ns pulse reaches only 51% there (extracted core, pulse bench of the sign-off run, every corner at vhs 3.0 and 5.5 V). The dead time of the output pair comes out of each pulse, so a short pulse loses most where the dead time is longest, at 3.0 V. The row min_pulse_swing holds the 30 ns pulse to 90% of vhs.
 
 Bias current and neighbours
 ---------------------------
 
-The benches feed ibias from a PMOS mirror of 4/4 devices on vdd, so the bias sees a source with a real compliance. Each channel edge dips nbias by a few millivolts, and it settles within 1 mV in 27 to 38 ns. A channel beside one that switches 10 ns earlier moves its delay by less than 0.2 ns (schematic, neighbour bench at every corner). The mirror's reference branch draws another 10 uA from vdd, which the power bench counts.
+The benches feed ibias from a PMOS mirror of 4/4 devices on vdd, so the bias sees a source with a real compliance. Each channel edge dips nbias by a few millivolts, and it settles within 1 mV in 38 to 80 ns, slowest at ss_cold. A channel beside one that switches 10 ns earlier moves its delay by at most 0.50 ns (extracted core, neighbour bench of the sign-off run at every corner). The mirror's reference branch draws another 10 uA from vdd, which the power bench counts.
 
 Token register
 --------------

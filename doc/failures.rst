@@ -181,3 +181,8 @@ PMOS sense output kicked below ground
 -------------------------------------
 
 With the weak pull-down of the pg sense, pg_n is held low only by a 0.42/5 device. About 5 ns after the rise of d, while pg_n is still low, the edges of the NMOS predriver couple onto pg_n through the gates that it drives (the 24 um XMngs and the 1 um XMngh) and take it about 0.38 V below ground at fs_hot and 5.5 V, so XMngs sees 5.88 V from gate to source (stress bench, extracted core), where the largest 5 V figure was 5.77 V before. The peak stress rows are out of reach as worded and stay listed. No holder for pg_n was drawn yet.
+
+Repeated time value in the width table
+--------------------------------------
+
+In the crossing run at ff, 125 C, vdd 1.62 V and vhs 5.5 V, one of the 30 mismatch samples of the width bench failed, because its table held two equal time values at seven digits, which the measurement refuses (schematic, ``make crossings``). The edge bench had met the same fault before. Every bench that writes a table now writes ten digits.

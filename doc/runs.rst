@@ -29,7 +29,7 @@ With the bias present the same bench gives 8 of 8 at every corner (startup row o
 Crossings
 ---------
 
-``make crossings`` runs the shortest bench of each block once at the crossings that the specification's ranges allow and the sign-off corners leave out, on the schematic: fs at -40 C with vdd 1.62 V (vhs 3.0 and 5.5 V), sf at -40 C with vdd 1.62 V and vhs 5.5 V, and ff at 125 C with vdd 1.62 V (vhs 3.0 and 5.5 V), where the width bench runs 30 mismatch samples, and ff at 125 C with vdd 1.98 V and vhs 5.5 V. The benches are headroom (bias), edge, stress, width, idle and pulse (channel) and walk (slice). The run of the first three, below, was made on the repaired core of this session, with the pull-down outputs at 160 uA, the latch NMOS at 1/0.5 and the 10 ps stress windows. The IP holds no resistors or capacitors of the kit, so there is no case of passives against transistors.
+``make crossings`` runs the shortest bench of each block once at the crossings that the specification's ranges allow and the sign-off corners leave out, on the schematic: fs at -40 C with vdd 1.62 V (vhs 3.0 and 5.5 V), sf at -40 C with vdd 1.62 V and vhs 5.5 V, ff at 125 C with vdd 1.62 V (vhs 3.0 and 5.5 V), where the width bench runs 30 mismatch samples, and ff at 125 C with vdd 1.98 V and vhs 5.5 V. The benches are headroom (bias), edge, stress, width, idle and pulse (channel) and walk (slice). The run below was made on the core with the ratioed gate sensing and the redrawn output pair. In its first pass, one of the 30 width samples at ff, 125 C and 5.5 V failed because its table held a repeated time value at seven digits, and the idle figures at sf, -40 C read as a missing unit prefix (1.6 nA). The width bench was run again with ten digits and the idle bench with its figures declared as printed, and the table holds those reruns. The IP holds no resistors or capacitors of the kit, so there is no case of passives against transistors.
 
 .. list-table::
    :header-rows: 1
@@ -37,92 +37,80 @@ Crossings
    * - figure
      - fs, -40 C
      - sf, -40 C, 5.5 V
-     - ff, 125 C
+     - ff, 125 C, vdd 1.62 V
+     - ff, 125 C, vdd 1.98 V, 5.5 V
    * - walk, good slots of 8
      - 8
      - 8
      - 8
-   * - rise time at 3.0 V, ns
-     - 13.43
-     - (5.5 V only) 10.19
-     - 17.32
+     - 8
+   * - rise time, ns
+     - 13.44 (3.0 V)
+     - 10.21 (5.5 V)
+     - 17.36 (3.0 V)
+     - 12.30 (5.5 V)
    * - largest delay, ns
-     - 8.33
-     - 6.12
-     - 9.68
+     - 12.23
+     - 7.46
+     - 14.64
+     - 8.87
    * - fall charge at 5.5 V, pC
-     - 4.09
-     - 4.06
-     - 4.20
+     - 4.78
+     - 4.73
+     - 5.34
+     - 5.32
    * - largest shifter delay, ns
      - 1.47
      - 1.37
-     - 1.23
+     - 1.22
+     - 0.86
    * - smallest latch margin, V
      - 1.44
      - 2.42
-     - 1.36
+     - 1.41
+     - 2.52
    * - largest width error, ns
-     - 0.16
-     - 0.23
-     - 0.33 (30 samples)
+     - -0.17
+     - -0.25
+     - 0.63 (30 samples)
+     - 0.63
    * - peak of a 30 ns pulse, % of vhs
-     - 99.6
+     - 99.1
      - 100.0
-     - 98.3
+     - 96.3
+     - 99.6
    * - tail current, uA
      - 20.04 to 20.12
      - 20.17
      - 19.96 to 20.29
-   * - largest 5 V device voltage at 5.5 V, V
-     - 5.74 (missed)
-     - 5.73 (missed)
-     - 5.70 (missed)
-
-Every row is met at every crossing except the three rows of the 5 V devices' stress, which are missed at 5.5 V at the crossings as at the sign-off corners, for the reasons given in the open-items list. The 1.8 V stress rows are met at all three crossings, because vdd is 1.62 V there. Idle current on vhs stays under 0.1 uA. The log is build/runs/crossings.log of that run.
-
-ff at 125 C with vdd 1.98 V
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The crossing of fast devices at 125 C with vdd at its highest, 1.98 V, and vhs 5.5 V was added later as ``ff_hot_high_vdd``, with nominal devices only. Only this crossing was run (``make crossings CROSSINGS=ff_hot_high_vdd,ff_cold,125,1.98,5.5``, 88 s for the seven benches). The other three were not run again. The stress bench was also run on the extracted core there (``signoff sim signoff/tusk.toml stress --corner ff_cold --at temp=125 --at vhs=5.5``), since its rows belong to the extracted core. The bench opens each edge window from a settled state, as described in the datasheet's section Device stress.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - ff, 125 C, vdd 1.98 V, vhs 5.5 V
-   * - walk, good slots of 8
-     - 8
-   * - rise time, ns
-     - 12.27
-   * - largest delay, ns
-     - 6.71
-   * - fall charge, pC
-     - 4.19
-   * - largest shifter delay, ns
-     - 0.86
-   * - smallest latch margin, V
-     - 2.54
-   * - width error, ns
-     - 0.35
-   * - peak of a 30 ns pulse, % of vhs
-     - 99.8
-   * - tail current, uA
      - 20.28 to 20.84
-   * - idle current on vhs, output high and low, uA
-     - 0.10 and 0.05
+   * - idle current on vhs, largest, uA
+     - 0.006
+     - 0.005
+     - 0.104
+     - 0.103
    * - largest 1.8 V device voltage on an edge, V
-     - 2.024 (missed), extracted 2.013 (missed)
-   * - largest 5 V device voltage on an edge, V
-     - 5.703 (missed), extracted 5.699 (missed)
+     - 1.717
+     - 1.708
+     - 1.697
+     - 2.024 (missed)
+   * - largest 5 V device voltage on an edge at 5.5 V, V
+     - 5.752 (missed)
+     - 5.755 (missed)
+     - 5.711 (missed)
+     - 5.711 (missed)
    * - largest 1.8 V device voltage, settled, V
-     - 1.980, extracted 1.980
-   * - largest 5 V gate voltage, settled, V
-     - 5.507 (missed), extracted 5.530 (missed)
-   * - armed steering drain, settled and peak, V
-     - 1.780 and 2.011, extracted 1.780 and 1.923
+     - 1.620
+     - 1.620
+     - 1.620
+     - 1.980
+   * - largest 5 V gate voltage, settled, at 5.5 V, V
+     - 5.502 (missed)
+     - 5.504 (missed)
+     - 5.508 (missed)
+     - 5.508 (missed)
 
-Every row is met except the six stress rows of the edges and the settled row of the 5 V gates, which miss here as at the sign-off corners at 5.5 V. The armed steering drain settles at 1.780 V on either side, and the edges of d kick it to 2.011 V on the schematic (the fall, seen by XM5 of tusk_steer from drain to source) and to 1.923 V on the extracted core. In the settled run, each edge window's starting state agrees with the state just before the same edge within 1.2 mV on the schematic and 0.15 mV on the extracted core. The logs are build/runs/crossings.log and build/runs/ff_hot_high_vdd.stress_extracted.log of that run.
+Every row is met at every crossing except the stress rows. The 5 V devices' edge rows and the settled 5 V gate row miss at 5.5 V at every crossing, as at the sign-off corners, and the 1.8 V devices' edge rows miss only with vdd at 1.98 V. The stress bench was also run on the extracted core at ff, 125 C and vdd 1.98 V (``signoff sim -j 2 --out build/runs/stress_ff125 --corner ff_cold --at temp=125 signoff/tusk.toml stress``): 2.013 V on a 1.8 V device and 5.868 V on a 5 V device on an edge, 1.980 V and 5.530 V settled. In the run before the ratioed sensing, the armed steering drain settled at 1.780 V at that crossing and the edges of d kicked it to 2.011 V on the schematic and 1.923 V on the extracted core. The log of the last pass is build/runs/crossings.log.
 
 Shifter with drawn wiring
 -------------------------
@@ -145,54 +133,54 @@ Edge time against high-side supply
      - rise, fs_hot
      - fall, fs_hot
    * - 3.0
-     - 15.92
-     - 12.66
-     - 19.21
-     - 14.49
-     - 17.42
-     - 15.99
-   * - 3.5
-     - 14.12
-     - 11.72
-     - 16.92
-     - 13.45
-     - 15.67
-     - 14.55
-   * - 4.0
-     - 12.97
-     - 11.11
-     - 15.40
+     - 15.95
      - 12.72
-     - 14.48
-     - 13.59
+     - 19.30
+     - 14.69
+     - 17.49
+     - 16.17
+   * - 3.5
+     - 14.16
+     - 11.79
+     - 17.01
+     - 13.62
+     - 15.76
+     - 14.71
+   * - 4.0
+     - 13.02
+     - 11.18
+     - 15.49
+     - 12.90
+     - 14.55
+     - 13.75
    * - 4.5
-     - 12.17
-     - 10.68
-     - 14.32
      - 12.21
-     - 13.60
-     - 12.93
+     - 10.75
+     - 14.41
+     - 12.37
+     - 13.68
+     - 13.07
    * - 5.0
-     - 11.58
-     - 10.38
-     - 13.51
-     - 11.83
-     - 12.93
-     - 12.43
+     - 11.62
+     - 10.45
+     - 13.60
+     - 11.97
+     - 13.01
+     - 12.57
    * - 5.5
-     - 11.13
-     - 10.14
-     - 12.88
-     - 11.53
-     - 12.40
-     - 12.06
+     - 11.17
+     - 10.21
+     - 12.97
+     - 11.67
+     - 12.48
+     - 12.19
 
-Every point meets the 60 ns limit and the 40 ns stretch. The rise is the slower edge at every point, by between 0.3 ns (fs_hot, 5.5 V) and 4.7 ns (sf_hot, 3.0 V). The worst rise and fall, at 3.0 V, are the figures of the rise_time and fall_time rows.
+Every point meets the 60 ns limit and the 40 ns stretch. The rise is the slower edge at every point, by between 0.3 ns (fs_hot, 5.5 V) and 4.6 ns (sf_hot, 3.0 V). The worst rise and fall, at 3.0 V, are the figures of the rise_time and fall_time rows. The run was made on the core with the ratioed gate sensing and the redrawn output pair (extracted core, capacitance only).
 
 Edge time with wire resistance
 ------------------------------
 
-The sign-off extraction is capacitance-only. ``make edge-rc`` writes a copy of the drawn core's configuration with ``parasitics = "rc"`` for every cell (build/runs/edge_rc/tusk_channel_rc.toml), so that tusk_channel and tusk_bias are extracted with the kit's wire resistance as well, and runs the edge bench with it at sf_hot and fs_hot and vhs 3.0 V with nominal devices. It then runs the same bench on the sign-off configuration (``signoff sim signoff/tusk_channel.toml edge``) at the same corners. The two runs take 45 s on two cores, and their figures are in build/runs/edge_rc/rc.log and c.log. The run below was made on the layout with single-cut via stacks on the output pair's sources (review of the drawn core, U2 and U3), before the pair was redrawn, and is to be made again on the redrawn layout.
+The sign-off extraction is capacitance-only. ``make edge-rc`` writes a copy of the drawn core's configuration with ``parasitics = "rc"`` for every cell (build/runs/edge_rc/tusk_channel_rc.toml), so that tusk_channel and tusk_bias are extracted with the kit's wire resistance as well, and runs the edge bench with it at sf_hot and fs_hot and vhs 3.0 V with nominal devices. It then runs the same bench on the sign-off configuration (``signoff sim signoff/tusk_channel.toml edge``) at the same corners. The figures are in build/runs/edge_rc/rc.log and c.log. The run below was made on the layout with the output pair redrawn for its current and the ratioed gate sensing.
 
 .. list-table::
    :header-rows: 1
@@ -205,67 +193,83 @@ The sign-off extraction is capacitance-only. ``make edge-rc`` writes a copy of t
      - fs_hot, RC
      - change
    * - rise time, ns
-     - 19.21
-     - 20.97
-     - +9.2%
-     - 17.42
-     - 19.14
-     - +9.9%
-   * - fall time, ns
-     - 14.49
-     - 16.72
-     - +15.3%
-     - 15.99
-     - 18.26
-     - +14.2%
-   * - delay, rising, ns
-     - 13.39
-     - 14.20
+     - 19.30
+     - 20.47
      - +6.1%
-     - 12.81
-     - 13.58
-     - +6.0%
+     - 17.50
+     - 18.65
+     - +6.6%
+   * - fall time, ns
+     - 14.69
+     - 15.48
+     - +5.4%
+     - 16.17
+     - 16.98
+     - +5.0%
+   * - delay, rising, ns
+     - 20.59
+     - 21.05
+     - +2.2%
+     - 20.23
+     - 20.81
+     - +2.8%
    * - delay, falling, ns
-     - 12.48
-     - 13.41
-     - +7.4%
-     - 13.58
-     - 14.60
-     - +7.5%
+     - 21.59
+     - 21.98
+     - +1.8%
+     - 22.66
+     - 23.09
+     - +1.9%
    * - shifter delay, rising, ns
      - 3.15
      - 3.21
      - +2.0%
-     - 3.39
+     - 3.38
      - 3.47
-     - +2.5%
+     - +2.6%
    * - shifter delay, falling, ns
      - 3.29
-     - 3.34
-     - +1.5%
-     - 3.59
+     - 3.35
+     - +1.6%
+     - 3.60
      - 3.67
-     - +2.2%
+     - +2.0%
    * - latch margin, rising, V
-     - 1.673
-     - 1.686
-     - +0.8%
-     - 1.440
-     - 1.438
-     - -0.1%
+     - 1.672
+     - 1.687
+     - +0.9%
+     - 1.439
+     - 1.441
+     - +0.1%
    * - latch margin, falling, V
-     - 1.267
-     - 1.267
-     - 0.0%
-     - 1.513
-     - 1.512
+     - 1.261
+     - 1.259
      - -0.1%
+     - 1.507
+     - 1.504
+     - -0.2%
    * - charge from vhs during a fall, pC
-     - 3.19
-     - 3.20
-     - +0.3%
-     - 3.13
-     - 3.16
-     - +1.1%
+     - 3.80
+     - 3.81
+     - +0.5%
+     - 3.80
+     - 3.77
+     - -0.9%
+   * - dead time, rising, ns
+     - 6.55
+     - 6.45
+     - -1.6%
+     - 6.87
+     - 6.92
+     - +0.8%
+   * - dead time, falling, ns
+     - 8.41
+     - 8.40
+     - -0.1%
+     - 8.35
+     - 8.35
+     - 0.0%
 
-With wire resistance the row-line edges are 9 to 15% slower and the delays 6 to 8% longer, and every edge row is still met with a wide margin (the worst rise is 20.97 ns against 60 ns). The change is larger than the 5% that the review of the drawn core (U4) asks for, so the capacitance-only figures of the datasheet are optimistic by that much on this layout. The shifter, which carries little current, moves by 2.5% at most.
+With wire resistance the row-line edges are 5.0 to 6.6% slower and the delays 1.8 to 2.8% longer, and every edge row is still met with a wide margin (the worst rise is 20.47 ns against 60 ns). The rise and the fall at sf_hot still move by more than the 5% that the review of the drawn core (U4) asks for. The drawn paths add 0.41 ohm (out) and 0.26 ohm (vhs) in series with the output PMOS (path check), about 1% of the 70 ohm of device and row resistor at sf_hot and 3.0 V, so most of the change lies in wiring that the path check does not cover. That part was not traced further. The RC netlist holds 84 resistors on pg and 49 on ng, the gate straps of the output fingers, besides the stripes inside the devices. The capacitance-only figures of the datasheet are therefore up to 6.6% optimistic on the edges.
+
+Before the output pair was redrawn, with single-cut via stacks on its sources and the far vss port (review of the drawn core, U2 and U3), the same run gave 9.2 to 9.9% on the rise, 14.2 to 15.3% on the fall and 6.0 to 7.5% on the delays.

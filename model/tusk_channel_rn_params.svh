@@ -6,24 +6,24 @@ localparam integer DRAIN_STEPS = 40;
 
 function automatic real delay_rise_ns(input integer vhs_index);
   case (vhs_index)
-    0: return 5.048935;
-    1: return 4.838446;
-    2: return 4.726849;
-    3: return 4.640483;
-    4: return 4.500999;
-    5: return 4.246615;
+    0: return 11.191974;
+    1: return 9.636008;
+    2: return 8.638080;
+    3: return 7.764317;
+    4: return 7.098044;
+    5: return 6.628825;
     default: return 0.0;
   endcase
 endfunction
 
 function automatic real delay_fall_ns(input integer vhs_index);
   case (vhs_index)
-    0: return 5.541445;
-    1: return 5.264976;
-    2: return 4.964137;
-    3: return 4.759224;
-    4: return 4.529534;
-    5: return 4.110994;
+    0: return 12.553446;
+    1: return 10.640333;
+    2: return 8.984862;
+    3: return 8.111126;
+    4: return 7.460149;
+    5: return 6.870423;
     default: return 0.0;
   endcase
 endfunction
@@ -71,7 +71,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 5.617400e-03;
       38: return 3.850998e-03;
       39: return 1.979510e-03;
-      40: return -1.238404e-10;
+      40: return -1.238386e-10;
       default: return 0.0;
     endcase
     1: case (drain_index)
@@ -115,7 +115,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 7.520011e-03;
       38: return 5.148001e-03;
       39: return 2.642633e-03;
-      40: return -1.443217e-10;
+      40: return -1.443199e-10;
       default: return 0.0;
     endcase
     2: case (drain_index)
@@ -159,7 +159,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 9.526932e-03;
       38: return 6.515096e-03;
       39: return 3.341095e-03;
-      40: return -1.664195e-10;
+      40: return -1.664177e-10;
       default: return 0.0;
     endcase
     3: case (drain_index)
@@ -203,7 +203,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 1.161323e-02;
       38: return 7.935211e-03;
       39: return 4.066124e-03;
-      40: return -1.925058e-10;
+      40: return -1.925032e-10;
       default: return 0.0;
     endcase
     4: case (drain_index)
@@ -247,7 +247,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 1.376038e-02;
       38: return 9.395658e-03;
       39: return 4.811198e-03;
-      40: return -2.278424e-10;
+      40: return -2.278392e-10;
       default: return 0.0;
     endcase
     5: case (drain_index)
@@ -291,7 +291,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 1.595435e-02;
       38: return 1.088682e-02;
       39: return 5.571374e-03;
-      40: return -2.825615e-10;
+      40: return -2.825641e-10;
       default: return 0.0;
     endcase
     default: return 0.0;
