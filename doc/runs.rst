@@ -6,7 +6,7 @@ These runs are kept outside CI because they are control cases or extra corners. 
 Start-up control
 ----------------
 
-``make startup-control`` runs the startup bench with both reference currents of the bench's ibias mirrors held at 0, so that neither slice ever gets its bias. Every latch is seeded against its idle level, so every row line must stay wrong and the bench must fail. The run below was made on the core of this session, with the channel and bias extracted.
+``make startup-control`` runs the startup bench with both reference currents of the bench's ibias mirrors held at 0, so that neither slice ever gets its bias. Every latch is seeded against its idle level, so every row line must stay wrong and the bench must fail. The run below was made on the core with the ratioed gate sensing and the redrawn output pair, with the channel and bias extracted.
 
 .. list-table::
    :header-rows: 1
