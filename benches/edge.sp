@@ -11,8 +11,9 @@ XMspare_p spare_a_n spare_in vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0
 XMspare_n spare_a_n spare_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * spares of the output pair, for the gate levels at 1 mA
-* Each drain sits at the far rail on a source of its own, so that no spare
-* current reaches the vhs source, and the gates are ramped in the same window.
+* Each drain sits at the far rail on a source of its own, which reads the
+* spare's current. The gates are ramped after the fall-charge window, as the
+* spare inverter is, so the PMOS spare's current from vhs falls outside it.
 vspare_pg spare_pg 0 pwl(0 {vhs} 700n {vhs} 1100n 0)
 vspare_ng spare_ng 0 pwl(0 0 700n 0 1100n {vhs})
 vspare_pdrain spare_pdrain 0 0
