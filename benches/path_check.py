@@ -193,19 +193,26 @@ def centres(region):
     return x, y
 
 
-def solve(layout, top, rules, net_name, device_name):
+def layers(layout, top):
+    """Flat shapes of every metal, cut and contact layer that the paths use."""
+    return {"metals": {name: flat(layout, top, key).merged() for name, key in METALS.items()},
+            "cuts": {name: (flat(layout, top, key), lower, upper) for name, (key, lower, upper) in CUTS.items()},
+            "licon": flat(layout, top, LICON), "diff": flat(layout, top, DIFF)}
+
+
+def solve(layout, top, shapes, rules, net_name, device_name):
     """Resistance from a device's contacts on a net to the net's port, for 1 A."""
     dbu = layout.dbu
-    area = device(layout, top, device_name)
-    metals = {name: flat(layout, top, key).merged() for name, key in METALS.items()}
-    metals["li1"] = metals["li1"] & db.Region(area)
-    cuts = {name: (flat(layout, top, key), lower, upper) for name, (key, lower, upper) in CUTS.items()}
-    cuts["mcon"] = (cuts["mcon"][0] & db.Region(area), "li1", "met1")
+    area = db.Region(device(layout, top, device_name))
+    metals = dict(shapes["metals"])
+    metals["li1"] = metals["li1"] & area
+    cuts = dict(shapes["cuts"])
+    cuts["mcon"] = (cuts["mcon"][0] & area, "li1", "met1")
 
     # net and its contacts
     metal, px, py = label(layout, top, net_name)
     net = trace(metals, cuts, metal, px, py)
-    contacts = (flat(layout, top, LICON) & db.Region(area)).overlapping(flat(layout, top, DIFF)).overlapping(net["li1"])
+    contacts = (shapes["licon"] & area).overlapping(shapes["diff"]).overlapping(net["li1"])
     if contacts.is_empty():
         raise PathError(f"{device_name} has no contact on {net_name}")
 
@@ -216,9 +223,10 @@ def solve(layout, top, rules, net_name, device_name):
         grid.number(offset)
         offset += grid.count
 
+    sheet_links = {name: grid.links(rules[name]["sheet"]) for name, grid in grids.items()}
     first, second, conductance, kinds = [], [], [], []
     for name, grid in grids.items():
-        for link in grid.links(rules[name]["sheet"]):
+        for link in sheet_links[name]:
             first.append(link[0])
             second.append(link[1])
             conductance.append(link[2])
@@ -287,7 +295,7 @@ def solve(layout, top, rules, net_name, device_name):
     for name, grid in grids.items():
         density = np.zeros(grid.filled.shape)
         sums = {}
-        for axis, links in zip((0, 1), grid.links(rules[name]["sheet"])):
+        for axis, links in zip((0, 1), sheet_links[name]):
             a, b, g = links
             amount = g * (voltage[a] - voltage[b])
             total = np.zeros(count)
@@ -323,7 +331,8 @@ def measure(gds, lef, cell=None, paths=PATHS):
     layout, top = load(gds)
     if cell and top.name != cell:
         raise PathError(f"{gds} holds {top.name}, not {cell}")
-    return rules, {name: solve(layout, top, rules, net, dev) for name, net, dev in paths}
+    shapes = layers(layout, top)
+    return rules, {name: solve(layout, top, shapes, rules, net, dev) for name, net, dev in paths}
 
 
 def worst(rules, per_amp, amps, limit_key, factor=1.0):
