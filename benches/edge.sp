@@ -1,4 +1,4 @@
-TUSK edge bench: one pulse on d, edges and delays at the row line, charge from vhs during the fall, latch node against the buffer's threshold, dead time of the output pair
+TUSK edge bench: one pulse on d, edges and delays at the row line, charge from vhs during the fall, latch node against the buffer's threshold, dead time and peak current of the output pair
 .include channel_fixture.sp
 
 vsource dsrc 0 pwl(0 0 50n 0 51n {vdd} 350n {vdd} 351n 0)
@@ -23,12 +23,13 @@ XMspare_outn spare_ndrain spare_ng 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 n
 
 .control
 set num_threads=1
-save v(d) v(xchannel.lp) v(row) v(vdd) v(vhs) i(vhs) v(spare_in) v(spare_a_n) v(xchannel.pg) v(xchannel.ng) v(spare_pg) v(spare_ng) i(vspare_pdrain) i(vspare_ndrain)
-tran 0.05n 1100n 0 0.5n
+save v(d) v(xchannel.lp) v(out) v(row) v(vdd) v(vhs) i(vhs) v(spare_in) v(spare_a_n) v(xchannel.pg) v(xchannel.ng) v(spare_pg) v(spare_ng) i(vspare_pdrain) i(vspare_ndrain)
+* A 0.05 ns largest step moves no figure by more than 1% against half of it.
+tran 0.05n 1100n 0 0.05n
 set wr_singlescale
 set wr_vecnames
 * ten digits, since a step at a breakpoint can be shorter than 0.1 ps
 option numdgt=10
-wrdata edge.txt v(d) v(xchannel.lp) v(row) v(vdd) v(vhs) i(vhs) v(spare_in) v(spare_a_n) v(xchannel.pg) v(xchannel.ng) v(spare_pg) v(spare_ng) i(vspare_pdrain) i(vspare_ndrain)
+wrdata edge.txt v(d) v(xchannel.lp) v(out) v(row) v(vdd) v(vhs) i(vhs) v(spare_in) v(spare_a_n) v(xchannel.pg) v(xchannel.ng) v(spare_pg) v(spare_ng) i(vspare_pdrain) i(vspare_ndrain)
 .endc
 .end

@@ -200,10 +200,23 @@ def dead_times(time, pg, ng, pg_level, ng_level, d_rise, d_fall):
     }
 
 
+def peak_currents(time, out, row, d_rise, d_fall, resistance=20.0):
+    """Largest current of the output pair into the row line as it rises, and out of it as it falls,
+    read across the line's series resistor."""
+    current = (out - row) / resistance
+    rising = (time >= d_rise) & (time < d_fall)
+    falling = time >= d_fall
+    if not rising.any() or not falling.any():
+        raise MeasureError("no samples between the edges of d")
+    return {"out_peak_rise_ma": float(np.max(current[rising])) * 1e3,
+            "out_peak_fall_ma": float(np.max(-current[falling])) * 1e3}
+
+
 def edge_figures(table, charge_window=300e-9):
     """Rise, fall and delays at the row line for one pulse on d, the charge from vhs during the fall,
-    the latch node's figures against the threshold of a spare of the buffer's input inverter, and the
-    dead times of the output pair against the 1 mA gate levels of spares of its devices."""
+    the latch node's figures against the threshold of a spare of the buffer's input inverter, the
+    dead times of the output pair against the 1 mA gate levels of spares of its devices, and the
+    pair's peak currents."""
     time, vdd, vhs, d_rise, d_fall = input_pulse(table)
     row, vhs_current = column(table, "v(row)"), column(table, "i(vhs)")
     row_rise = crossing(time, row, vhs / 2, "rise", d_rise, d_fall)
@@ -223,6 +236,7 @@ def edge_figures(table, charge_window=300e-9):
         **dead_times(time, column(table, "v(xchannel.pg)"), column(table, "v(xchannel.ng)"), pg_level, ng_level, d_rise, d_fall),
         "pg_1ma_v": pg_level,
         "ng_1ma_v": ng_level,
+        **peak_currents(time, column(table, "v(out)"), row, d_rise, d_fall),
     }
 
 

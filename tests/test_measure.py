@@ -86,9 +86,17 @@ def output_gates(time, rise, fall, gaps=(2e-9, 3e-9), edge=1e-9):
     return {"v(xchannel.pg)": pg, "v(xchannel.ng)": ng}
 
 
-def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC, switching=2.2, gaps=(2e-9, 3e-9)):
+def row_current(time, rise, fall, peaks=(0.08, 0.07), span=10e-9):
+    """Current into the row line, a triangle of peaks[0] from rise and one of -peaks[1] from fall."""
+    return (peaks[0] * np.clip(1 - np.abs(time - rise - span / 2) / (span / 2), 0, None)
+            - peaks[1] * np.clip(1 - np.abs(time - fall - span / 2) / (span / 2), 0, None))
+
+
+def channel_table(time, d_start, d_stop, row_start, row_stop, vhs_current=None, tau=RC, switching=2.2, gaps=(2e-9, 3e-9),
+                  peaks=(0.08, 0.07)):
+    row = rc_follow(time, row_start, row_stop, VHS, tau)
     return {"time": time, **inverter_ramp(time, switching), "v(d)": pulse(time, d_start, d_stop, VDD), "v(xchannel.lp)": pulse(time, d_start + 2e-9, d_stop + 3e-9, VHS, 2e-9),
-            "v(row)": rc_follow(time, row_start, row_stop, VHS, tau),
+            "v(out)": row + 20.0 * row_current(time, row_start, row_stop, peaks), "v(row)": row,
             "v(vdd)": np.full_like(time, VDD), "v(vhs)": np.full_like(time, VHS),
             "i(vhs)": np.zeros_like(time) if vhs_current is None else vhs_current,
             **spare_ramps(time), **output_gates(time, d_start + 5e-9, d_stop + 5e-9, gaps)}
@@ -223,6 +231,22 @@ def test_dead_time_without_spare_current_fails():
     time = timebase(1e-6)
     table = channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9)
     del table["i(vspare_pdrain)"]
+    with pytest.raises(MeasureError):
+        measure.edge_figures(table)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.083, 0.074), (0.061, 0.09)])
+def test_peak_currents_of_each_edge_in_both_orders(rise, fall):
+    time = timebase(1e-6)
+    figures = measure.edge_figures(channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9, peaks=(rise, fall)))
+    assert figures["out_peak_rise_ma"] == pytest.approx(rise * 1e3, rel=0.01)
+    assert figures["out_peak_fall_ma"] == pytest.approx(fall * 1e3, rel=0.01)
+
+
+def test_peak_current_without_output_column_fails():
+    time = timebase(1e-6)
+    table = channel_table(time, 50e-9, 350e-9, 62e-9, 370e-9)
+    del table["v(out)"]
     with pytest.raises(MeasureError):
         measure.edge_figures(table)
 
