@@ -711,7 +711,8 @@ WALK_FIRST_EDGE = 300e-9
 WALK_WIDTHS = (100e-9, 150e-9, 200e-9, 250e-9)
 WALK_FORWARD_POL = (1, 1, 0, 0)
 WALK_REVERSE_POL = (1, 0, 1, 0)
-PULSE_WIDTHS = (3e-9, 8e-9, 15e-9, 30e-9, 50e-9)
+PULSE_WIDTHS = (3e-9, 8e-9, 12e-9, 15e-9, 30e-9, 50e-9)
+PULSE_SWEEP_WIDTHS = tuple(width * 1e-9 for width in (2, 4, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60))
 
 
 def walk_schedule():
@@ -726,7 +727,7 @@ def walk_schedule():
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("edge", "shifter", "width", "idle", "walk", "power", "startup", "neighbour", "pulse", "stress"))
+    parser.add_argument("bench", choices=("edge", "shifter", "width", "idle", "walk", "power", "startup", "neighbour", "pulse", "pulse_sweep", "stress"))
     parser.add_argument("folder")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -756,6 +757,8 @@ def main(argv=None):
         figures = neighbour_figures(table)
     elif args.bench == "pulse":
         figures = pulse_peaks(table, PULSE_WIDTHS)
+    elif args.bench == "pulse_sweep":
+        figures = pulse_peaks(table, PULSE_SWEEP_WIDTHS)
     elif args.bench == "power":
         figures = power_figures(table, 2e-6, 6e-6)
     else:

@@ -59,7 +59,7 @@ edge-sweep: deps token layout
 # edge bench of the drawn core with the kit's RC extraction, beside the sign-off's
 # capacitance-only extraction at the same corners
 EDGE_RC_DIR := $(RUNS_DIR)/edge_rc
-EDGE_RC_AT := --corner sf_hot,fs_hot --at vhs=3.0 --samples 0
+EDGE_RC_AT := --corner sf_hot,fs_hot,ss_cold --at vhs=3.0 --samples 0
 
 .PHONY: edge-rc
 edge-rc: deps layout
@@ -69,3 +69,18 @@ edge-rc: deps layout
 	signoff validate $(EDGE_RC_DIR)/tusk_channel_rc.toml
 	set -o pipefail; $(SIM) --out $(EDGE_RC_DIR)/rc $(EDGE_RC_AT) $(EDGE_RC_DIR)/tusk_channel_rc.toml edge | tee $(EDGE_RC_DIR)/rc.log
 	set -o pipefail; $(SIM) --out $(EDGE_RC_DIR)/c $(EDGE_RC_AT) signoff/tusk_channel.toml edge | tee $(EDGE_RC_DIR)/c.log
+
+# row-line peak against the width of a pulse on d, extracted core, at the corners of the
+# slowest edges; the sweep's bench is added to a copy of the models configuration
+PULSE_SWEEP_DIR := $(RUNS_DIR)/pulse_sweep
+PULSE_SWEEP_AT := --corner sf_hot,fs_hot,ss_cold --at vhs=3.0 --samples 0
+
+.PHONY: pulse-sweep
+pulse-sweep: deps token layout
+	@mkdir -p $(PULSE_SWEEP_DIR)
+	cp signoff/tusk.toml $(PULSE_SWEEP_DIR)/tusk_pulse.toml
+	printf '%s\n' '[[bench]]' 'name = "pulse_sweep"' 'deck = "benches/pulse_sweep.sp"' \
+	    'post = "python3 benches/measure.py pulse_sweep $$SIGNOFF_DIR"' >> $(PULSE_SWEEP_DIR)/tusk_pulse.toml
+	set -o pipefail; $(SIM) --out $(PULSE_SWEEP_DIR)/sim $(PULSE_SWEEP_AT) $(PULSE_SWEEP_DIR)/tusk_pulse.toml pulse_sweep \
+	    | tee $(PULSE_SWEEP_DIR)/sim.log
+	set -o pipefail; $(PYTHON) scripts/plot_pulse_sweep.py $(PULSE_SWEEP_DIR)/sim doc/pulse_peak.png | tee $(PULSE_SWEEP_DIR)/plot.log

@@ -544,7 +544,7 @@ def test_neighbour_without_victim_fails():
 # short pulses
 
 def pulse_table(widths, tau=10e-9):
-    time = timebase(1.6e-6)
+    time = timebase(100e-9 + 300e-9 * len(widths))
     d, row = np.zeros_like(time), np.zeros_like(time)
     for number, width in enumerate(widths):
         start = 100e-9 + 300e-9 * number
@@ -561,6 +561,14 @@ def test_pulse_peaks_known_answer():
         assert figures[f"peak_{width * 1e9:g}ns_pct"] == pytest.approx(expected, abs=0.5)
 
 
+def test_pulse_sweep_peaks_rise_with_width():
+    widths = measure.PULSE_SWEEP_WIDTHS
+    figures = measure.pulse_peaks(pulse_table(widths), widths)
+    peaks = [figures[f"peak_{width * 1e9:g}ns_pct"] for width in widths]
+    assert peaks == sorted(peaks)
+    assert figures["peak_12ns_pct"] == pytest.approx((1 - math.exp(-1.2)) * 100, abs=0.5)
+
+
 def test_pulse_peaks_missing_pulse_fails():
     widths = measure.PULSE_WIDTHS
     with pytest.raises(MeasureError):
@@ -570,4 +578,4 @@ def test_pulse_peaks_missing_pulse_fails():
 def test_pulse_peaks_wrong_width_fails():
     widths = measure.PULSE_WIDTHS
     with pytest.raises(MeasureError):
-        measure.pulse_peaks(pulse_table((3e-9, 16e-9, 15e-9, 30e-9, 50e-9)), widths)
+        measure.pulse_peaks(pulse_table((3e-9, 8e-9, 16e-9, 15e-9, 30e-9, 50e-9)), widths)
