@@ -641,8 +641,9 @@ def edges_of_d(time, voltages):
     return crossings(time, d, vdd / 2, "rise"), crossings(time, d, vdd / 2, "fall")
 
 
-def peak_figures(devices, windows):
+def peak_figures(devices, windows, each=None):
     """Largest of the stress figures over the edge windows, {name: (time, voltages)} with name rise or fall.
+    Where each is a dict, it also gets every window's own figures under the window's name.
 
     Each window must hold exactly its own edge of d, and its row line must start at the level that d
     held, since a window opens from the operating point of that level.
@@ -658,7 +659,10 @@ def peak_figures(devices, windows):
         start = vhs if name == "fall" else 0.0
         if abs(node_voltage(voltages, "row", time)[0] - start) > 0.1 * vhs:
             raise MeasureError(f"the row line does not open the {name} window at {start:.3g} V")
-        for key, (value, device, when) in stress_figures(devices, time, voltages).items():
+        found = stress_figures(devices, time, voltages)
+        if each is not None:
+            each[name] = found
+        for key, (value, device, when) in found.items():
             if key not in worst or value > worst[key][0]:
                 worst[key] = (value, device, f"{when * 1e9:.2f} ns into the {name} window")
     return worst
@@ -733,8 +737,12 @@ def main(argv=None):
     folder = Path(args.folder)
     if args.bench == "stress":
         devices = mos_devices(netlist_lines(folder / "run.sp", os.environ.get("PDK_ROOT")), STRESS_BLOCKS)
-        worst = peak_figures(devices, {edge: read_rawfile(folder / f"stress_{edge}.raw") for edge in ("rise", "fall")})
+        each = {}
+        worst = peak_figures(devices, {edge: read_rawfile(folder / f"stress_{edge}.raw") for edge in ("rise", "fall")}, each)
         worst.update(settled_figures(devices, *read_rawfile(folder / "stress_settled.raw")))
+        for edge, found in each.items():
+            for name, (value, device, when) in found.items():
+                print(f"{name} on the {edge}: {value:.4f} V, {device} at {when * 1e9:.2f} ns")
         for name, (value, device, where) in worst.items():
             print(f"{name} worst: {device} at {where}")
         for name, (value, device, where) in worst.items():

@@ -258,6 +258,15 @@ def test_peaks_worst_of_the_two_windows(first, second):
     assert worst["lv_vgs_max"][2].endswith("rise window" if first > second else "fall window")
 
 
+@pytest.mark.parametrize("first, second", [(2.3, 2.1), (2.1, 2.3)])
+def test_peaks_of_each_window_kept_apart(first, second):
+    each = {}
+    measure.peak_figures([LV, HV], {"rise": window("rise", [("g", 11 * NS, first)]),
+                                    "fall": window("fall", [("g", 13 * NS, second)])}, each)
+    assert each["rise"]["lv_vgs_max"][0] == pytest.approx(first - 0.2)
+    assert each["fall"]["lv_vgs_max"][0] == pytest.approx(second - 0.2)
+
+
 @pytest.mark.parametrize("first, second", [(5.6, 5.2), (5.2, 5.6)])
 def test_peaks_worst_of_two_devices(first, second):
     other = measure.Device("xa.xm3", HV.model, "hv", drain="y", gate="ng2", source="vhs", body="vhs")
