@@ -740,9 +740,11 @@ def main(argv=None):
         each = {}
         worst = peak_figures(devices, {edge: read_rawfile(folder / f"stress_{edge}.raw") for edge in ("rise", "fall")}, each)
         worst.update(settled_figures(devices, *read_rawfile(folder / "stress_settled.raw")))
+        named = {device.name: device for device in devices}
         for edge, found in each.items():
             for name, (value, device, when) in found.items():
-                print(f"{name} on the {edge}: {value:.4f} V, {device} at {when * 1e9:.2f} ns")
+                nodes = " to ".join(getattr(named[device], terminal) for terminal in PAIRS[name.split("_")[1]])
+                print(f"{name} on the {edge}: {value:.4f} V, {device} ({nodes}) at {when * 1e9:.2f} ns")
         for name, (value, device, where) in worst.items():
             print(f"{name} worst: {device} at {where}")
         for name, (value, device, where) in worst.items():
