@@ -365,13 +365,6 @@ proc guard {name type distances {inset 0} {aside 0}} {
         [expr {$l3 + $half + $aside}] [expr {max($l4 + $half, [lindex $row 3])}]]
 }
 
-# width that the outer rings add to a column
-proc grown {args} {
-    set cores [lmap name $args {expr {[lindex [at $name core] 2] - [lindex [at $name core] 0]}}]
-    set outlines [lmap name $args {width $name}]
-    return [expr {[tcl::mathfunc::max {*}$outlines] - [tcl::mathfunc::max {*}$cores]}]
-}
-
 # a strap's height, three tenths of the fingers' width
 proc third {name} {
     lassign [span $name] low high

@@ -58,7 +58,7 @@ device pdn nfet_g5v0d10v5 3 0.5 1 down
 device ndp pfet_g5v0d10v5 6 0.5 1 up
 device ndn nfet_g5v0d10v5 3 0.5 1 down
 device pgp pfet_g5v0d10v5 10 0.5 2 up
-device pgh pfet_g5v0d10v5 2 0.5 1 up
+device pgh pfet_g5v0d10v5 0.42 0.5 1 up
 device pgn nfet_g5v0d10v5 10 0.5 2 down
 device pgk nfet_g5v0d10v5 2 0.5 1 down
 device pgs nfet_g5v0d10v5 10 0.5 2 down
@@ -66,11 +66,19 @@ device ngp pfet_g5v0d10v5 12 0.5 2 up
 device ngs pfet_g5v0d10v5 12 0.5 2 up
 device ngk pfet_g5v0d10v5 6 0.5 1 up
 device ngn nfet_g5v0d10v5 8 0.5 1 down
-device ngh nfet_g5v0d10v5 1 0.5 1 down
-device snp pfet_g5v0d10v5 0.42 2.2 1 up
+device ngh nfet_g5v0d10v5 0.42 0.5 1 down
+device snp pfet_g5v0d10v5 0.42 1.2 1 up
 device snn nfet_g5v0d10v5 6 0.5 2 down
 device spp pfet_g5v0d10v5 8 0.5 3 up
-device spn nfet_g5v0d10v5 0.42 5 1 down
+device spn nfet_g5v0d10v5 0.42 1.5 1 down
+device cnp pfet_g5v0d10v5 0.42 0.5 1 up
+device cnn nfet_g5v0d10v5 1 0.5 1 down
+device dnp pfet_g5v0d10v5 2 0.5 1 up
+device dnn nfet_g5v0d10v5 2 0.5 1 down
+device cpp pfet_g5v0d10v5 3 0.5 1 up
+device cpn nfet_g5v0d10v5 0.42 1 1 down
+device dpp pfet_g5v0d10v5 4 0.5 1 up
+device dpn nfet_g5v0d10v5 1 0.5 1 down
 device outp pfet_g5v0d10v5 10 0.5 20 up all
 device outn nfet_g5v0d10v5 8 0.5 12 down all
 
@@ -100,8 +108,8 @@ set lower {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4}
 set above [tcl::mathfunc::max {*}[lmap name $lower {expr {[lindex [at $name well] 3] - [lindex [at $name row] 3]}}]]
 guard outp p [list 1300 [expr {$above + 2050 - ($row3 - $row2) - 145 - 300}] 1000 1000] 300 500
 guard outn n {900 900 900 900} 300
-set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp outp] + 900}]
-set row4 [expr {$channel2 + 5 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn outn]}]
+set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp cnp dnp cpp dpp outp] + 900}]
+set row4 [expr {$channel2 + 6 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn cnn dnn cpn dpn outn]}]
 
 # placement, row 1
 place S4 [expr {$axis - 100 - [width S4]}] $row1
@@ -141,17 +149,24 @@ place R4 [after M15 0] $row2
 place M14 [after R4 0] $row2
 
 set west [expr {min([left S3], [left M13]) - 2000}]
-set east [expr {max([right S1], [right M14])}]
-
-# The output column grows east by its outer rings, so that the columns west
-# of it keep their places.
-set east [expr {$east + [grown outp outn]}]
+# The predriver columns end 36.95 um east of M13, which keeps the drops of
+# M17, M18, M23 and M24 clear of the a_p and a_nn risers over M13. The sense
+# and output columns follow east of them, the output pair with its outer
+# rings.
+set east [expr {[left M13] + 36950}]
+foreach {pmos nmos} {spp spn cpp cpn dpp dpn snp snn cnp cnn dnp dnn outp outn} {
+    set east [expr {$east + [grid [expr {max([width $pmos], [width $nmos]) + $gap}]]}]
+}
 
 # rows 3 and 4 in columns from the right edge, each pmos above the nmos of
 # the same nets so that their drops to the tracks between them coincide
 set x [column outp outn $east]
 set x [column spp spn $x]
+set x [column cpp cpn $x]
+set x [column dpp dpn $x]
 set x [column snp snn $x]
+set x [column cnp cnn $x]
+set x [column dnp dnn $x]
 set x [column pgp pgn $x]
 set x [column pgh pgs $x]
 set x [column ngk pgk $x ngk]
@@ -168,7 +183,7 @@ set east [expr {$east + 3200}]
 # One n-well under rows 2 and 3, so that no gap between two high-side wells
 # is narrower than the 2 um that the kit asks for.
 # The output pmos is left out of it.
-set upper {M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp}
+set upper {M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp cnp dnp cpp dpp}
 set bottom [tcl::mathfunc::min {*}[lmap name $lower {edge $name bottom}]]
 set middle [tcl::mathfunc::max {*}[lmap name $lower {edge $name top}]]
 set top [tcl::mathfunc::max {*}[lmap name $upper {edge $name top}]]
@@ -203,18 +218,24 @@ track a_p0 a_p $t(13) [expr {$riser_p - 400}] [expr {[centre M7] + 600}]
 track dn dn $t(6) [left M19] [expr {[right S1] + 600}]
 track vss7 vss $t(7) $west $east
 
-for {set i 0} {$i < 5} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
+# The trip nodes, held only by their weak pulls, have tracks of their own
+# away from ng and pg, with no other net beside them.
+for {set i 0} {$i < 6} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
 set riser [expr {[centre inp] - 900}]
 track lp2 lp $u(0) {*}[extent inp inn]
 track ndrive ndrive $u(0) {*}[extent ndp ngp ndn ngn]
-track pg pg $u(0) {*}[extent pgh outp pgs outn]
+track pg_trip pg_trip $u(0) [expr {[centre cpp] - 200}] [expr {[inner spn d] + 1000}]
 track a_n a_n $u(1) [left M17] [expr {[centre ngk] + 600}]
-track ng_n ng_n $u(1) [expr {[centre pgh] - 1100}] [right snp]
+track ng_n ng_n $u(1) [expr {[centre pgh] - 1100}] [expr {max([inner dnp d], [inner dnn d]) + 800}]
+track ng_trip ng_trip $u(1) [expr {[centre cnp] - 200}] [expr {max([inner snp d], [inner snn d]) + 800}]
 track a_p1 a_p $u(2) [expr {min($riser_p, [left M17]) - 400}] [expr {[centre M23] + 600}]
-track a_nn1 a_nn $u(3) [expr {min($riser_nn, [left M23]) - 400}] [expr {[right M23] + 200}]
 track pdrive pdrive $u(2) {*}[extent pdp pgp pdn pgn]
-track ng ng $u(3) {*}[extent ngp outp ngn outn]
-track pg_n pg_n $u(4) {*}[extent ngs spp ngh spn]
+track ng_copy ng_copy $u(2) [expr {[centre dnp] - 200}] [expr {max([inner cnp d], [inner cnn d]) + 800}]
+track pg_copy pg_copy $u(2) [expr {[centre dpp] - 200}] [expr {max([inner cpp d], [inner cpn d]) + 800}]
+track pg_n pg_n $u(3) [expr {[centre ngs] - 1100}] [expr {max([inner dpp d], [inner dpn d]) + 800}]
+track a_nn1 a_nn $u(4) [expr {min($riser_nn, [left M23]) - 400}] [expr {[right M23] + 200}]
+track ng ng $u(4) {*}[extent ngp outp ngn outn]
+track pg pg $u(5) {*}[extent pgh outp pgs outn]
 
 # supplies: vss rails below row 1 and above row 4, vhs between rows 2 and 3
 track vss0 vss -300 $west $east 1600
@@ -235,13 +256,13 @@ foreach y [list -300 $t(2) $t(7) [expr {$row4 + 300}]] {
 }
 
 # vss: sources of the nmos, gates of the diode resets
-foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn} { ring $name s }
+foreach name {S2 S3 M5 M6 M11 M12 M19 M20 R1 R3 M18 M24 inn pdn ndn pgk ngn ngh snn spn cnn dnn cpn dpn} { ring $name s }
 ring pgs d
 gate M13 vss1 [expr {[left M13] + 3600 - [centre M13]}]
 gate M14 vss0 [expr {([right R3] + [left S2]) / 2 - [centre M14]}]
 
 # vhs: sources of the pmos
-foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snp spp} { ring $name s }
+foreach name {M2 M3 M4 M8 M9 M10 M13 M14 M15 M16 R2 R4 M17 M23 inp pdp ndp pgp pgh ngk snp spp cnp dnp cpp dpp} { ring $name s }
 ring ngs d
 
 # inverse of d, tail, steering pair, cascodes
@@ -380,15 +401,32 @@ gate pgh ng_n -500
 gate pgs ng_n -500
 term pgh d pg -95
 
-# gate sensing
+# gate sensing, each trip node into an inverter pair
 gate snp ng -700
 gate snn ng -700
-term snp d ng_n 300
-term snn d ng_n 300
+term snp d ng_trip 300
+term snn d ng_trip 300
+gate cnp ng_trip
+gate cnn ng_trip
+term cnp d ng_copy 300
+term cnn d ng_copy 300
+gate dnp ng_copy
+gate dnn ng_copy
+term dnp d ng_n 300
+term dnn d ng_n 300
+
 gate spp pg 700
 gate spn pg 700
-term spp d pg_n 300
-term spn d pg_n 300
+term spp d pg_trip 300
+term spn d pg_trip 700
+gate cpp pg_trip
+gate cpn pg_trip
+term cpp d pg_copy 300
+term cpn d pg_copy 300
+gate dpp pg_copy
+gate dpn pg_copy
+term dpp d pg_n 300
+term dpn d pg_n 300
 
 # output pair: drains on metal2 and metal3 to a bus at the edge, sources
 # on straps of the drains' height to collectors on metal3 and metal4, which
