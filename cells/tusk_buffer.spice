@@ -38,14 +38,14 @@ XMngh ng pg_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 * at ff_cold and 5.5 V, where it is shortest.
 XMsnp ng_trip ng vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull, sets the trip against XMsnn
 XMsnn ng_trip ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1/8 of the output nmos
-XMcnp ng_copy ng_trip vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, the trip node rises only partway
+XMcnp ng_copy ng_trip vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ low threshold, the trip node rises only partway
 XMcnn ng_copy ng_trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, small load on the trip node
 XMdnp ng_n ng_copy vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns XMpgs on, sets the rising dead time
 XMdnn ng_n ng_copy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns XMpgs off
 XMspp pg_trip pg vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1/8 of the output pmos
 XMspn pg_trip pg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull, sets the trip against XMspp
 XMcpp pg_copy pg_trip vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ high threshold, the trip node falls only partway
-XMcpn pg_copy pg_trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold, small load on the trip node
+XMcpn pg_copy pg_trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold, small load on the trip node
 XMdpp pg_n pg_copy vhs vhs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns XMngs off
 XMdpn pg_n pg_copy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns XMngs on, sets the falling dead time
 

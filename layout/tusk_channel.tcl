@@ -71,12 +71,12 @@ device snp pfet_g5v0d10v5 0.42 1.2 1 up
 device snn nfet_g5v0d10v5 6 0.5 2 down
 device spp pfet_g5v0d10v5 8 0.5 3 up
 device spn nfet_g5v0d10v5 0.42 1.5 1 down
-device cnp pfet_g5v0d10v5 0.42 0.5 1 up
+device cnp pfet_g5v0d10v5 0.7 0.5 1 up
 device cnn nfet_g5v0d10v5 1 0.5 1 down
 device dnp pfet_g5v0d10v5 2 0.5 1 up
 device dnn nfet_g5v0d10v5 2 0.5 1 down
 device cpp pfet_g5v0d10v5 3 0.5 1 up
-device cpn nfet_g5v0d10v5 0.42 1 1 down
+device cpn nfet_g5v0d10v5 0.42 0.5 1 down
 device dpp pfet_g5v0d10v5 4 0.5 1 up
 device dpn nfet_g5v0d10v5 1 0.5 1 down
 device outp pfet_g5v0d10v5 10 0.5 20 up all
@@ -230,8 +230,8 @@ track ng_n ng_n $u(1) [expr {[centre pgh] - 1100}] [expr {max([inner dnp d], [in
 track ng_trip ng_trip $u(1) [expr {[centre cnp] - 200}] [expr {max([inner snp d], [inner snn d]) + 800}]
 track a_p1 a_p $u(2) [expr {min($riser_p, [left M17]) - 400}] [expr {[centre M23] + 600}]
 track pdrive pdrive $u(2) {*}[extent pdp pgp pdn pgn]
-track ng_copy ng_copy $u(2) [expr {[centre dnp] - 200}] [expr {max([inner cnp d], [inner cnn d]) + 800}]
-track pg_copy pg_copy $u(2) [expr {[centre dpp] - 200}] [expr {max([inner cpp d], [inner cpn d]) + 800}]
+track ng_copy ng_copy $u(2) [expr {[centre dnp] - 200}] [expr {max([inner cnp d], [inner cnn d]) + 1000}]
+track pg_copy pg_copy $u(2) [expr {[centre dpp] - 200}] [expr {max([inner cpp d], [inner cpn d]) + 1000}]
 track pg_n pg_n $u(3) [expr {[centre ngs] - 1100}] [expr {max([inner dpp d], [inner dpn d]) + 800}]
 track a_nn1 a_nn $u(4) [expr {min($riser_nn, [left M23]) - 400}] [expr {[right M23] + 200}]
 track ng ng $u(4) {*}[extent ngp outp ngn outn]
@@ -408,8 +408,8 @@ term snp d ng_trip 300
 term snn d ng_trip 300
 gate cnp ng_trip
 gate cnn ng_trip
-term cnp d ng_copy 300
-term cnn d ng_copy 300
+term cnp d ng_copy 700
+term cnn d ng_copy 700
 gate dnp ng_copy
 gate dnn ng_copy
 term dnp d ng_n 300
@@ -421,8 +421,8 @@ term spp d pg_trip 300
 term spn d pg_trip 700
 gate cpp pg_trip
 gate cpn pg_trip
-term cpp d pg_copy 300
-term cpn d pg_copy 300
+term cpp d pg_copy 700
+term cpn d pg_copy 700
 gate dpp pg_copy
 gate dpn pg_copy
 term dpp d pg_n 300
