@@ -402,7 +402,10 @@ set bus [expr {[right outp] + 200}]
 set outhigh [level outp middle]
 set outlow [level outn middle]
 drains outp $outhigh [third outp] $bus
-drains outn $outlow [third outn] $bus
+# The nmos drain strap is twice as high, grown towards the gates with its top
+# edge kept, because its run to the bus is the longest of the four paths.
+set nstrap [expr {2 * [third outn]}]
+drains outn [expr {$outlow + ([third outn] - $nstrap) / 2}] $nstrap $bus
 rect metal3 $bus [expr {$outhigh - [third outp] / 2}] [expr {$bus + 2600}] [expr {$outlow + [third outn] / 2}] out
 sources outp vhs [third outp] [expr {[lindex $::track(vhs) 1] - 400}] [left outp] [right outp]
 sources outn vss [third outn] [expr {$row4 + 1100}] [left outn] [right outn]
