@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -19,8 +20,20 @@ LABELS = {(67, 5): "li1", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3", (71
 CUTS = {"mcon": ((67, 44), "li1", "met1"), "via": ((68, 44), "met1", "met2"), "via2": ((69, 44), "met2", "met3"),
         "via3": ((70, 44), "met3", "met4"), "via4": ((71, 44), "met4", "met5")}
 DIFF = (65, 20)
+POLY = (66, 20)
 LICON = (66, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVI = (75, 20)
 NAME_PROPERTY = 61
+
+# Magic's contact types of a diffusion contact, by implant and thick oxide
+CONTACT_TYPES = {("n", False): "ndc", ("p", False): "pdc", ("n", True): "mvndc", ("p", True): "mvpdc"}
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A")
+RESISTANCE_LEF = os.path.join(KIT, "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef")
+CURRENT_LEF = os.path.join(KIT, "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+TECH = os.path.join(KIT, "libs.tech/magic/sky130A.tech")
 
 # load and rate
 LOAD_F = 100e-12
@@ -52,6 +65,15 @@ class PathError(Exception):
     pass
 
 
+@dataclass
+class Kit:
+    layers: dict
+    licon: dict
+    resistance_file: str
+    current_file: str
+    tech_file: str
+
+
 def read_lef(path):
     path = Path(path)
     if not path.is_file():
@@ -77,6 +99,70 @@ def read_lef(path):
         if "cut" not in rules[name] or "average" not in rules[name]:
             raise PathError(f"{path.name} gives no resistance or current limit for {name}")
     return rules
+
+
+def read_tech(path):
+    """Resistance of a contact of each type, in ohm, from the extract section of Magic's technology file.
+
+    Only the first extract style counts, and within it the lines of its first
+    variant, which is the one Magic loads by default."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"no technology file at {path}")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError:
+        raise PathError(f"{path.name} is not a text file") from None
+
+    inside, style, default, active = False, None, None, True
+    values = {}
+    for line in lines:
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if not inside:
+            inside = words == ["extract"]
+            continue
+        if words[0] == "end":
+            break
+        if words[0] == "style":
+            if style is not None:
+                break
+            style = words[1]
+            default = words[3].split(",")[0] if len(words) > 3 and words[2] == "variants" else "()"
+            continue
+        if style is None:
+            continue
+        if words[0] == "variants":
+            names = "".join(words[1:]).split(",")
+            active = "*" in names or default in names
+        elif words[0] == "contact" and active:
+            try:
+                milliohm = float(words[-1])
+            except ValueError:
+                milliohm = -1.0
+            if len(words) not in (3, 4) or not milliohm > 0:
+                raise PathError(f"{path.name} has a contact line that gives no resistance: {line.strip()}")
+            for name in words[1].split(","):
+                values.setdefault(name, milliohm / 1000)
+
+    if style is None:
+        raise PathError(f"{path.name} has no extract style")
+    for name in CONTACT_TYPES.values():
+        if name not in values:
+            raise PathError(f"{path.name} gives no contact resistance for {name} in extract style {style}")
+    return values
+
+
+def load_kit(resistance_lef, current_lef, tech):
+    """Sheet and cut resistances from one LEF, current limits from another."""
+    resistance = read_lef(resistance_lef)
+    current = read_lef(current_lef)
+    layers = {}
+    for name, rule in resistance.items():
+        layers[name] = {key: value for key, value in rule.items() if key in ("sheet", "cut")}
+        layers[name].update({key: value for key, value in current.get(name, {}).items() if key in ("average", "rms")})
+    return Kit(layers, read_tech(tech), Path(resistance_lef).name, Path(current_lef).name, Path(tech).name)
 
 
 def load(gds):
@@ -117,6 +203,35 @@ def device(layout, top, name):
         if instance.property(NAME_PROPERTY) == name:
             return instance.bbox()
     raise PathError(f"no device {name} in {top.name}")
+
+
+def terminals(layout, top, shapes, name):
+    """Diffusion contacts of a device in two regions, one for each terminal, and their contact type.
+
+    The gates split the diffusion into stripes, which alternate between the
+    two terminals."""
+    area = db.Region(device(layout, top, name))
+    diff = shapes["diff"] & area
+    if diff.is_empty():
+        raise PathError(f"{name} has no diffusion")
+    p_plus = not diff.overlapping(shapes["psdm"]).is_empty()
+    n_plus = not diff.overlapping(shapes["nsdm"]).is_empty()
+    if p_plus == n_plus:
+        raise PathError(f"the diffusion of {name} has {'both' if p_plus else 'neither'} n+ and p+ implant")
+    kind = CONTACT_TYPES[("p" if p_plus else "n", not diff.overlapping(shapes["hvi"]).is_empty())]
+
+    contacts = (shapes["licon"] & area).inside(diff)
+    if contacts.is_empty():
+        raise PathError(f"{name} has no diffusion contact")
+    stripes = [polygon.bbox() for polygon in (diff - shapes["poly"]).merged().each()]
+    xs = [box.center().x for box in stripes]
+    ys = [box.center().y for box in stripes]
+    across = 0 if max(xs) - min(xs) >= max(ys) - min(ys) else 1
+    stripes.sort(key=lambda box: (box.center().x, box.center().y)[across])
+    sides = [db.Region(), db.Region()]
+    for k, stripe in enumerate(stripes):
+        sides[k % 2] += contacts.inside(db.Region(stripe))
+    return sides, kind
 
 
 def trace(metals, cuts, metal, x, y):
@@ -197,24 +312,34 @@ def layers(layout, top):
     """Flat shapes of every metal, cut and contact layer that the paths use."""
     return {"metals": {name: flat(layout, top, key).merged() for name, key in METALS.items()},
             "cuts": {name: (flat(layout, top, key), lower, upper) for name, (key, lower, upper) in CUTS.items()},
-            "licon": flat(layout, top, LICON), "diff": flat(layout, top, DIFF)}
+            "licon": flat(layout, top, LICON), "diff": flat(layout, top, DIFF), "poly": flat(layout, top, POLY),
+            "nsdm": flat(layout, top, NSDM), "psdm": flat(layout, top, PSDM), "hvi": flat(layout, top, HVI)}
 
 
-def solve(layout, top, shapes, rules, net_name, device_name):
-    """Resistance from a device's contacts on a net to the net's port, for 1 A."""
+def solve(layout, top, shapes, kit, net_name, device_name):
+    """Resistance of a device's contacts on a net, and of the metal from their li1 to the net's port, for 1 A."""
     dbu = layout.dbu
+    rules = kit.layers
+    sides, kind = terminals(layout, top, shapes, device_name)
     area = db.Region(device(layout, top, device_name))
     metals = dict(shapes["metals"])
     metals["li1"] = metals["li1"] & area
     cuts = dict(shapes["cuts"])
     cuts["mcon"] = (cuts["mcon"][0] & area, "li1", "met1")
 
-    # net and its contacts
+    # net, and the terminal whose contacts it reaches
     metal, px, py = label(layout, top, net_name)
     net = trace(metals, cuts, metal, px, py)
-    contacts = (shapes["licon"] & area).overlapping(shapes["diff"]).overlapping(net["li1"])
-    if contacts.is_empty():
+    reached = [side.overlapping(net["li1"]) for side in sides]
+    used = [k for k in (0, 1) if not reached[k].is_empty()]
+    if not used:
         raise PathError(f"{device_name} has no contact on {net_name}")
+    if len(used) == 2:
+        raise PathError(f"both terminals of {device_name} reach {net_name}")
+    contacts = sides[used[0]]
+    missing = contacts.count() - reached[used[0]].count()
+    if missing:
+        raise PathError(f"{missing} of {contacts.count()} contacts of {device_name} on {net_name} reach no port")
 
     # conductances, in the sheets and through the cuts
     grids = {name: Grid(region, dbu) for name, region in net.items() if not region.is_empty()}
@@ -306,7 +431,10 @@ def solve(layout, top, shapes, rules, net_name, device_name):
         nodes = grid.index[i, j]
         density[i, j] = np.hypot(sums[0][nodes] / grid.dy[j], sums[1][nodes] / grid.dx[i])
         per_width[name] = float(density.max())
-    return {"ohm": resistance, "parts": parts, "contacts": len(sources), "per_cut": per_cut, "per_width": per_width}
+    licon = kit.licon[kind]
+    return {"ohm": resistance, "parts": parts, "contacts": len(sources), "kind": kind, "licon_ohm": licon,
+            "contact_ohm": licon / len(sources), "total_ohm": resistance + licon / len(sources),
+            "per_cut": per_cut, "per_width": per_width}
 
 
 def derating():
@@ -326,13 +454,13 @@ def ports(netlist, cell):
     raise PathError(f"{path} has no subcircuit {cell}")
 
 
-def measure(gds, lef, cell=None, paths=PATHS):
-    rules = read_lef(lef)
+def measure(gds, resistance_lef=RESISTANCE_LEF, current_lef=CURRENT_LEF, tech=TECH, cell=None, paths=PATHS):
+    kit = load_kit(resistance_lef, current_lef, tech)
     layout, top = load(gds)
     if cell and top.name != cell:
         raise PathError(f"{gds} holds {top.name}, not {cell}")
     shapes = layers(layout, top)
-    return rules, {name: solve(layout, top, shapes, rules, net, dev) for name, net, dev in paths}
+    return kit, {name: solve(layout, top, shapes, kit, net, dev) for name, net, dev in paths}
 
 
 def worst(rules, per_amp, amps, limit_key, factor=1.0):
@@ -344,10 +472,17 @@ def worst(rules, per_amp, amps, limit_key, factor=1.0):
     return max(rows)
 
 
-def report(rules, results, rate=EDGE_RATE):
+def report(kit, results, rate=EDGE_RATE):
+    rules = kit.layers
     average = LOAD_F * VHS_MAX * rate
     rms = math.sqrt(PEAK_A * average)
     factor = derating()
+
+    # kit values and their files
+    print(f"sheet and cut resistances from {kit.resistance_file}, current limits at 90 C from {kit.current_file}")
+    print(f"diffusion contacts from {kit.tech_file}, first extract style: " +
+          ", ".join(f"{kit.licon[name]:g} ohm on {'5 V ' if thick else ''}{implant}+ ({name})"
+                    for (implant, thick), name in CONTACT_TYPES.items()))
     print(f"average {average * 1e3:.3f} mA at {rate / 1e6:g} M edges/s, rms at most {rms * 1e3:.3f} mA "
           f"with a {PEAK_A * 1e3:g} mA peak")
     print(f"limits at 125 C are {factor:.3f} of those at 90 C (Black, {ACTIVATION_EV} eV, exponent {CURRENT_EXPONENT:g})")
@@ -359,10 +494,14 @@ def report(rules, results, rate=EDGE_RATE):
         if "rms" in rule:
             words.append(f"{rule['rms']:g} mA/um rms")
         print(f"lef {name}: " + ", ".join(words))
+
+    # each path
     figures = {}
     for path, result in results.items():
-        print(f"{path}: {result['contacts']} contacts, " +
-              ", ".join(f"{name} {ohm:.4f}" for name, ohm in sorted(result["parts"].items())) + " ohm")
+        print(f"{path}: {result['contacts']} contacts of {result['licon_ohm']:g} ohm ({result['kind']}), "
+              f"{result['contact_ohm']:.4f} ohm in parallel, metal from their li1 to the port "
+              f"{result['ohm']:.4f} ohm, total {result['total_ohm']:.4f} ohm")
+        print("  metal by layer: " + ", ".join(f"{name} {ohm:.4f}" for name, ohm in sorted(result["parts"].items())) + " ohm")
         hot = []
         for title, kind, unit, amps, key, scale in (
                 ("average", "per_cut", "mA per cut", average, "average", 1.0),
@@ -373,15 +512,20 @@ def report(rules, results, rate=EDGE_RATE):
             share, layer, value, limit = worst(rules, result[kind], amps, key, scale)
             print(f"  {title}: {value:.4f} {unit} on {layer}, limit {limit:.4g}, share {share:.3f}")
             hot.append((scale, share))
+        figures[f"{path}_contacts"] = result["contacts"]
+        figures[f"{path}_contact_ohm"] = result["contact_ohm"]
         figures[f"{path}_ohm"] = result["ohm"]
+        figures[f"{path}_total_ohm"] = result["total_ohm"]
         figures[f"{path}_share"] = max(share for scale, share in hot if scale == 1.0)
         figures[f"{path}_share_125c"] = max(share for scale, share in hot if scale != 1.0)
+
+    # worst of the paths
     if "out_pmos_ohm" in figures and "out_nmos_ohm" in figures:
         figures["out_ohm"] = max(figures["out_pmos_ohm"], figures["out_nmos_ohm"])
     figures["current_share"] = max(value for name, value in figures.items() if name.endswith("_share"))
     figures["current_share_125c"] = max(value for name, value in figures.items() if name.endswith("_share_125c"))
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return figures
 
 
@@ -389,8 +533,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell")
-    parser.add_argument("--lef", default=os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
-                                                      "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"))
+    parser.add_argument("--lef", default=RESISTANCE_LEF, help="technology LEF of the sheet and cut resistances")
+    parser.add_argument("--current-lef", default=CURRENT_LEF, help="technology LEF of the current limits, given at 90 C")
+    parser.add_argument("--tech", default=TECH, help="Magic technology file of the diffusion contacts")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--rate", type=float, default=EDGE_RATE)
     args = parser.parse_args(argv)
@@ -399,11 +544,11 @@ def main(argv=None):
             missing = {net for _, net, _ in PATHS} - ports(args.netlist, args.cell or "tusk_channel")
             if missing:
                 raise PathError(f"{', '.join(sorted(missing))} not ports of the extracted cell")
-        rules, results = measure(args.gds, args.lef, args.cell)
+        kit, results = measure(args.gds, args.lef, args.current_lef, args.tech, args.cell)
     except PathError as error:
         print(f"path_check: {error}", file=sys.stderr)
         return 1
-    report(rules, results, args.rate)
+    report(kit, results, args.rate)
     return 0
 
 
