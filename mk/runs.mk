@@ -84,3 +84,19 @@ pulse-sweep: deps token layout
 	set -o pipefail; $(SIM) --out $(PULSE_SWEEP_DIR)/sim $(PULSE_SWEEP_AT) $(PULSE_SWEEP_DIR)/tusk_pulse.toml pulse_sweep \
 	    | tee $(PULSE_SWEEP_DIR)/sim.log
 	set -o pipefail; $(PYTHON) scripts/plot_pulse_sweep.py $(PULSE_SWEEP_DIR)/sim doc/pulse_peak.png | tee $(PULSE_SWEEP_DIR)/plot.log
+
+# edge bench of the extracted core at ff_cold and vhs 5.5 V with its largest step and
+# with half of it, the second from an edited copy of the deck and the configuration
+EDGE_STEP_DIR := $(RUNS_DIR)/edge_step
+EDGE_STEP_AT := --corner ff_cold --at vhs=5.5 --samples 0
+
+.PHONY: edge-step
+edge-step: deps layout
+	@mkdir -p $(EDGE_STEP_DIR)
+	sed -e 's/^tran 0.05n 1100n 0 0.05n$$/tran 0.025n 1100n 0 0.025n/' \
+	    -e 's|^\.include channel_fixture.sp|.include ../../../benches/channel_fixture.sp|' benches/edge.sp > $(EDGE_STEP_DIR)/edge.sp
+	grep -q '^tran 0.025n 1100n 0 0.025n$$' $(EDGE_STEP_DIR)/edge.sp
+	sed -e 's|benches/edge.sp|$(EDGE_STEP_DIR)/edge.sp|' signoff/tusk_channel.toml > $(EDGE_STEP_DIR)/tusk_channel_half.toml
+	grep -q '$(EDGE_STEP_DIR)/edge.sp' $(EDGE_STEP_DIR)/tusk_channel_half.toml
+	set -o pipefail; $(SIM) --out $(EDGE_STEP_DIR)/full $(EDGE_STEP_AT) signoff/tusk_channel.toml edge | tee $(EDGE_STEP_DIR)/full.log
+	set -o pipefail; $(SIM) --out $(EDGE_STEP_DIR)/half $(EDGE_STEP_AT) $(EDGE_STEP_DIR)/tusk_channel_half.toml edge | tee $(EDGE_STEP_DIR)/half.log
