@@ -109,7 +109,7 @@ set above [tcl::mathfunc::max {*}[lmap name $lower {expr {[lindex [at $name well
 guard outp p [list 1300 [expr {$above + 2050 - ($row3 - $row2) - 145 - 300}] 1000 1000] 300 500
 guard outn n {900 900 900 900} 300
 set channel2 [expr {$row3 + [tallest M17 M23 inp pdp ndp pgp pgh ngp ngs ngk snp spp cnp dnp cpp dpp outp] + 900}]
-set row4 [expr {$channel2 + 6 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn cnn dnn cpn dpn outn]}]
+set row4 [expr {$channel2 + 7 * $pitch + 500 + [tallest M18 M24 inn pdn ndn pgs pgn pgk ngn ngh snn spn cnn dnn cpn dpn outn]}]
 
 # placement, row 1
 place S4 [expr {$axis - 100 - [width S4]}] $row1
@@ -220,7 +220,7 @@ track vss7 vss $t(7) $west $east
 
 # The trip nodes, held only by their weak pulls, have tracks of their own
 # away from ng and pg, with no other net beside them.
-for {set i 0} {$i < 6} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
+for {set i 0} {$i < 7} {incr i} { set u($i) [expr {$channel2 + 300 + $i * $pitch}] }
 set riser [expr {[centre inp] - 900}]
 track lp2 lp $u(0) {*}[extent inp inn]
 track ndrive ndrive $u(0) {*}[extent ndp ngp ndn ngn]
@@ -233,9 +233,12 @@ track pdrive pdrive $u(2) {*}[extent pdp pgp pdn pgn]
 track ng_copy ng_copy $u(2) [expr {[centre dnp] - 200}] [expr {max([inner cnp d], [inner cnn d]) + 1000}]
 track pg_copy pg_copy $u(2) [expr {[centre dpp] - 200}] [expr {max([inner cpp d], [inner cpn d]) + 1000}]
 track pg_n pg_n $u(3) [expr {[centre ngs] - 1100}] [expr {max([inner dpp d], [inner dpn d]) + 800}]
-track a_nn1 a_nn $u(4) [expr {min($riser_nn, [left M23]) - 400}] [expr {[right M23] + 200}]
-track ng ng $u(4) {*}[extent ngp outp ngn outn]
-track pg pg $u(5) {*}[extent pgh outp pgs outn]
+# A vss track between pg_n and ng, tied at the west strap, shields the driven
+# sense output from the edges of the output gate that runs beside it.
+track shield vss $u(4) $west [expr {[lindex $::track(pg_n) 3] + 800}]
+track a_nn1 a_nn $u(5) [expr {min($riser_nn, [left M23]) - 400}] [expr {[right M23] + 200}]
+track ng ng $u(5) {*}[extent ngp outp ngn outn]
+track pg pg $u(6) {*}[extent pgh outp pgs outn]
 
 # supplies: vss rails below row 1 and above row 4, vhs between rows 2 and 3
 track vss0 vss -300 $west $east 1600
@@ -251,7 +254,7 @@ for {set x [expr {[left M13] + 600}]} {$x < [left outp] - 400} {incr x 3000} {
     if {min(abs($x - $riser), abs($x - $riser_p), abs($x - $riser_nn)) > 1000} { stack $x [expr {($row2 + $row3) / 2}] vhs }
 }
 rect metal3 $west -1100 [expr {$west + 1600}] [expr {$row4 + 1100}] vss
-foreach y [list -300 $t(2) $t(7) [expr {$row4 + 300}]] {
+foreach y [list -300 $t(2) $t(7) $u(4) [expr {$row4 + 300}]] {
     rect via3 [expr {$west + 200}] [expr {$y - 160}] [expr {$west + 1400}] [expr {$y + 160}]
 }
 
