@@ -68,7 +68,9 @@ Output buffer
 
 The PMOS gate may only fall once the NMOS gate is low, and the NMOS gate may only rise once the PMOS gate is high. In each final predriver the sensed input drives the series device on the rail side and the driver's input the one next to the output gate. The opposite order lets the channel of the 20 to 24 um sensed device swing with the output gate while its own gate is held by a 1 to 2 um device, which took the sense nodes to 6.5 V and -0.9 V at vhs 5.5 V. With the sensed device on the rail side, its turn-off on the rising edge of the row line, together with the rise of ndrive, steps the floating stack node past its rail. A holder gated by a_n, which switches before either driver, keeps that node within about 0.2 V of vhs at 5.5 V (stress bench at ff_cold, schematic). A holder gated by the opposite output gate would hold it tighter but opens a path around the break-before-make and raised the fall charge from 3.8 to 5.3 pC. The output pair was sized by saturation current: 22 mA for the PMOS at sf, 125 C and 3.0 V, and 22 mA for the NMOS at fs, 125 C and 3.0 V, with a DC on-resistance of 50 and 35 ohm there (drive bench of the sign-off run, schematic). The NMOS is 96 um rather than 80 um so that the rising and falling delays agree at fs.
 
-Each output gate is sensed by a slice of its own output device against a weak pull of the other type. On ng the slice is a 12 um NMOS (1/8 of the output NMOS) against a 0.42/2.2 PMOS, on pg a 24 um PMOS (1/8 of the output PMOS) against a 0.42/5 NMOS. A sense inverter trips where its slice carries the current of its pull, so the output device carries eight times that current at the trip. A DC sweep of each sense inverter beside a copy of its output device, with the drain at the far rail, puts the trips at these gate levels and output currents at the five corners (design-time deck on the schematic, not kept in the project).
+Each output gate is sensed by a slice of its own output device against a weak pull of the other type: on ng a 12 um NMOS (1/8 of the output NMOS) against a 0.42/1.2 PMOS, on pg a 24 um PMOS (1/8 of the output PMOS) against a 0.42/1.5 NMOS. The trip node of each ratioed stage drives only a small copy inverter, and the copy drives a second inverter whose output, ng_n or pg_n, gates the late input of the other final predriver (XMpgs or XMngs) and its holder (XMpgh or XMngh). So no large gate hangs on a node that only a 0.42 um pull holds: the 20 and 24 um stack gates are driven by 2 and 4 um inverters. The copy inverters are skewed the way their trip node moves first, the ng copy (0.7 um PMOS, 1 um NMOS) to a low threshold and the pg copy (3 um PMOS, 0.42 um NMOS) to a high one, so that each acts before its trip node has swung all the way. The holders are 0.42/0.5 and hold only; they meet the predriver's stack on each edge and, gated from the driven nodes, turn off before it moves.
+
+A DC sweep of each sense chain beside a copy of its output device, with the drain at the far rail, puts the switching of ng_n and pg_n at these gate levels and output currents at the five corners (design-time deck on the schematic, not kept in the project).
 
 .. list-table::
    :header-rows: 1
@@ -79,26 +81,26 @@ Each output gate is sensed by a slice of its own output device against a weak pu
      - output current at the trip
    * - ng
      - 3.0 V
-     - 0.51 to 0.88 V
-     - 0.04 to 0.07 mA
+     - 0.58 to 0.92 V
+     - 0.10 to 0.15 mA (0.33 to 0.56% of full drive)
    * - ng
      - 5.5 V
-     - 0.61 to 0.96 V
-     - 0.38 to 0.65 mA
+     - 0.70 to 1.02 V
+     - 0.81 to 1.40 mA (1.46 to 1.82%)
    * - pg
      - 3.0 V
-     - 0.66 to 1.11 V below vhs
-     - 0.06 to 0.11 mA
+     - 0.76 to 1.17 V below vhs
+     - 0.18 to 0.31 mA (0.68 to 0.99%)
    * - pg
      - 5.5 V
-     - 0.77 to 1.22 V below vhs
-     - 0.41 to 0.88 mA
+     - 0.93 to 1.34 V below vhs
+     - 1.23 to 2.09 mA (1.69 to 2.29%)
 
-The highest trips, at ff_cold and 5.5 V, are 0.85% and 0.96% of the 77 mA and 92 mA that the NMOS and PMOS carry there at full drive. The pull follows vhs, so at 3.0 V the trips lie at about a tenth of the current of 5.5 V and the sense is slower, which makes the dead time longest at 3.0 V. The other output device is therefore released only once the device that turns off is down to a fraction of a milliamp.
+At 5.5 V the static trips lie above the 1 mA level of the dead-time rows, at up to 1.40 mA on the NMOS and 2.09 mA on the PMOS (ff_cold, against 77 and 92 mA at full drive). The earlier sensing, with 0.42/2.2 and 0.42/5 pulls and no buffer, tripped under 1% at every corner, but its weak pulls slewed the stack gates and its delays reached 20.6 and 22.7 ns. With the buffered sense the break-before-make at 5.5 V rests on the delay of the copy inverter and the second inverter, which the predriver's edge outruns: the dead time, timed at the 1 mA levels, is 0.82 ns or more at every corner, and the output devices are never on together above 1 mA on a normal edge. A gate that stalls between its trip and its 1 mA level would overlap the other device by up to about 1 mA at ff_cold 5.5 V; the stack gates are driven, so no such stall was seen in any bench.
 
-The edge bench times the dead time between the two gates' crossings of the level at which each output device carries 1 mA, which it finds on spare copies of the output pair whose gates are ramped after the pulse in the same run, each drain held at the far rail by a source of its own. A drain current of the channel's own devices cannot serve, because the device that turns off carries no current once the row line has settled. 
+The edge bench times the dead time between the two gates' crossings of the level at which each output device carries 1 mA, which it finds on spare copies of the output pair whose gates are ramped after the pulse in the same run, each drain held at the far rail by a source of its own. A drain current of the channel's own devices cannot serve, because the device that turns off carries no current once the row line has settled. Its largest step around the edges is 0.05 ns: at ff_cold and 5.5 V, halving it moves no figure by more than 0.55% (``make edge-step``, recorded in the recorded runs).
 
-The figures below are from the edge bench of the drawn core's sign-off run (``signoff run signoff/tusk_channel.toml``, extracted core, capacitance only).
+The figures below are from the edge bench of the drawn core at the five corners and at 3.0 and 5.5 V (``signoff sim --corner tt,ss_cold,sf_hot,fs_hot,ff_cold --at vhs=3.0,5.5 --samples 0 signoff/tusk_channel.toml edge``, extracted core, capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -108,33 +110,47 @@ The figures below are from the edge bench of the drawn core's sign-off run (``si
      - dead time, falling, 3.0 V
      - dead time, rising, 5.5 V
      - dead time, falling, 5.5 V
+     - delay, rising, 3.0 V
+     - delay, falling, 3.0 V
    * - tt
-     - 5.92 ns
-     - 6.86 ns
-     - 1.91 ns
-     - 1.97 ns
+     - 2.71 ns
+     - 2.33 ns
+     - 1.18 ns
+     - 1.06 ns
+     - 13.84 ns
+     - 12.99 ns
    * - ss_cold
-     - 6.28 ns
-     - 6.79 ns
-     - 1.63 ns
-     - 1.92 ns
+     - 2.70 ns
+     - 2.26 ns
+     - 1.12 ns
+     - 1.01 ns
+     - 14.25 ns
+     - 13.28 ns
    * - ff_cold
-     - 4.52 ns
-     - 4.71 ns
-     - 1.28 ns
-     - 1.52 ns
+     - 2.06 ns
+     - 1.74 ns
+     - 0.93 ns
+     - 0.82 ns
+     - 11.60 ns
+     - 10.89 ns
    * - sf_hot
-     - 6.55 ns
-     - 8.41 ns
-     - 2.04 ns
-     - 2.67 ns
+     - 3.07 ns
+     - 2.81 ns
+     - 1.37 ns
+     - 1.29 ns
+     - 15.88 ns
+     - 14.65 ns
    * - fs_hot
-     - 6.87 ns
-     - 8.35 ns
-     - 2.00 ns
-     - 2.51 ns
+     - 3.15 ns
+     - 2.83 ns
+     - 1.43 ns
+     - 1.27 ns
+     - 15.38 ns
+     - 15.78 ns
 
-With 30 mismatch samples at ff_cold and 5.5 V, where the dead time is shortest, it stays at 1.23 ns or more on the rise and 1.43 ns or more on the fall. The dead time adds to both delays of the row line, most at 3.0 V, where the delays reach 20.6 ns (rise, sf_hot) and 22.7 ns (fall, fs_hot) against 13.4 and 13.6 ns with the earlier sense inverters, which tripped while the output device still carried 10 to 14 mA. The charge from vhs during a fall rose from 6.7 to 8.4 pC at sf_hot and 5.5 V, and a 30 ns pulse on d still reaches 92.6% of vhs at sf_hot and 3.0 V (pulse bench of the sign-off run). The weak pull of the pg sense holds pg_n low only loosely, and on the rise of d it is kicked about 0.38 V below ground, which sets the largest 5 V device voltage at 5.88 V (stress bench, fs_hot, 5.5 V).
+With 30 mismatch samples at ff_cold and 5.5 V, where the dead time is shortest, it stays at 0.918 ns or more on the rise and 0.818 ns or more on the fall (``signoff sim --corner ff_cold --at vhs=5.5 --samples 30 signoff/tusk_channel.toml edge``, extracted core). The delays at 3.0 V reach 15.88 ns (rise, sf_hot) and 15.78 ns (fall, fs_hot), inside the 16 ns of the stretch rows delay_rise_stretch and delay_fall_stretch, against 20.6 and 22.7 ns with the unbuffered sense. The charge from vhs during a fall is 6.65 pC at most (sf_hot, 5.5 V), against 8.4 pC before. The holders now carry 0.11 pC an edge at most at ff_cold and 5.5 V, against 1.17 and 0.95 pC with 2 and 1 um holders gated by the unbuffered sense nodes (edge bench of the extracted core with a 0 V source in each holder's source lead, a one-off run described in the recorded runs). A pulse on d of 12 ns lifts the row line to 59.9% of vhs and one of 15 ns to 71.4% at sf_hot and 3.0 V, the worst corner, and one of 30 ns to 96.2% (pulse bench, extracted core); doc/pulse_peak.png shows the peak against the width.
+
+The copy inverters take the kick that the sense nodes took before. On the rise of d, pg_trip rises fast through the 24 um sense PMOS and lifts pg_copy, held high by the 3 um PMOS of its copy inverter, about 0.42 V above vhs through that inverter's gate-drain overlap; on the fall, ng_trip falls fast through the 12 um sense NMOS and takes ng_copy about 0.38 V below ground. This sets the largest 5 V device voltage at 5.919 V on the rise and 5.885 V on the fall (stress bench, ss_cold, 5.5 V, extracted core), against 5.878 V before from pg_n kicked below ground; the peak stress rows stay on the open-items list with both edges named.
 
 Real-number model
 -----------------
@@ -311,60 +327,60 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - schematic, 5.5 V
      - extracted, 5.5 V
    * - rise, ns
-     - 19.22
-     - 19.30
-     - 12.92
-     - 12.97
+     - 19.18
+     - 19.21
+     - 12.87
+     - 12.88
    * - fall, ns
-     - 14.59
-     - 14.69
-     - 11.61
-     - 11.67
+     - 14.50
+     - 14.50
+     - 11.53
+     - 11.53
    * - delay, rising, ns
-     - 16.12
-     - 20.59
-     - 9.41
-     - 12.29
+     - 11.91
+     - 15.88
+     - 7.71
+     - 10.66
    * - delay, falling, ns
-     - 15.81
-     - 21.59
-     - 9.74
-     - 13.09
+     - 10.79
+     - 14.65
+     - 7.82
+     - 10.54
    * - shifter delay, rising, ns
-     - 1.31
-     - 3.15
-     - 1.37
-     - 3.06
+     - 1.33
+     - 3.21
+     - 1.28
+     - 3.08
    * - shifter delay, falling, ns
-     - 1.30
+     - 1.32
      - 3.29
      - 1.09
-     - 2.74
+     - 2.70
    * - latch margin, rising, V
+     - 1.70
      - 1.69
-     - 1.67
      - 2.96
-     - 2.77
+     - 2.80
    * - latch margin, falling, V
      - 1.29
      - 1.26
-     - 2.46
-     - 2.44
+     - 2.53
+     - 2.43
    * - charge from vhs during a fall, pC
-     - 2.48
-     - 3.80
-     - 5.28
-     - 8.36
+     - 2.21
+     - 3.41
+     - 4.21
+     - 6.65
    * - dead time, rising, ns
-     - 4.89
-     - 6.55
-     - 1.58
-     - 2.04
+     - 1.54
+     - 3.07
+     - 0.66
+     - 1.37
    * - dead time, falling, ns
-     - 5.84
-     - 8.41
-     - 1.91
-     - 2.67
+     - 1.65
+     - 2.81
+     - 0.74
+     - 1.29
 
 .. list-table::
    :header-rows: 1
@@ -375,60 +391,60 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - schematic, 5.5 V
      - extracted, 5.5 V
    * - rise, ns
-     - 17.47
-     - 17.50
-     - 12.45
-     - 12.48
+     - 17.43
+     - 17.42
+     - 12.40
+     - 12.40
    * - fall, ns
-     - 16.03
-     - 16.17
-     - 12.11
-     - 12.19
+     - 15.96
+     - 15.99
+     - 12.04
+     - 12.05
    * - delay, rising, ns
-     - 15.44
-     - 20.23
-     - 9.45
-     - 12.24
+     - 11.36
+     - 15.38
+     - 7.73
+     - 10.68
    * - delay, falling, ns
-     - 16.74
-     - 22.66
-     - 10.05
-     - 13.36
+     - 11.80
+     - 15.78
+     - 8.25
+     - 11.01
    * - shifter delay, rising, ns
-     - 1.50
-     - 3.38
-     - 1.49
-     - 3.23
+     - 1.56
+     - 3.43
+     - 1.45
+     - 3.22
    * - shifter delay, falling, ns
-     - 1.47
-     - 3.60
-     - 1.21
+     - 1.55
+     - 3.63
+     - 1.24
      - 2.92
    * - latch margin, rising, V
+     - 1.46
      - 1.44
-     - 1.44
-     - 2.69
-     - 2.58
+     - 2.70
+     - 2.60
    * - latch margin, falling, V
-     - 1.45
-     - 1.51
-     - 2.68
-     - 2.67
+     - 1.54
+     - 1.50
+     - 2.77
+     - 2.69
    * - charge from vhs during a fall, pC
-     - 2.46
-     - 3.80
-     - 5.22
-     - 7.99
+     - 2.17
+     - 3.37
+     - 4.21
+     - 6.61
    * - dead time, rising, ns
-     - 4.93
-     - 6.87
-     - 1.68
-     - 2.00
+     - 1.61
+     - 3.15
+     - 0.70
+     - 1.43
    * - dead time, falling, ns
-     - 5.82
-     - 8.35
-     - 1.85
-     - 2.51
+     - 1.64
+     - 2.83
+     - 0.73
+     - 1.27
 
 The wiring adds 2.8 to 5.9 ns to each delay, 1.7 to 2.1 ns of it in the shifter, whose delays more than double, and up to 2.6 ns in the dead time, because the weak pulls of the sense inverters also charge the wiring of their nodes. The latch nodes lp and ln carry 40 and 32 fF of extracted wiring, the mirror diodes pa and pb 30 and 29 fF, the series gates a_p and a_nn 21 and 17 fF, dn 23 fF, and the sense outputs pg_n and ng_n 18 and 13 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The edges at the row line move by less than 1%, because they are set by the output pair and the 100 pF load, and the latch margins by at most 0.2 V. The fall charge rises by 1.3 pC at 3.0 V and by 2.8 to 3.1 pC at 5.5 V, the charge of the wiring of the nets that switch in a fall, which vhs refills once a cycle. Over all five corners the extracted core meets every edge row of the channel's sign-off, and the shifter delay stays under 5 ns (sign-off runs, figures in the README). The extraction is capacitance-only, and the recorded runs compare the edges with an RC extraction.
 

@@ -202,3 +202,58 @@ The core with its repairs, the drawn channel and bias, the model, the logic's si
      - moderate
      - The six rows keep their limits and are marked out of reach with their three recorded attempts, and stay on the open-items list with their best figures. Settled rows judge what can still catch a slip. The datasheet states the model range of the 1.8 V devices.
      - Rows stress_settled_lv (1.98 V) and stress_settled_hv_gate (5.5 V) at every corner and at vhs 3.0 and 5.5 V, from 20 ns after each edge of d to the next, beside the six peak rows. stress_settled_hv_gate is missed by up to 47 mV at 5.5 V, where the mirror diodes and latch nodes return slowly to vhs after a branch is cut, and stands on the open-items list with three recorded attempts.
+
+Review of the output stage as drawn
+-----------------------------------
+
+The buffer's gate sensing, the dead-time measurement, the drawn output pair and the path check were read from their netlists, layout scripts, GDS and code, and copies of the benches were simulated with current probes on every output finger, one corner at a time, on the extracted core. The kit's RC extraction of the same layout was compared with the path check. The review found the dead time real: the smaller of the two output channel currents stayed under 0.02 uA through each edge, also for pulses of 2 to 12 ns that reverse inside the dead time, vhs ramps from zero, a 0.5 V dip on vhs and vdd dropouts. The cases below made the sensing slow, a published figure wrong or a check blind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - W1
+     - The path check started on li1 and gave the diffusion contacts no resistance, although the kit's extraction rules give each licon 185 ohm on n+ and 585 ohm on p+. With the contacts counted the paths were 1.50 to 2.43 ohm, and the kit's RC extraction gave 1.81 to 2.69 ohm, against rows of 1 ohm met at 0.26 to 0.58 ohm. The same contacts made about 90% of the 5.0 to 6.6% by which the RC-extracted edges were slower.
+     - serious
+     - The path check prints, for each output device on each of its nets, the resistance of its diffusion contacts (the value of the kit's Magic technology file for that diffusion, divided by the contacts in parallel) and the total from diffusion to port, beside the metal path. The rows path_out, path_vhs and path_vss judge the metal from the contacts' li1 to the port; their descriptions, the design notes and the datasheet say so and give the totals (2.04 to 2.69 ohm).
+     - Short tests of the path check: a stripe of known contacts with its known resistance and a technology file that is missing. ``make edge-rc``, recorded in the recorded runs beside the totals.
+   * - W2
+     - The resistances were read from the nominal technology LEF. With the maximum LEF the NMOS drain path was 1.048 ohm, over 1 ohm without its contacts.
+     - moderate
+     - Resistances from the maximum technology LEF, currents from the nominal one, and the NMOS drain strap twice as high (0.696 ohm).
+     - Rows path_out, path_vhs and path_vss.
+   * - W3
+     - The check found contacts by tracing from the port, so a source stripe left without its via dropped out of the count and the path still passed.
+     - moderate
+     - Each output device's contacts are counted from its own diffusion, and a contact that the port does not reach fails the check.
+     - A short test with one stripe cut off from its strap, which must fail; the planted fault outp_supply_one_cut.
+   * - W4
+     - The sense outputs pg_n and ng_n, held only by 0.42 um pulls, were kicked past both rails: on the rise pg_n fell to about -0.37 V, mainly through 4.67 fF between the ng and pg_n tracks, and on the fall pg_n and ng_n reached 5.73 and 5.75 V. The open-items list named only the rise.
+     - moderate
+     - Each ratioed sense drives a copy inverter and a second inverter, so that the stack gates hang on driven nodes, and a vss track between pg_n and ng cuts their coupling to 1.69 fF. The kick now falls on the copy inverters' outputs (0.42 V past vhs on the rise, 0.39 V below ground on the fall), since the sense devices' own overlap couples each output gate's edge into its trip node.
+     - The peak stress rows of the 5 V devices, on the open-items list with the cause on both edges.
+   * - W5
+     - The weak pulls slewed the 20 and 24 um stack gates, so the delays rose from 13.4 and 13.6 ns to 20.6 and 22.7 ns and the width error to 2.85 ns, and a 12 ns pulse on d lifted the row line only to 1.14 V at fs_hot and 3.0 V. A trial of a buffered sense gave dead times of only 0.58 and 0.68 ns.
+     - moderate
+     - The buffered sense of W4, sized for a dead time of about 0.8 ns at ff_cold and 5.5 V before mismatch, with pulls of 0.42/1.2 and 0.42/1.5.
+     - Rows dead_time_rise and dead_time_fall with their 30-sample rows (0.825 and 0.940 ns, 0.824 ns at worst with mismatch); stretch rows delay_rise_stretch and delay_fall_stretch of 16 ns (15.93 and 15.80 ns); the pulse bench's 12 and 15 ns pulses and ``make pulse-sweep``, recorded.
+   * - W6
+     - The holders XMpgh and XMngh, 2 and 1 um and gated by the slow sense nodes, conducted through the whole output-gate edge against the predrivers, 1.17 and 0.95 pC an edge at ff_cold and 5.5 V.
+     - moderate
+     - Holders of 0.42/0.5 gated from the driven nodes, so that they hold only.
+     - Row fall_charge at every corner (6.66 pC at most); a one-off run with a source in each holder's lead, recorded (0.11 pC an edge at most).
+   * - W7
+     - The edge bench's 0.5 ns largest step decided its figures: halving it moved the rising dead time from 1.38 to 1.28 ns and the fall charge from 6.92 to 7.41 pC.
+     - moderate
+     - A largest step of 0.05 ns around the edges.
+     - ``make edge-step``: at ff_cold and 5.5 V, halving the step moves no figure by more than 0.55%, recorded.
+   * - W8
+     - The path check's peak current of 83 mA was a constant that no bench printed, and the datasheet's vss figures no longer matched the check.
+     - minor
+     - The edge bench prints the output pair's peak current on each edge, and the check's constant names that run (83.53 mA, out_peak_rise_ma at ff_cold and 5.5 V); the datasheet takes the check's figures.
+     - The edge bench's figures out_peak_rise_ma and out_peak_fall_ma, with their short tests; the datasheet's section on the output paths.

@@ -186,3 +186,18 @@ Repeated time value in the width table
 --------------------------------------
 
 In the crossing run at ff, 125 C, vdd 1.62 V and vhs 5.5 V, one of the 30 mismatch samples of the width bench failed, because its table held two equal time values at seven digits, which the measurement refuses (schematic, ``make crossings``). The edge bench had met the same fault before. Every bench that writes a table now writes ten digits.
+
+Copy inverters kicked by the trip edge
+--------------------------------------
+
+The first cut of the buffered gate sensing had a 0.42/0.5 PMOS in the ng copy inverter and a 0.42/1 NMOS in the pg copy inverter, skewed hard so that each acted early on its trip node, and the copy outputs ran beside the trip nodes. The trip edges, which the 12 and 24 um sense devices make fast, coupled onto the weakly held copy outputs and took the largest 5 V device voltage to 6.094 V at ss_cold and 5.5 V (stress bench, extracted core, ``signoff sim --corner ss_cold,fs_hot --at vhs=5.5 --samples 0 signoff/tusk.toml stress`` on that cut), against 5.878 V before the buffer. The copy inverters were made less skewed (0.7 um PMOS on ng, 0.42/0.5 NMOS on pg) and their output tracks were moved clear of the trip nodes, which gave 5.920 V. The rest of the kick comes through the copy inverters' own gate-drain overlap and the sense devices' overlap with the output gates, so it stays: the peak stress rows remain on the open-items list, with both edges named.
+
+Sense trips above 1 mA at 5.5 V
+-------------------------------
+
+The unbuffered sense had its pulls made weak (0.42/2.2 and 0.42/5) so that it tripped under 1% of the output current, and those pulls slewed the 20 and 24 um stack gates, so the delays reached 20.6 and 22.7 ns at 3.0 V (review of the output stage, W5). With the buffered sense the pulls are 0.42/1.2 and 0.42/1.5, which puts the static trips at 5.5 V at 0.81 to 1.40 mA on the NMOS and 1.23 to 2.09 mA on the PMOS, 1.5 to 2.3% of full drive (design-time DC sweep on the schematic, not kept in the project). The break-before-make at 5.5 V therefore rests on the delay of the two inverters that follow each trip node, which the predriver's edge outruns: the dead time at the 1 mA levels is 0.825 ns or more, and 0.824 ns with 30 mismatch samples at ff_cold (edge bench, extracted core). Weaker pulls that would bring the trips back under 1 mA were not tried, because the delays at 3.0 V are within 0.1 ns of the 16 ns that the stretch rows ask for.
+
+Output gate beside a sense output
+---------------------------------
+
+After the buffer, the extracted core still held 4.66 fF between the ng track and the pg_n track, which ran side by side for 27.6 um on metal4. A vss track between them, tied to the west vss strap, cut that coupling to 1.69 fF, the rest lying in the metal3 drops that cross. The channel grew by one track pitch, 0.7 um.
