@@ -24,8 +24,9 @@ XMspare_outn spare_ndrain spare_ng 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 n
 .control
 set num_threads=1
 save v(d) v(xchannel.lp) v(out) v(row) v(vdd) v(vhs) i(vhs) v(spare_in) v(spare_a_n) v(xchannel.pg) v(xchannel.ng) v(spare_pg) v(spare_ng) i(vspare_pdrain) i(vspare_ndrain)
-* A 0.05 ns largest step moves no figure by more than 1% against half of it.
-tran 0.05n 1100n 0 0.05n
+* A 0.025 ns largest step moves no figure by more than 1% against half of it
+* (make edge-step); at 0.05 ns the rising dead time moved by 1.2%.
+tran 0.025n 1100n 0 0.025n
 set wr_singlescale
 set wr_vecnames
 * ten digits, since a step at a breakpoint can be shorter than 0.1 ps

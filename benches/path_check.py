@@ -40,10 +40,10 @@ LOAD_F = 100e-12
 VHS_MAX = 5.5
 EDGE_RATE = 2e6
 # Peak of the output pair's current, the larger of out_peak_rise_ma and
-# out_peak_fall_ma (83.53 and 73.60 mA) of the edge bench on the extracted core
+# out_peak_fall_ma (83.50 and 73.60 mA) of the edge bench on the extracted core
 # at ff_cold and vhs 5.5 V. It bounds the RMS current as sqrt(peak * average)
 # whatever the edge's shape.
-PEAK_A = 0.08353
+PEAK_A = 0.08350
 
 # Black's equation, for the margin left at 125 C by limits given at 90 C
 ACTIVATION_EV = 0.9

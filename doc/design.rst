@@ -98,7 +98,7 @@ A DC sweep of each sense chain beside a copy of its output device, with the drai
 
 At 5.5 V the static trips lie above the 1 mA level of the dead-time rows, at up to 1.40 mA on the NMOS and 2.09 mA on the PMOS (ff_cold, against 77 and 92 mA at full drive). The earlier sensing, with 0.42/2.2 and 0.42/5 pulls and no buffer, tripped under 1% at every corner, but its weak pulls slewed the stack gates and its delays reached 20.6 and 22.7 ns. With the buffered sense the break-before-make at 5.5 V rests on the delay of the copy inverter and the second inverter, which the predriver's edge outruns: the dead time, timed at the 1 mA levels, is 0.82 ns or more at every corner, and the output devices are never on together above 1 mA on a normal edge. A gate that stalls between its trip and its 1 mA level would overlap the other device by up to about 1 mA at ff_cold 5.5 V; the stack gates are driven, so no such stall was seen in any bench.
 
-The edge bench times the dead time between the two gates' crossings of the level at which each output device carries 1 mA, which it finds on spare copies of the output pair whose gates are ramped after the pulse in the same run, each drain held at the far rail by a source of its own. A drain current of the channel's own devices cannot serve, because the device that turns off carries no current once the row line has settled. Its largest step around the edges is 0.05 ns: at ff_cold and 5.5 V, halving it moves no figure by more than 0.55% (``make edge-step``, recorded in the recorded runs).
+The edge bench times the dead time between the two gates' crossings of the level at which each output device carries 1 mA, which it finds on spare copies of the output pair whose gates are ramped after the pulse in the same run, each drain held at the far rail by a source of its own. A drain current of the channel's own devices cannot serve, because the device that turns off carries no current once the row line has settled. Its largest step around the edges is 0.025 ns: at ff_cold and 5.5 V, halving it moves no figure by more than 0.26% (``make edge-step``, recorded in the recorded runs).
 
 The figures below are from the edge bench of the drawn core at the five corners and at 3.0 and 5.5 V (``signoff sim --corner tt,ss_cold,sf_hot,fs_hot,ff_cold --at vhs=3.0,5.5 --samples 0 signoff/tusk_channel.toml edge``, extracted core, capacitance only).
 

@@ -250,10 +250,10 @@ The buffer's gate sensing, the dead-time measurement, the drawn output pair and 
    * - W7
      - The edge bench's 0.5 ns largest step decided its figures: halving it moved the rising dead time from 1.38 to 1.28 ns and the fall charge from 6.92 to 7.41 pC.
      - moderate
-     - A largest step of 0.05 ns around the edges.
-     - ``make edge-step``: at ff_cold and 5.5 V, halving the step moves no figure by more than 0.55%, recorded.
+     - A largest step of 0.025 ns around the edges.
+     - ``make edge-step``: at ff_cold and 5.5 V, at a largest step of 0.025 ns, halving it moves no figure by more than 0.26% (at 0.05 ns the rising dead time still moved by 1.19%), recorded.
    * - W8
      - The path check's peak current of 83 mA was a constant that no bench printed, and the datasheet's vss figures no longer matched the check.
      - minor
-     - The edge bench prints the output pair's peak current on each edge, and the check's constant names that run (83.53 mA, out_peak_rise_ma at ff_cold and 5.5 V); the datasheet takes the check's figures.
+     - The edge bench prints the output pair's peak current on each edge, and the check's constant names that run (83.50 mA, out_peak_rise_ma at ff_cold and 5.5 V); the datasheet takes the check's figures.
      - The edge bench's figures out_peak_rise_ma and out_peak_fall_ma, with their short tests; the datasheet's section on the output paths.

@@ -93,9 +93,9 @@ EDGE_STEP_AT := --corner ff_cold --at vhs=5.5 --samples 0
 .PHONY: edge-step
 edge-step: deps layout
 	@mkdir -p $(EDGE_STEP_DIR)
-	sed -e 's/^tran 0.05n 1100n 0 0.05n$$/tran 0.025n 1100n 0 0.025n/' \
+	sed -e 's/^tran 0.025n 1100n 0 0.025n$$/tran 0.0125n 1100n 0 0.0125n/' \
 	    -e 's|^\.include channel_fixture.sp|.include ../../../benches/channel_fixture.sp|' benches/edge.sp > $(EDGE_STEP_DIR)/edge.sp
-	grep -q '^tran 0.025n 1100n 0 0.025n$$' $(EDGE_STEP_DIR)/edge.sp
+	grep -q '^tran 0.0125n 1100n 0 0.0125n$$' $(EDGE_STEP_DIR)/edge.sp
 	sed -e 's|benches/edge.sp|$(EDGE_STEP_DIR)/edge.sp|' signoff/tusk_channel.toml > $(EDGE_STEP_DIR)/tusk_channel_half.toml
 	grep -q '$(EDGE_STEP_DIR)/edge.sp' $(EDGE_STEP_DIR)/tusk_channel_half.toml
 	set -o pipefail; $(SIM) --out $(EDGE_STEP_DIR)/full $(EDGE_STEP_AT) signoff/tusk_channel.toml edge | tee $(EDGE_STEP_DIR)/full.log
