@@ -150,12 +150,19 @@ A pulse on wid, and so on d, that is shorter than the shifter and buffer can fol
    * - pulse on d
      - sf_hot, 3.0 V (slowest case)
      - lowest at the other corners and supplies
+   * - 12 ns
+     - 59.8%
+     - 62.7% (fs_hot, 3.0 V)
    * - 15 ns
-     - 50.6%
-     - 53.3% (fs_hot, 3.0 V)
+     - 71.2%
+     - 74.7% (fs_hot, 3.0 V)
    * - 30 ns
-     - 92.6%
-     - 94.3% (fs_hot, 3.0 V)
+     - 96.2%
+     - 97.3% (fs_hot, 3.0 V)
+
+.. image:: pulse_peak.png
+
+The plot gives the peak against the width of the pulse from 2 to 60 ns at sf_hot, fs_hot and ss_cold and vhs 3.0 V, the corners of the slowest edges (extracted core, ``make pulse-sweep``, Recorded runs, section Row-line peak against pulse width).
 
 Power-up
 --------
@@ -235,63 +242,63 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - startup bench, sign-off run, extracted
    * - rise_time, 10 to 90%
      - 60 ns
-     - 19.30 ns
+     - 19.21 ns
      - sf_hot, 3.0 V
      - edge bench, sign-off run, extracted
    * - fall_time, 90 to 10%
      - 60 ns
-     - 16.17 ns
+     - 15.99 ns
      - fs_hot, 3.0 V
      - edge bench, sign-off run, extracted
    * - delay_rise, d 50% to row line 50%, 3.0 and 5.5 V
      - 40 ns
-     - 20.59 ns
+     - 15.93 ns
      - sf_hot, 3.0 V
      - edge bench, sign-off run, extracted
    * - delay_fall, 3.0 and 5.5 V
      - 40 ns
-     - 22.69 ns
+     - 15.80 ns
      - fs_hot, 3.0 V
      - edge bench, sign-off run, extracted
    * - fall_charge, charge from vhs during a fall
      - 10 pC
-     - 8.36 pC
+     - 6.65 pC
      - sf_hot, 5.5 V
      - edge bench, sign-off run, extracted
    * - width_error, 200 ns pulse, 30 mismatch samples, 3.0 and 5.5 V
      - ±8 ns
-     - 0.49 ns
+     - -1.03 ns
      - tt, 3.0 V
      - width bench, sign-off run, extracted
    * - width_error_corners, 3.0 and 5.5 V
      - ±8 ns
-     - 2.59 ns
-     - fs_hot, 3.0 V
+     - -1.26 ns
+     - sf_hot, 3.0 V
      - width bench, sign-off run, extracted
    * - power, 1 MHz, load energy excluded
      - 0.25 mW
-     - 0.104 mW
+     - 0.096 mW
      - tt, 5.0 V
      - power bench, sign-off run, extracted
    * - rise_time_stretch (stretch)
      - 40 ns
-     - 19.30 ns
+     - 19.21 ns
      - sf_hot, 3.0 V
      - edge bench, sign-off run, extracted
    * - idle_high_stretch, vhs current with the output high (stretch)
      - 2 uA
-     - 0.21 uA
+     - 0.22 uA
      - sf_hot, 125 C, 5.5 V
      - idle bench, sign-off run, extracted
    * - idle_low_stretch, vhs current with the output low (stretch)
      - 2 uA
-     - 0.08 uA
+     - 0.09 uA
      - sf_hot, 125 C, 5.5 V
      - idle bench, sign-off run, extracted
    * - model_rise, model against transistors, 3.0 and 5.5 V
      - ±15%
-     - -0.83%
-     - sf_hot, 5.5 V
+     - -0.25%
+     - sf_hot, 3.0 V
      - model bench, ``signoff sim signoff/tusk.toml model`` at each corner, model against extracted
    * - logic_bench, failed checks
      - 0
@@ -335,7 +342,7 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - headroom bench, sign-off run, schematic steer and mirror, extracted bias
    * - width_error_skew_mismatch, 30 mismatch samples
      - ±8 ns
-     - 2.85 ns
+     - 0.52 ns
      - fs_hot, 3.0 V
      - width bench, sign-off run, extracted
    * - drive_pmos_idsat, output PMOS at vsg 3.0 V
@@ -360,17 +367,17 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - drive bench, sign-off run, schematic
    * - min_pulse_swing, peak of a 30 ns pulse on d
      - 90% of vhs or more
-     - 92.6%
+     - 96.2%
      - sf_hot, 3.0 V
      - pulse bench, sign-off run, extracted
    * - neighbour_shift_rise, delay shift beside a channel switching 10 ns earlier
      - ±1 ns
-     - 0.50 ns
+     - 0.53 ns
      - ss_cold
      - neighbour bench, sign-off run, extracted
    * - neighbour_shift_fall
      - ±1 ns
-     - 0.44 ns
+     - 0.45 ns
      - ss_cold
      - neighbour bench, sign-off run, extracted
    * - nbias_settle, nbias back within 1 mV after an edge
@@ -395,18 +402,18 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - stress bench, sign-off run, extracted
    * - stress_hv_vgs, 5 V devices on an edge of d, 3.0 and 5.5 V
      - 5.5 V
-     - 5.88 V, not met
-     - fs_hot, 5.5 V
+     - 5.92 V, not met
+     - ss_cold, 5.5 V
      - stress bench, sign-off run, extracted
    * - stress_hv_vgd
      - 5.5 V
-     - 5.88 V, not met
-     - fs_hot, 5.5 V
+     - 5.86 V, not met
+     - ss_cold, 5.5 V
      - stress bench, sign-off run, extracted
    * - stress_hv_vds
      - 5.5 V
-     - 5.88 V, not met
-     - fs_hot, 5.5 V
+     - 5.92 V, not met
+     - ss_cold, 5.5 V
      - stress bench, sign-off run, extracted
    * - stress_settled_lv, 1.8 V devices from 20 ns after each edge, 3.0 and 5.5 V
      - 1.98 V
@@ -415,17 +422,17 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - stress bench, sign-off run, extracted
    * - stress_settled_hv_gate, 5 V gates from 20 ns after each edge, 3.0 and 5.5 V
      - 5.5 V
-     - 5.546 V, not met
+     - 5.547 V, not met
      - ss_cold, 5.5 V
      - stress bench, sign-off run, extracted
    * - shift_delay_rise, d 50% to lp 50%, 3.0 and 5.5 V
      - 5 ns
-     - 3.88 ns
+     - 3.84 ns
      - ss_cold, 5.5 V
      - edge bench, sign-off run, extracted
    * - shift_delay_fall
      - 5 ns
-     - 3.87 ns
+     - 3.84 ns
      - ss_cold, 3.0 V
      - edge bench, sign-off run, extracted
    * - latch_margin_rise, lp beyond the buffer's threshold, 3.0 and 5.5 V
@@ -445,32 +452,37 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - edge bench, sign-off run, extracted
    * - latch_margin_fall_mismatch, 30 mismatch samples
      - 0.5 V or more
-     - 2.49 V
+     - 2.50 V
      - ff_cold, 5.5 V
      - edge bench, sign-off run, extracted
    * - dead_time_rise and dead_time_fall, 1 mA levels of the two gates, 3.0 and 5.5 V
      - 0.5 ns or more
-     - 1.28 ns (rise), 1.52 ns (fall)
+     - 0.95 ns (rise), 0.83 ns (fall)
      - ff_cold, 5.5 V
      - edge bench, drawn core's sign-off run, extracted
    * - dead_time_rise_mismatch and dead_time_fall_mismatch, 30 mismatch samples
      - 0.5 ns or more
-     - 1.23 ns (rise), 1.43 ns (fall)
+     - 0.94 ns (rise), 0.83 ns (fall)
      - ff_cold, 5.5 V
      - edge bench, drawn core's sign-off run, extracted
-   * - path_out, output drains to the out port
+   * - delay_rise_stretch and delay_fall_stretch (stretch), 3.0 and 5.5 V
+     - 16 ns
+     - 15.93 ns (rise), 15.80 ns (fall)
+     - sf_hot and fs_hot, 3.0 V
+     - edge bench, drawn core's sign-off run, extracted
+   * - path_out, output drains to the out port, metal from the contacts' li1 (totals from the diffusion under Output paths)
      - 1 ohm
-     - 0.58 ohm
+     - 0.70 ohm
      - no corner
      - path check of the GDS, drawn core's sign-off run
    * - path_vhs, output PMOS sources to the vhs port
      - 1 ohm
-     - 0.26 ohm
+     - 0.47 ohm
      - no corner
      - path check, same run
    * - path_vss, output NMOS sources to the vss port
      - 1 ohm
-     - 0.35 ohm
+     - 0.74 ohm
      - no corner
      - path check, same run
    * - path_current, largest share of the technology LEF's current limits at 90 C, 2 M edges/s
@@ -512,7 +524,7 @@ The kit models its 1.8 V devices for drain, gate and body voltages up to 1.95 V,
 
 The stress bench reads every MOS device of one channel and the bias from the simulated netlist and takes the voltage between its terminals from the rawfiles of three runs. Each edge of d has a 90 ns window stepped at 10 ps at most, which opens from the operating point of the level of d before the edge. The settled run holds each level of d for 30 us, long enough for the armed steering drain to reach its DC level of 1.78 V at ff, 125 C and vdd 1.98 V, and is read from 20 ns after each edge of d to the next. At that corner each window's starting state agrees with the settled run's state before the same edge within 0.15 mV (extracted core). The edge rows (stress_lv_vgs to stress_hv_vds) take the largest gate-source, gate-drain and drain-source voltage over the windows. The settled rows take the largest voltage between any two of gate, source, drain and body of a 1.8 V device, and the largest gate-source or gate-drain voltage of a 5 V device, over the settled intervals. A settled device between a rail and ground sees exactly that rail, which equals the limit, so the settled run is solved with a relative tolerance of 1e-5 and its figures are given to 0.1 mV.
 
-The table gives the largest figures at each corner (extracted core, stress bench of the sign-off run, 15 s a run on one thread), and at ff, 125 C and vdd 1.98 V, which no sign-off corner covers (``signoff sim -j 2 --out build/runs/stress_ff125 --corner ff_cold --at temp=125 signoff/tusk.toml stress``).
+The table gives the largest figures at each corner (extracted core, stress bench of the sign-off run), and at ff, 125 C and vdd 1.98 V, which no sign-off corner covers (``signoff sim -j 2 --out build/runs/stress_ff125 --corner ff_cold --at temp=125 signoff/tusk.toml stress``).
 
 .. list-table::
    :header-rows: 1
@@ -526,71 +538,71 @@ The table gives the largest figures at each corner (extracted core, stress bench
    * - tt
      - 3.0 V
      - 1.843 V
-     - 3.244 V
+     - 3.317 V
      - 1.8000 V
-     - 3.0335 V
+     - 3.0336 V
    * - tt
      - 5.5 V
      - 1.843 V
-     - 5.868 V
+     - 5.884 V
      - 1.8000 V
-     - 5.5410 V
+     - 5.5413 V
    * - ss_cold
      - 3.0 V
      - 1.677 V
-     - 3.246 V
+     - 3.359 V
      - 1.6204 V
      - 3.0418 V
    * - ss_cold
      - 5.5 V
      - 1.677 V
-     - 5.869 V
+     - 5.920 V
      - 1.6204 V
-     - 5.5459 V
+     - 5.5467 V
    * - ff_cold
      - 3.0 V
      - 2.020 V
-     - 3.239 V
+     - 3.317 V
      - 1.9800 V
-     - 3.0394 V
+     - 3.0395 V
    * - ff_cold
      - 5.5 V
      - 2.020 V
-     - 5.856 V
+     - 5.865 V
      - 1.9800 V
-     - 5.5293 V
+     - 5.5305 V
    * - sf_hot
      - 3.0 V
      - 1.656 V
-     - 3.274 V
+     - 3.291 V
      - 1.6200 V
      - 3.0262 V
    * - sf_hot
      - 5.5 V
      - 1.656 V
-     - 5.870 V
+     - 5.850 V
      - 1.6200 V
-     - 5.5367 V
+     - 5.5368 V
    * - fs_hot
      - 3.0 V
      - 1.663 V
-     - 3.211 V
+     - 3.298 V
      - 1.6200 V
      - 3.0190 V
    * - fs_hot
      - 5.5 V
      - 1.663 V
-     - 5.878 V
+     - 5.874 V
      - 1.6200 V
-     - 5.5277 V
+     - 5.5278 V
    * - ff, 125 C, vdd 1.98 V
      - 5.5 V
      - 2.013 V
-     - 5.868 V
+     - 5.835 V
      - 1.9800 V
      - 5.5299 V
 
-On the edges of d, d and its local inverse dn ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. The kit's buffer that drives d takes it to about 2.00 V at ff_cold with no help from the channel, so a limit equal to vdd cannot be met on an edge. At vhs 5.5 V the output pg_n of the PMOS gate sense, held low only by the weak pull of the ratioed sense, is kicked about 0.38 V below ground on the rise of d, so XMngs and XMspp of tusk_buffer see up to 5.88 V at fs_hot. The six edge rows carry the review's judgement that they are out of reach, with three recorded attempts each, and stay on the open-items list with their figures. Settled, the 1.8 V devices see no more than vdd. The 5 V gates see up to 46 mV more than vhs from 20 to about 120 ns after an edge, where the mirror diode pb and the latch nodes stand above vhs and come back only through their weak holders, so stress_settled_hv_gate is not met at 5.5 V. Once they are back, no 5 V gate sees more than vhs.
+On the edges of d, d and its local inverse dn ring a few tens of millivolts past the rails and take the 1.8 V devices of tusk_steer past 1.98 V at vdd 1.98 V. The kit's buffer that drives d takes it to about 2.00 V at ff_cold with no help from the channel, so a limit equal to vdd cannot be met on an edge. At vhs 5.5 V the output gates' edges couple into the trip nodes of the gate sensing through the sense devices' own overlap, and the trip edges into the copy inverters' outputs: on the rise of d pg_copy is lifted about 0.42 V above vhs, so XMdpn and XMcpn of tusk_buffer see up to 5.92 V at ss_cold, and on the fall ng_copy is taken about 0.39 V below ground, so XMdnp and XMcnp see up to 5.89 V there. The six edge rows carry the review's judgement that they are out of reach, with three recorded attempts each, and stay on the open-items list with their figures. Settled, the 1.8 V devices see no more than vdd. The 5 V gates see up to 47 mV more than vhs from 20 to about 120 ns after an edge, where the mirror diode pb and the latch nodes stand above vhs and come back only through their weak holders, so stress_settled_hv_gate is not met at 5.5 V. Once they are back, no 5 V gate sees more than vhs.
 
 Edge time against high-side supply
 ----------------------------------
@@ -614,9 +626,9 @@ tusk_channel and tusk_bias are drawn in Magic from the kit's device generators, 
      - DRC
      - LVS
    * - tusk_channel
-     - 81.1 x 60.8 um
-     - 4926.6 um2
-     - 59
+     - 90.6 x 62.2 um
+     - 5630.6 um2
+     - 67
      - clean
      - match
    * - tusk_bias
@@ -633,40 +645,57 @@ The pictures show tusk_channel, with the shifter's NMOS and PMOS rows at the bot
 Output paths
 ------------
 
-The sources of the output pair are strapped on metal2 with at least as many via1 cuts as the drains (99 against 90 on the PMOS, 49 against 42 on the NMOS), and via2 and via3 arrays over the whole strap lift them to collectors on metal3 and metal4. The vhs and vss ports sit where each collector meets the rest of its supply, beside the output device, so that the output current never flows in the rails of the predrivers and the shifter. The drains reach the out port on metal2 and metal3 through a bus at the cell's east edge.
+The sources of the output pair are strapped on metal2 with via1 on every source stripe, and via2 and via3 arrays over the whole strap lift them to collectors on metal3 and metal4. The vhs and vss ports sit where each collector meets the rest of its supply, beside the output device, so that the output current never flows in the rails of the predrivers and the shifter. The drains reach the out port on metal2 and metal3 through a bus at the cell's east edge; the NMOS drain strap is twice as high as the first drawing, which brought its metal path under 1 ohm on the maximum technology LEF.
 
-The sign-off extraction is capacitance-only, so these paths are held small by construction and measured by the path check (``benches/path_check.py``, bench path of ``signoff/tusk_channel.toml``). It reads the GDS, solves the resistance of each net's metal on a grid from the output device's diffusion contacts to the port label, with via resistances per cut, and takes the sheet and via resistances and the current limits from the kit's hd technology LEF (nom). The current is the charge of an edge, 100 pF at 5.5 V, times the rate of edges on one row line, 2 million a second, which is 1.1 mA. This counts every edge on every path, so it is twice the average that vhs and vss carry. The RMS current is bounded by the square root of that average times the 83 mA peak of the edge bench at ff_cold and 5.5 V. The LEF gives its limits at 90 C. They are carried to 125 C by Black's equation with 0.9 eV and a current exponent of 2, which leaves 0.282 of each average limit. The local current of every grid cell at least 0.1 um on a side counts, so crowding at the port label and at the ends of the straps is included, while the slivers of a few nm where two shapes meet are left out.
+The sign-off extraction is capacitance-only, so these paths are held small by construction and measured by the path check (``benches/path_check.py``, bench path of ``signoff/tusk_channel.toml``). It reads the GDS and counts each output device's diffusion contacts from its own diffusion: each licon counts at the value that the kit's Magic technology file gives its diffusion in its first extraction style (185 ohm on 5 V n+, 585 ohm on 5 V p+), and the contacts of one device on one net are in parallel. A contact that the port does not reach fails the check. From the contacts' li1 it solves the resistance of the net's metal to the port label on a grid, with via resistances per cut, taking the sheet and via resistances from the kit's hd technology LEF at its maximum and the current limits from the nominal one. The current is the charge of an edge, 100 pF at 5.5 V, times the rate of edges on one row line, 2 million a second, which is 1.1 mA. This counts every edge on every path, so it is twice the average that vhs and vss carry. The RMS current is bounded by the square root of that average times the 83.50 mA peak of the output pair, out_peak_rise_ma of the edge bench on the extracted core at ff_cold and 5.5 V. The LEF gives its limits at 90 C. They are carried to 125 C by Black's equation with 0.9 eV and a current exponent of 2, which leaves 0.282 of each average limit. The local current of every grid cell at least 0.1 um on a side counts, so crowding at the port label and at the ends of the straps is included, while the slivers of a few nm where two shapes meet are left out.
+
+The rows judge the metal, from the contacts' li1 to the port. The contacts are most of each path's resistance and are printed beside it, with the total from diffusion to port.
 
 .. list-table::
    :header-rows: 1
 
    * - path
-     - resistance
+     - contacts
+     - contacts in parallel
+     - metal, li1 to port (row)
+     - total, diffusion to port
      - largest share of a 90 C limit
      - largest share at 125 C
      - where
    * - out, from the PMOS drains
-     - 0.41 ohm
+     - 290 on p+
+     - 2.017 ohm
+     - 0.674 ohm
+     - 2.691 ohm
      - 0.40
-     - 0.35
-     - metal3 bus, RMS 5.9 mA/um
+     - 0.36
+     - metal3 bus, RMS 6.0 mA/um
    * - out, from the NMOS drains
-     - 0.58 ohm
-     - 0.43
-     - 0.38
-     - metal3 bus, RMS 6.4 mA/um
+     - 138 on n+
+     - 1.341 ohm
+     - 0.696 ohm
+     - 2.036 ohm
+     - 0.37
+     - 0.32
+     - metal1, RMS 2.2 mA/um
    * - vhs, from the PMOS sources
-     - 0.26 ohm
+     - 319 on p+
+     - 1.834 ohm
+     - 0.474 ohm
+     - 2.308 ohm
      - 0.47
      - 0.42
-     - metal4 at the port, RMS 7.0 mA/um
+     - metal4 at the port, RMS 7.1 mA/um
    * - vss, from the NMOS sources
-     - 0.36 ohm
-     - 0.63
-     - 0.56
+     - 161 on n+
+     - 1.149 ohm
+     - 0.738 ohm
+     - 1.887 ohm
+     - 0.64
+     - 0.57
      - metal1 of the source stripes, RMS 3.9 mA/um
 
-Each path is held to 1 ohm (5% of the row resistor) and each share to 1, at 90 C and at 125 C, by the rows path_out, path_vhs, path_vss, path_current and path_current_125c (``signoff sim signoff/tusk_channel.toml path``, on the GDS of ``make layout``). The largest current per via cut is 0.029 mA, on a via1 cut under the NMOS sources, against 0.29 mA. Each channel's paths carry only its own current as long as the slice feeds each channel's vhs and vss ports from its collectors, so four channels switching together may each run at the same rate, and the slice's collectors carry four times 1.1 mA.
+Each metal path is held to 1 ohm (5% of the row resistor) and each share to 1, at 90 C and at 125 C, by the rows path_out, path_vhs, path_vss, path_current and path_current_125c (``signoff sim signoff/tusk_channel.toml path``, on the GDS of ``make layout``). path_out takes the worse of the two drains, 0.696 ohm. From diffusion to port, the PMOS side of the row line sees 5.0 ohm of contacts and metal (out and vhs) and the NMOS side 3.9 ohm (out and vss), in series with the 20 ohm row resistor; these contacts are the main cause of the slower edges that the kit's RC extraction gives (Recorded runs, section Edge time with wire resistance). Each channel's paths carry only its own current as long as the slice feeds each channel's vhs and vss ports from its collectors, so four channels switching together may each run at the same rate, and the slice's collectors carry four times 1.1 mA.
 
 .. image:: tusk_channel_layout.png
 

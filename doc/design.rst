@@ -96,11 +96,11 @@ A DC sweep of each sense chain beside a copy of its output device, with the drai
      - 0.93 to 1.34 V below vhs
      - 1.23 to 2.09 mA (1.69 to 2.29%)
 
-At 5.5 V the static trips lie above the 1 mA level of the dead-time rows, at up to 1.40 mA on the NMOS and 2.09 mA on the PMOS (ff_cold, against 77 and 92 mA at full drive). The earlier sensing, with 0.42/2.2 and 0.42/5 pulls and no buffer, tripped under 1% at every corner, but its weak pulls slewed the stack gates and its delays reached 20.6 and 22.7 ns. With the buffered sense the break-before-make at 5.5 V rests on the delay of the copy inverter and the second inverter, which the predriver's edge outruns: the dead time, timed at the 1 mA levels, is 0.82 ns or more at every corner, and the output devices are never on together above 1 mA on a normal edge. A gate that stalls between its trip and its 1 mA level would overlap the other device by up to about 1 mA at ff_cold 5.5 V; the stack gates are driven, so no such stall was seen in any bench.
+At 5.5 V the static trips lie above the 1 mA level of the dead-time rows, at up to 1.40 mA on the NMOS and 2.09 mA on the PMOS (ff_cold, against 77 and 92 mA at full drive). The earlier sensing, with 0.42/2.2 and 0.42/5 pulls and no buffer, tripped under 1% at every corner, but its weak pulls slewed the stack gates and its delays reached 20.6 and 22.7 ns. With the buffered sense the break-before-make at 5.5 V rests on the delay of the copy inverter and the second inverter, which the predriver's edge outruns: the dead time, timed at the 1 mA levels, is 0.83 ns or more at every corner, and the output devices are never on together above 1 mA on a normal edge. A gate that stalls between its trip and its 1 mA level would overlap the other device by up to about 1 mA at ff_cold 5.5 V; the stack gates are driven, so no such stall was seen in any bench.
 
 The edge bench times the dead time between the two gates' crossings of the level at which each output device carries 1 mA, which it finds on spare copies of the output pair whose gates are ramped after the pulse in the same run, each drain held at the far rail by a source of its own. A drain current of the channel's own devices cannot serve, because the device that turns off carries no current once the row line has settled. Its largest step around the edges is 0.025 ns: at ff_cold and 5.5 V, halving it moves no figure by more than 0.26% (``make edge-step``, recorded in the recorded runs).
 
-The figures below are from the edge bench of the drawn core at the five corners and at 3.0 and 5.5 V (``signoff sim --corner tt,ss_cold,sf_hot,fs_hot,ff_cold --at vhs=3.0,5.5 --samples 0 signoff/tusk_channel.toml edge``, extracted core, capacitance only).
+The figures below are from the edge bench of the drawn core's sign-off run at the five corners and at 3.0 and 5.5 V (``signoff run signoff/tusk_channel.toml``, extracted core, capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -113,44 +113,44 @@ The figures below are from the edge bench of the drawn core at the five corners 
      - delay, rising, 3.0 V
      - delay, falling, 3.0 V
    * - tt
-     - 2.71 ns
+     - 2.74 ns
      - 2.33 ns
-     - 1.18 ns
+     - 1.20 ns
      - 1.06 ns
-     - 13.84 ns
-     - 12.99 ns
+     - 13.88 ns
+     - 13.00 ns
    * - ss_cold
-     - 2.70 ns
-     - 2.26 ns
-     - 1.12 ns
+     - 2.73 ns
+     - 2.27 ns
+     - 1.14 ns
      - 1.01 ns
-     - 14.25 ns
-     - 13.28 ns
+     - 14.29 ns
+     - 13.29 ns
    * - ff_cold
-     - 2.06 ns
+     - 2.10 ns
      - 1.74 ns
-     - 0.93 ns
-     - 0.82 ns
-     - 11.60 ns
-     - 10.89 ns
+     - 0.95 ns
+     - 0.83 ns
+     - 11.64 ns
+     - 10.90 ns
    * - sf_hot
-     - 3.07 ns
-     - 2.81 ns
-     - 1.37 ns
-     - 1.29 ns
-     - 15.88 ns
-     - 14.65 ns
+     - 3.11 ns
+     - 2.82 ns
+     - 1.39 ns
+     - 1.30 ns
+     - 15.93 ns
+     - 14.67 ns
    * - fs_hot
-     - 3.15 ns
-     - 2.83 ns
-     - 1.43 ns
-     - 1.27 ns
-     - 15.38 ns
-     - 15.78 ns
+     - 3.19 ns
+     - 2.84 ns
+     - 1.45 ns
+     - 1.28 ns
+     - 15.43 ns
+     - 15.80 ns
 
-With 30 mismatch samples at ff_cold and 5.5 V, where the dead time is shortest, it stays at 0.918 ns or more on the rise and 0.818 ns or more on the fall (``signoff sim --corner ff_cold --at vhs=5.5 --samples 30 signoff/tusk_channel.toml edge``, extracted core). The delays at 3.0 V reach 15.88 ns (rise, sf_hot) and 15.78 ns (fall, fs_hot), inside the 16 ns of the stretch rows delay_rise_stretch and delay_fall_stretch, against 20.6 and 22.7 ns with the unbuffered sense. The charge from vhs during a fall is 6.65 pC at most (sf_hot, 5.5 V), against 8.4 pC before. The holders now carry 0.11 pC an edge at most at ff_cold and 5.5 V, against 1.17 and 0.95 pC with 2 and 1 um holders gated by the unbuffered sense nodes (edge bench of the extracted core with a 0 V source in each holder's source lead, a one-off run described in the recorded runs). A pulse on d of 12 ns lifts the row line to 59.9% of vhs and one of 15 ns to 71.4% at sf_hot and 3.0 V, the worst corner, and one of 30 ns to 96.2% (pulse bench, extracted core); doc/pulse_peak.png shows the peak against the width.
+With 30 mismatch samples at ff_cold and 5.5 V, where the dead time is shortest, it stays at 0.940 ns or more on the rise and 0.828 ns or more on the fall (rows dead_time_rise_mismatch and dead_time_fall_mismatch of the same run, extracted core). The delays at 3.0 V reach 15.93 ns (rise, sf_hot) and 15.80 ns (fall, fs_hot), inside the 16 ns of the stretch rows delay_rise_stretch and delay_fall_stretch, against 20.6 and 22.7 ns with the unbuffered sense. The charge from vhs during a fall is 6.65 pC at most (sf_hot, 5.5 V), against 8.4 pC before. The holders now carry 0.11 pC an edge at most at ff_cold and 5.5 V, against 1.17 and 0.95 pC with 2 and 1 um holders gated by the unbuffered sense nodes (edge bench of the extracted core with a 0 V source in each holder's source lead, a one-off run described in the recorded runs). A pulse on d of 12 ns lifts the row line to 59.8% of vhs and one of 15 ns to 71.2% at sf_hot and 3.0 V, the worst corner, and one of 30 ns to 96.2% (pulse bench of the sign-off run, extracted core); doc/pulse_peak.png shows the peak against the width.
 
-The copy inverters take the kick that the sense nodes took before. On the rise of d, pg_trip rises fast through the 24 um sense PMOS and lifts pg_copy, held high by the 3 um PMOS of its copy inverter, about 0.42 V above vhs through that inverter's gate-drain overlap; on the fall, ng_trip falls fast through the 12 um sense NMOS and takes ng_copy about 0.38 V below ground. This sets the largest 5 V device voltage at 5.919 V on the rise and 5.885 V on the fall (stress bench, ss_cold, 5.5 V, extracted core), against 5.878 V before from pg_n kicked below ground; the peak stress rows stay on the open-items list with both edges named.
+The copy inverters take the kick that the sense nodes took before. On the rise of d, pg_trip rises fast through the 24 um sense PMOS and lifts pg_copy, held high by the 3 um PMOS of its copy inverter, about 0.42 V above vhs through that inverter's gate-drain overlap; on the fall, ng_trip falls fast through the 12 um sense NMOS and takes ng_copy about 0.38 V below ground. This sets the largest 5 V device voltage at 5.920 V on the rise and 5.892 V on the fall (stress bench, ss_cold, 5.5 V, extracted core), against 5.878 V before from pg_n kicked below ground; the peak stress rows stay on the open-items list with both edges named.
 
 Real-number model
 -----------------
@@ -202,7 +202,7 @@ The model switches its device on as a step, and a step that carries the same cha
 
 The model bench (benches/model.py, a command bench with the bias and the channel as its cells) runs these decks over the supply grid, writes the include into its run folder, compiles the model with Icarus and runs it on the edge bench's stimulus (model/tusk_channel_rn_edge.sv), and simulates the transistors' edge in the same run. It prints rise_error_pct and fall_error_pct, the model's 10 to 90% time less that of the transistors over that of the transistors, beside the DC currents at full swing (pmos_current_ma, nmos_current_ma) and the turn-on delays at the run's vhs, which a change of the output pair moves. ``make model-params`` writes the typical set, model/tusk_channel_rn_params.svh, from the bench's run at tt and 5.0 V.
 
-The table below compares the model with the extracted core (model bench of the sign-off run, ``signoff run signoff/tusk.toml``, capacitance-only extraction). The 50% delays of the row line agree within 0.14 ns at every corner and supply but one, the fall at ff_cold and 3.0 V, where the model is 0.48 ns late. A model run of the edge stimulus (700 ns in 0.1 ns ticks) takes 0.22 s in Icarus.
+The table below compares the model with the extracted core (model bench of the sign-off run, ``signoff run signoff/tusk.toml``, capacitance-only extraction). The model's 50% delays of the row line are 0 to 0.16 ns later than the transistors' at every corner and supply, most on the rise at ss_cold and 3.0 V. A model run of the edge stimulus (700 ns in 0.1 ns ticks) takes 0.22 s in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -216,73 +216,73 @@ The table below compares the model with the extracted core (model bench of the s
      - PMOS current, mA
    * - tt
      - 3.0
-     - 15.95
-     - -0.43
-     - 12.72
-     - -0.82
+     - 15.92
+     - -0.22
+     - 12.65
+     - -0.28
      - 26.2
    * - tt
      - 5.5
-     - 11.17
-     - -0.55
-     - 10.21
-     - -0.83
+     - 11.12
+     - -0.11
+     - 10.15
+     - -0.22
      - 79.8
    * - ss_cold
      - 3.0
-     - 14.87
-     - -0.32
-     - 11.69
-     - -0.50
+     - 14.85
+     - -0.19
+     - 11.67
+     - -0.29
      - 26.6
    * - ss_cold
      - 5.5
-     - 10.32
-     - -0.52
-     - 9.44
-     - -0.62
+     - 10.29
+     - -0.15
+     - 9.40
+     - -0.19
      - 82.8
    * - ff_cold
      - 3.0
-     - 13.44
-     - -0.34
-     - 10.84
-     - -0.52
+     - 13.42
+     - -0.19
+     - 10.81
+     - -0.27
      - 31.1
    * - ff_cold
      - 5.5
-     - 9.79
-     - -0.34
-     - 9.07
-     - -0.58
+     - 9.77
+     - -0.12
+     - 9.03
+     - -0.14
      - 91.6
    * - sf_hot
      - 3.0
-     - 19.30
-     - -0.69
-     - 14.69
-     - -1.60
+     - 19.22
+     - -0.25
+     - 14.50
+     - -0.32
      - 21.9
    * - sf_hot
      - 5.5
-     - 12.97
-     - -0.83
-     - 11.67
-     - -1.41
+     - 12.88
+     - -0.17
+     - 11.53
+     - -0.20
      - 69.3
    * - fs_hot
      - 3.0
-     - 17.49
-     - -0.67
-     - 16.17
-     - -1.37
+     - 17.42
+     - -0.25
+     - 15.99
+     - -0.31
      - 25.3
    * - fs_hot
      - 5.5
-     - 12.48
-     - -0.82
-     - 12.19
-     - -1.31
+     - 12.40
+     - -0.19
+     - 12.06
+     - -0.22
      - 73.9
 
 The planted fault outp_finger_width enters the width of one of five fingers (40 um) where the output PMOS's total of 200 um belongs, in the schematic and in the drawn channel. On a patched copy at sf_hot and 3.0 V the edge bench reads a rise of 84.4 ns against the limit of 60 ns, and the model bench reads pmos_current_ma at 4.36 mA instead of 21.9 mA, with the model's rise still within 0.06% of the transistors' (extracted core, ``signoff sim signoff/tusk.toml edge --corner sf_hot --at vhs=3.0 --samples 0`` and the model bench at the same corner).
@@ -292,7 +292,7 @@ Layout
 
 tusk_bias and tusk_channel are drawn by the Magic scripts in layout/, which share their drawing procedures in layout/draw.tcl. They place the kit's device generators, strap them with straight metal and label the ports on metal in the top cell. ``make layout`` writes build/gds/tusk_bias.gds and build/gds/tusk_channel.gds, and ``make layout-png`` renders doc/tusk_bias_layout.png and doc/tusk_channel_layout.png. The sign-off configuration of the drawn core is signoff/tusk_channel.toml, and the models configuration simulates both cells from their extracted layouts.
 
-Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS, and the output pair has a second ring, described below. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. Going out from the axis, row 1 holds the steering pair, the cascodes, the two series devices of each branch, the diode pull-down and the NMOS mirror, so that every pair of branch devices lies at equal distance from the axis. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. In each final predriver the stack node lies on the outer stripes of both series devices, and the two holders on a_n share a column between the predrivers, each beside the stack node that it holds. The output pair is at the right edge beside the out bus. The two inverters that derive the series gates a_p and a_nn from a_n sit at the left end of rows 3 and 4, and their outputs reach row 1 on two metal3 risers across rows 2 and 3. The 1.8 V nets d and dn enter the high-side rows only at the gates of the two diode pull-downs. One n-well covers rows 2 and 3 except the output PMOS and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 14 um from that well.
+Each device carries its own guard ring, a p+ ring on vss around every NMOS and an n+ ring around every PMOS, and the output pair has a second ring, described below. The shifter's NMOS sit in row 1 on a vss rail and its PMOS in row 2 below the high-side rail, both mirrored about one axis, with each mirror diode between its two outputs. Going out from the axis, row 1 holds the steering pair, the cascodes, the two series devices of each branch, the diode pull-down and the NMOS mirror, so that every pair of branch devices lies at equal distance from the axis. The steering pair sits on the axis, both devices in one orientation, and the tail is drawn as two 10/4 fingers like the bias reference. The buffer's PMOS (row 3) sit above the high-side rail and its NMOS (row 4) hang from a second vss rail, in columns that pair devices driven by the same nets. In each final predriver the stack node lies on the outer stripes of both series devices, and the two holders on a_n share a column between the predrivers, each beside the stack node that it holds. The output pair is at the right edge beside the out bus. The sense chains of the two output gates, each a ratioed stage, its copy inverter and its second inverter, stand in columns of rows 3 and 4 between the predrivers and the output pair. Their trip nodes have metal4 tracks of their own with no other net beside them, and a vss track, tied to the west vss strap, runs between pg_n and the ng track, which cut the coupling between them from 4.66 to 1.69 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The two inverters that derive the series gates a_p and a_nn from a_n sit at the left end of rows 3 and 4, and their outputs reach row 1 on two metal3 risers across rows 2 and 3. The 1.8 V nets d and dn enter the high-side rows only at the gates of the two diode pull-downs. One n-well covers rows 2 and 3 except the output PMOS and is tied to vhs by the rings. The only PMOS on vdd, the input inverter's, sits at the end of row 1, about 14 um from that well.
 
 The output pair is drawn as an I/O driver, because its row line leaves the chip and its edges carry up to 83 mA. Each output device has a double ring contacted to metal1 on all four sides: the NMOS its p+ ring on vss inside an n-well ring on vhs, the PMOS its n+ ring on vhs inside a p+ ring on vss. The PMOS has an n-well of its own, 2 um from the well of rows 2 and 3, and its p+ ring keeps 0.76 um from their n+ rings. The n-well ring of the NMOS stays 1 um inside the cell's top edge, so that a mirrored neighbour can share the vss rail. Because the rings carry metal1 on the gate side too, the gate bars of the pair leave on metal2, and metal2 bridges tie the inner ring of each device to the outer ring of the other across the rings between them.
 
@@ -312,11 +312,11 @@ Nets run on metal4 tracks between the rows and reach the devices on metal3, so e
      - clean
      - 7 devices and 4 ports match
    * - tusk_channel
-     - 4927 um2
+     - 5631 um2
      - clean
-     - 59 devices and 6 ports match
+     - 67 devices and 6 ports match
 
-The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 81.1 by 60.8 um. The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall (``signoff sim signoff/tusk_channel.toml edge --corner sf_hot,fs_hot --at vhs=3.0,5.5 --samples 0``, and the same with ``--schematic`` for the schematic columns, on the core with the ratioed gate sensing and the redrawn output pair).
+The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lock,drc,lvs,pex,goals``. The channel measures 90.6 by 62.2 um. The tables below compare the edge bench on the schematic without wire loads and on the extracted core at sf_hot, the worst corner for the rise, and at fs_hot, the worst for the fall, on the core with the buffered gate sensing.
 
 .. list-table::
    :header-rows: 1
@@ -338,16 +338,16 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 11.53
    * - delay, rising, ns
      - 11.91
-     - 15.88
+     - 15.93
      - 7.71
-     - 10.66
+     - 10.69
    * - delay, falling, ns
-     - 10.79
-     - 14.65
+     - 10.78
+     - 14.67
      - 7.82
-     - 10.54
+     - 10.55
    * - shifter delay, rising, ns
-     - 1.33
+     - 1.34
      - 3.21
      - 1.28
      - 3.08
@@ -368,19 +368,19 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 2.43
    * - charge from vhs during a fall, pC
      - 2.21
-     - 3.41
+     - 3.42
      - 4.21
      - 6.65
    * - dead time, rising, ns
      - 1.54
-     - 3.07
-     - 0.66
-     - 1.37
+     - 3.11
+     - 0.67
+     - 1.39
    * - dead time, falling, ns
      - 1.65
-     - 2.81
-     - 0.74
-     - 1.29
+     - 2.82
+     - 0.75
+     - 1.30
 
 .. list-table::
    :header-rows: 1
@@ -401,15 +401,15 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 12.04
      - 12.05
    * - delay, rising, ns
-     - 11.36
-     - 15.38
+     - 11.37
+     - 15.43
      - 7.73
-     - 10.68
+     - 10.71
    * - delay, falling, ns
      - 11.80
-     - 15.78
-     - 8.25
-     - 11.01
+     - 15.80
+     - 8.24
+     - 11.02
    * - shifter delay, rising, ns
      - 1.56
      - 3.43
@@ -424,39 +424,39 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 1.46
      - 1.44
      - 2.70
-     - 2.60
+     - 2.59
    * - latch margin, falling, V
      - 1.54
      - 1.50
      - 2.77
      - 2.69
    * - charge from vhs during a fall, pC
-     - 2.17
+     - 2.16
      - 3.37
-     - 4.21
+     - 4.20
      - 6.61
    * - dead time, rising, ns
-     - 1.61
-     - 3.15
-     - 0.70
-     - 1.43
+     - 1.62
+     - 3.19
+     - 0.71
+     - 1.45
    * - dead time, falling, ns
      - 1.64
-     - 2.83
+     - 2.84
      - 0.73
-     - 1.27
+     - 1.28
 
-The wiring adds 2.8 to 5.9 ns to each delay, 1.7 to 2.1 ns of it in the shifter, whose delays more than double, and up to 2.6 ns in the dead time, because the weak pulls of the sense inverters also charge the wiring of their nodes. The latch nodes lp and ln carry 40 and 32 fF of extracted wiring, the mirror diodes pa and pb 30 and 29 fF, the series gates a_p and a_nn 21 and 17 fF, dn 23 fF, and the sense outputs pg_n and ng_n 18 and 13 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The edges at the row line move by less than 1%, because they are set by the output pair and the 100 pF load, and the latch margins by at most 0.2 V. The fall charge rises by 1.3 pC at 3.0 V and by 2.8 to 3.1 pC at 5.5 V, the charge of the wiring of the nets that switch in a fall, which vhs refills once a cycle. Over all five corners the extracted core meets every edge row of the channel's sign-off, and the shifter delay stays under 5 ns (sign-off runs, figures in the README). The extraction is capacitance-only, and the recorded runs compare the edges with an RC extraction.
+The wiring adds 2.7 to 4.1 ns to each delay, 1.6 to 2.1 ns of it in the shifter, whose delays more than double, and 0.55 to 1.58 ns in the dead time, because the pulls of the sense stages also charge the wiring of their nodes. The latch nodes lp and ln carry 40 and 32 fF of extracted wiring, the mirror diodes pa and pb 30 and 29 fF, the series gate a_p 22 fF, dn 23 fF, the trip nodes pg_trip and ng_trip 14 and 11 fF, the copy outputs 11 and 12 fF, and the sense outputs pg_n and ng_n 18 and 13 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The edges at the row line move by less than 0.3%, because they are set by the output pair and the 100 pF load, and the latch margins by at most 0.16 V. The fall charge rises by 1.2 pC at 3.0 V and by 2.4 pC at 5.5 V, the charge of the wiring of the nets that switch in a fall, which vhs refills once a cycle. Over all five corners the extracted core meets every edge row of the channel's sign-off, and the shifter delay stays under 5 ns (sign-off runs, figures in the README). The schematic columns come from ``signoff sim --schematic --corner sf_hot,fs_hot --at vhs=3.0,5.5 --samples 0 signoff/tusk_channel.toml edge`` and the extracted ones from the drawn core's sign-off run, both with the edge bench's 0.025 ns step. The extraction is capacitance-only, and the recorded runs compare the edges with an RC extraction.
 
 Minimum input width
 -------------------
 
-A pulse on d shorter than the shifter and buffer can follow leaves a runt on the row line. The latch always ends in d's state with both branches cut, so the state is safe, but the row line may not reach its level. The minimum width on wid and d is 30 ns. A 30 ns pulse reaches 92.6% of vhs at sf_hot and 3.0 V, the slowest case, and at least 94.3% elsewhere, while a 15 ns pulse reaches only 51% there (extracted core, pulse bench of the sign-off run, every corner at vhs 3.0 and 5.5 V). The dead time of the output pair comes out of each pulse, so a short pulse loses most where the dead time is longest, at 3.0 V. The row min_pulse_swing holds the 30 ns pulse to 90% of vhs.
+A pulse on d shorter than the shifter and buffer can follow leaves a runt on the row line. The latch always ends in d's state with both branches cut, so the state is safe, but the row line may not reach its level. The minimum width on wid and d is 30 ns. A 30 ns pulse reaches 96.2% of vhs at sf_hot and 3.0 V, the slowest case, and at least 97.3% elsewhere, a 15 ns pulse 71.2% and a 12 ns pulse 59.8% there (extracted core, pulse bench of the sign-off run, every corner at vhs 3.0 and 5.5 V). doc/pulse_peak.png gives the peak against the width from 2 to 60 ns (``make pulse-sweep``, recorded in the recorded runs). The dead time of the output pair comes out of each pulse, so a short pulse loses most where the dead time is longest, at 3.0 V. The row min_pulse_swing holds the 30 ns pulse to 90% of vhs.
 
 Bias current and neighbours
 ---------------------------
 
-The benches feed ibias from a PMOS mirror of 4/4 devices on vdd, so the bias sees a source with a real compliance. Each channel edge dips nbias by a few millivolts, and it settles within 1 mV in 38 to 80 ns, slowest at ss_cold. A channel beside one that switches 10 ns earlier moves its delay by at most 0.50 ns (extracted core, neighbour bench of the sign-off run at every corner). The mirror's reference branch draws another 10 uA from vdd, which the power bench counts.
+The benches feed ibias from a PMOS mirror of 4/4 devices on vdd, so the bias sees a source with a real compliance. Each channel edge dips nbias by a few millivolts, and it settles within 1 mV in 38 to 80 ns, slowest at ss_cold. A channel beside one that switches 10 ns earlier moves its delay by at most 0.53 ns (extracted core, neighbour bench of the sign-off run at every corner). The mirror's reference branch draws another 10 uA from vdd, which the power bench counts.
 
 Token register
 --------------

@@ -235,7 +235,7 @@ The buffer's gate sensing, the dead-time measurement, the drawn output pair and 
    * - W4
      - The sense outputs pg_n and ng_n, held only by 0.42 um pulls, were kicked past both rails: on the rise pg_n fell to about -0.37 V, mainly through 4.67 fF between the ng and pg_n tracks, and on the fall pg_n and ng_n reached 5.73 and 5.75 V. The open-items list named only the rise.
      - moderate
-     - Each ratioed sense drives a copy inverter and a second inverter, so that the stack gates hang on driven nodes, and a vss track between pg_n and ng cuts their coupling to 1.69 fF. The kick now falls on the copy inverters' outputs (0.42 V past vhs on the rise, 0.39 V below ground on the fall), since the sense devices' own overlap couples each output gate's edge into its trip node.
+     - Each ratioed sense drives a copy inverter and a second inverter, so that the stack gates hang on driven nodes, and a vss track between pg_n and ng cuts their coupling to 1.69 fF. The kick now falls on the copy inverters' outputs (0.42 V past vhs on the rise, 0.39 V below ground on the fall, 5.920 V on a 5 V device at ss_cold and 5.5 V), since the sense devices' own overlap couples each output gate's edge into its trip node.
      - The peak stress rows of the 5 V devices, on the open-items list with the cause on both edges.
    * - W5
      - The weak pulls slewed the 20 and 24 um stack gates, so the delays rose from 13.4 and 13.6 ns to 20.6 and 22.7 ns and the width error to 2.85 ns, and a 12 ns pulse on d lifted the row line only to 1.14 V at fs_hot and 3.0 V. A trial of a buffered sense gave dead times of only 0.58 and 0.68 ns.

@@ -273,3 +273,157 @@ The sign-off extraction is capacitance-only. ``make edge-rc`` writes a copy of t
 With wire resistance the row-line edges are 5.0 to 6.6% slower and the delays 1.8 to 2.8% longer, and every edge row is still met with a wide margin (the worst rise is 20.47 ns against 60 ns). The rise and the fall at sf_hot still move by more than the 5% that the review of the drawn core (U4) asks for. The drawn paths add 0.41 ohm (out) and 0.26 ohm (vhs) in series with the output PMOS (path check), about 1% of the 70 ohm of device and row resistor at sf_hot and 3.0 V, so most of the change lies in wiring that the path check does not cover. That part was not traced further. The RC netlist holds 84 resistors on pg and 49 on ng, the gate straps of the output fingers, besides the stripes inside the devices. The capacitance-only figures of the datasheet are therefore up to 6.6% optimistic on the edges.
 
 Before the output pair was redrawn, with single-cut via stacks on its sources and the far vss port (review of the drawn core, U2 and U3), the same run gave 9.2 to 9.9% on the rise, 14.2 to 15.3% on the fall and 6.0 to 7.5% on the delays.
+
+Edge bench step
+---------------
+
+``make edge-step`` runs the edge bench of the extracted core at ff_cold and vhs 5.5 V, where the dead time is shortest, once as it stands (largest step 0.025 ns) and once from a copy of the deck and the channel's configuration with the step halved (build/runs/edge_step/full.log and half.log). The run below was made on the layout with the buffered gate sensing and the vss shield between pg_n and ng.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - step 0.025 ns
+     - step 0.0125 ns
+     - change
+   * - rise time, ns
+     - 9.7662
+     - 9.7661
+     - -0.00%
+   * - fall time, ns
+     - 9.0293
+     - 9.0293
+     - +0.00%
+   * - delay, rising, ns
+     - 8.1225
+     - 8.1235
+     - +0.01%
+   * - delay, falling, ns
+     - 7.8604
+     - 7.8586
+     - -0.02%
+   * - shifter delay, rising, ns
+     - 2.4604
+     - 2.4605
+     - +0.00%
+   * - shifter delay, falling, ns
+     - 2.0056
+     - 2.0043
+     - -0.06%
+   * - latch margin, rising, V
+     - 2.543
+     - 2.5428
+     - -0.01%
+   * - latch margin, falling, V
+     - 2.5245
+     - 2.5243
+     - -0.01%
+   * - charge from vhs during a fall, pC
+     - 6.3562
+     - 6.354
+     - -0.03%
+   * - dead time, rising, ns
+     - 0.95142
+     - 0.95387
+     - +0.26%
+   * - dead time, falling, ns
+     - 0.83095
+     - 0.83133
+     - +0.05%
+   * - output peak current, rising, mA
+     - 83.501
+     - 83.497
+     - -0.00%
+   * - output peak current, falling, mA
+     - 73.597
+     - 73.596
+     - -0.00%
+
+No figure moves by more than 0.26%. The same target with the earlier largest step of 0.05 ns against 0.025 ns, on the same layout, moved the rising dead time from 0.940 to 0.951 ns (+1.19%) and the falling one from 0.826 to 0.831 ns (+0.63%), and every other figure by at most 0.14%, so the step was halved. Before the buffered sensing, the bench's step of 0.5 ns had moved the rising dead time from 1.38 to 1.28 ns and the fall charge from 6.92 to 7.41 pC against a 0.02 ns step (review of the output stage, W7). Each edge run takes about 38 s at 0.025 ns against 14 s at 0.05 ns.
+
+Row-line peak against pulse width
+---------------------------------
+
+``make pulse-sweep`` adds the pulse-sweep bench (benches/pulse_sweep.sp, pulses of 2 to 60 ns on d) to a copy of the models configuration and runs it on the extracted core at sf_hot, fs_hot and ss_cold, the corners of the slowest edges, at vhs 3.0 V. scripts/plot_pulse_sweep.py draws doc/pulse_peak.png from the run's tables and stops when a corner or a width is missing. Peaks are in percent of vhs; the run was made on the layout with the buffered gate sensing and the vss shield.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pulse on d, ns
+     - sf_hot
+     - fs_hot
+     - ss_cold
+   * - 2
+     - 0.0%
+     - 0.0%
+     - 0.0%
+   * - 4
+     - 30.8%
+     - 23.3%
+     - 38.3%
+   * - 6
+     - 40.6%
+     - 39.9%
+     - 56.1%
+   * - 8
+     - 43.1%
+     - 43.7%
+     - 58.2%
+   * - 10
+     - 51.1%
+     - 53.0%
+     - 66.6%
+   * - 12
+     - 59.8%
+     - 62.7%
+     - 75.0%
+   * - 15
+     - 71.2%
+     - 74.7%
+     - 84.8%
+   * - 20
+     - 84.7%
+     - 87.4%
+     - 93.8%
+   * - 25
+     - 92.3%
+     - 94.1%
+     - 97.6%
+   * - 30
+     - 96.2%
+     - 97.3%
+     - 99.1%
+   * - 40
+     - 99.2%
+     - 99.5%
+     - 100.0%
+   * - 50
+     - 99.9%
+     - 100.0%
+     - 100.1%
+   * - 60
+     - 100.1%
+     - 100.1%
+     - 100.1%
+
+sf_hot is the worst corner from 8 ns up: a 12 ns pulse reaches 59.8%, a 15 ns pulse 71.2% and a 30 ns pulse 96.2%, against 34.7%, 50.6% and 92.6% with the unbuffered sense (the same target on that core, sf_hot). A 2 ns pulse leaves the row line at rest at every corner. Below 8 ns the order of the corners changes, and ss_cold rises highest at every width from 4 ns up.
+
+Holder charge
+-------------
+
+This run has no make target; it was made once, by hand-editing a copy of one run of the sign-off. The deck and extracted netlist of the edge bench at ff_cold and vhs 5.5 V (from ``signoff run signoff/tusk.toml``, extracted core, largest step 0.025 ns) were copied, a 0 V source was put in the source lead of each holder of tusk_buffer (XMpgh on pg, XMngh on ng, both 0.42/0.5), and the charge through each was integrated over the edge windows, 50 to 200 ns for the rise of d and 350 to 500 ns for its fall, as the absolute value of its current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - holder
+     - rise of d
+     - fall of d
+   * - XMpgh (pg), charge and peak
+     - 0.024 pC, 43 uA
+     - 0.006 pC, 9 uA
+   * - XMngh (ng), charge and peak
+     - 0.009 pC, 11 uA
+     - 0.110 pC, 127 uA
+
+The largest, 0.110 pC on the fall, is 1.7% of the 6.36 pC drawn from vhs during that fall. With 2 and 1 um holders gated by the unbuffered sense nodes the review of the output stage found 1.17 and 0.95 pC an edge at the same corner (W6).

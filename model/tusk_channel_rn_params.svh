@@ -6,24 +6,24 @@ localparam integer DRAIN_STEPS = 40;
 
 function automatic real delay_rise_ns(input integer vhs_index);
   case (vhs_index)
-    0: return 11.191974;
-    1: return 9.636008;
-    2: return 8.638080;
-    3: return 7.764317;
-    4: return 7.098044;
-    5: return 6.628825;
+    0: return 7.243545;
+    1: return 6.585188;
+    2: return 6.217109;
+    3: return 5.946893;
+    4: return 5.597197;
+    5: return 5.262260;
     default: return 0.0;
   endcase
 endfunction
 
 function automatic real delay_fall_ns(input integer vhs_index);
   case (vhs_index)
-    0: return 12.553446;
-    1: return 10.640333;
-    2: return 8.984862;
-    3: return 8.111126;
-    4: return 7.460149;
-    5: return 6.870423;
+    0: return 7.387133;
+    1: return 6.726190;
+    2: return 6.227641;
+    3: return 5.835994;
+    4: return 5.528361;
+    5: return 5.048203;
     default: return 0.0;
   endcase
 endfunction
@@ -115,7 +115,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 7.520011e-03;
       38: return 5.148001e-03;
       39: return 2.642633e-03;
-      40: return -1.443199e-10;
+      40: return -1.443192e-10;
       default: return 0.0;
     endcase
     2: case (drain_index)
@@ -159,7 +159,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 9.526932e-03;
       38: return 6.515096e-03;
       39: return 3.341095e-03;
-      40: return -1.664177e-10;
+      40: return -1.664178e-10;
       default: return 0.0;
     endcase
     3: case (drain_index)
@@ -203,7 +203,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 1.161323e-02;
       38: return 7.935211e-03;
       39: return 4.066124e-03;
-      40: return -1.925032e-10;
+      40: return -1.925005e-10;
       default: return 0.0;
     endcase
     4: case (drain_index)
@@ -247,7 +247,7 @@ function automatic real pmos_point(input integer vhs_index, input integer drain_
       37: return 1.376038e-02;
       38: return 9.395658e-03;
       39: return 4.811198e-03;
-      40: return -2.278392e-10;
+      40: return -2.278390e-10;
       default: return 0.0;
     endcase
     5: case (drain_index)
