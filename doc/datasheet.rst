@@ -215,7 +215,7 @@ Results
 
 Every figure below comes from the sign-off runs of ``make test`` on this design, ``signoff run signoff/tusk.toml`` and ``signoff run signoff/tusk_channel.toml``, at the corners, supplies and mismatch samples of each row. A row that both configurations hold (rise_time to fall_charge) gives the worse of the two. The corners are tt (27 C, vdd 1.8 V), ss_cold (-40 C, vdd 1.62 V), ff_cold (-40 C, vdd 1.98 V), and sf_hot and fs_hot (125 C, vdd 1.62 V), each at the process corner of its name. A row that gives no supply runs at the corner's own vhs, 5.0 V at tt, 5.5 V at ff_cold and 3.0 V at the others.
 
-Extracted means that tusk_channel and tusk_bias are simulated from their extracted layouts, while the token register and the cells that drive the inputs are the kit's sky130_fd_sc_hd SPICE. signoff labels these runs schematic, because the kit's cells have no layout of the project's. The sign-off extraction is capacitance-only, and the recorded runs give the edge figures with the kit's wire resistance, 5.0 to 6.6% slower at sf_hot and fs_hot and 3.0 V. The drawn core's configuration (signoff/tusk_channel.toml) holds the five edge rows, rise_time to fall_charge, on the same extracted netlists, with DRC and LVS, the dead-time rows and the output-path rows.
+Extracted means that tusk_channel and tusk_bias are simulated from their extracted layouts, while the token register and the cells that drive the inputs are the kit's sky130_fd_sc_hd SPICE. signoff labels these runs schematic, because the kit's cells have no layout of the project's. The sign-off extraction is capacitance-only, and the recorded runs give the edge figures with the kit's wire resistance, 4.8 to 7.7% slower and with delays 3.0 to 4.0% longer at sf_hot, fs_hot and ss_cold and 3.0 V, mostly through the diffusion contacts of the output pair (Output paths). The drawn core's configuration (signoff/tusk_channel.toml) holds the five edge rows, rise_time to fall_charge, on the same extracted netlists, with DRC and LVS, the dead-time rows and the output-path rows.
 
 .. list-table::
    :header-rows: 1

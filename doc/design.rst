@@ -446,7 +446,7 @@ The areas and checks come from ``signoff run signoff/tusk_channel.toml --only lo
      - 0.73
      - 1.28
 
-The wiring adds 2.7 to 4.1 ns to each delay, 1.6 to 2.1 ns of it in the shifter, whose delays more than double, and 0.55 to 1.58 ns in the dead time, because the pulls of the sense stages also charge the wiring of their nodes. The latch nodes lp and ln carry 40 and 32 fF of extracted wiring, the mirror diodes pa and pb 30 and 29 fF, the series gate a_p 22 fF, dn 23 fF, the trip nodes pg_trip and ng_trip 14 and 11 fF, the copy outputs 11 and 12 fF, and the sense outputs pg_n and ng_n 18 and 13 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The edges at the row line move by less than 0.3%, because they are set by the output pair and the 100 pF load, and the latch margins by at most 0.16 V. The fall charge rises by 1.2 pC at 3.0 V and by 2.4 pC at 5.5 V, the charge of the wiring of the nets that switch in a fall, which vhs refills once a cycle. Over all five corners the extracted core meets every edge row of the channel's sign-off, and the shifter delay stays under 5 ns (sign-off runs, figures in the README). The schematic columns come from ``signoff sim --schematic --corner sf_hot,fs_hot --at vhs=3.0,5.5 --samples 0 signoff/tusk_channel.toml edge`` and the extracted ones from the drawn core's sign-off run, both with the edge bench's 0.025 ns step. The extraction is capacitance-only, and the recorded runs compare the edges with an RC extraction.
+The wiring adds 2.7 to 4.1 ns to each delay, 1.6 to 2.1 ns of it in the shifter, whose delays more than double, and 0.55 to 1.58 ns in the dead time, because the pulls of the sense stages also charge the wiring of their nodes. The latch nodes lp and ln carry 40 and 32 fF of extracted wiring, the mirror diodes pa and pb 30 and 29 fF, the series gate a_p 22 fF, dn 23 fF, the trip nodes pg_trip and ng_trip 14 and 11 fF, the copy outputs 11 and 12 fF, and the sense outputs pg_n and ng_n 18 and 13 fF (``signoff extract signoff/tusk_channel.toml tusk_channel``). The edges at the row line move by less than 0.3%, because they are set by the output pair and the 100 pF load, and the latch margins by at most 0.16 V. The fall charge rises by 1.2 pC at 3.0 V and by 2.4 pC at 5.5 V, the charge of the wiring of the nets that switch in a fall, which vhs refills once a cycle. Over all five corners the extracted core meets every edge row of the channel's sign-off, and the shifter delay stays under 5 ns (sign-off runs, figures in the README). The schematic columns come from ``signoff sim --schematic --corner sf_hot,fs_hot --at vhs=3.0,5.5 --samples 0 signoff/tusk_channel.toml edge`` and the extracted ones from the drawn core's sign-off run, both with the edge bench's 0.025 ns step. The extraction is capacitance-only. With the kit's RC extraction the edges are 4.8 to 7.7% slower and the delays 3.0 to 4.0% longer at sf_hot, fs_hot and ss_cold and 3.0 V (``make edge-rc``, recorded in the recorded runs). The cause is the resistance of the output paths: the capacitance-only netlist with the path check's totals from diffusion to port in series with the output devices reproduces 98 to 103% of that shift, and the diffusion contacts alone 65 to 76%, so the contacts are its largest part, not the gate straps of the output fingers.
 
 Minimum input width
 -------------------
