@@ -609,7 +609,7 @@ Edge time against high-side supply
 
 .. image:: edge_vhs.png
 
-The rise and fall times at the row line fall with vhs, because the output pair's gate drive rises with it. The slowest rise is at sf_hot and the slowest fall at fs_hot, both at 3.0 V, with 19.3 and 16.2 ns against the limit of 60 ns (extracted core, capacitance only). The plot is made by ``make edge-sweep``, which runs the edge bench of the extracted core at tt, sf_hot and fs_hot over vhs 3.0 to 5.5 V in 0.5 V steps (Recorded runs, section Edge time against high-side supply).
+The rise and fall times at the row line fall with vhs, because the output pair's gate drive rises with it. The slowest rise is at sf_hot and the slowest fall at fs_hot, both at 3.0 V, with 19.2 and 16.0 ns against the limit of 60 ns (extracted core, capacitance only). The plot is made by ``make edge-sweep``, which runs the edge bench of the extracted core at tt, sf_hot and fs_hot over vhs 3.0 to 5.5 V in 0.5 V steps (Recorded runs, section Edge time against high-side supply).
 
 Area and layout
 ---------------

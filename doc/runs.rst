@@ -120,7 +120,7 @@ Shifter with drawn wiring
 Edge time against high-side supply
 ----------------------------------
 
-``make edge-sweep`` runs the edge bench of the extracted core at vhs 3.0, 3.5, 4.0, 4.5, 5.0 and 5.5 V at tt, sf_hot and fs_hot, with nominal devices (``signoff sim -j 2 --out build/runs/edge_sweep --corner tt,sf_hot,fs_hot --at vhs=3.0,3.5,4.0,4.5,5.0,5.5 --samples 0 signoff/tusk.toml edge``). Both edges are taken at all three corners, sf_hot being the worst for the rise and fs_hot for the fall. scripts/plot_edge_sweep.py reads the run's table of values and draws doc/edge_vhs.png, and it stops when a corner or a supply is missing or when a run did not simulate the extracted channel. The 18 runs take about 30 s on two cores. Times are 10 to 90% at the row line, in ns.
+``make edge-sweep`` runs the edge bench of the extracted core at vhs 3.0, 3.5, 4.0, 4.5, 5.0 and 5.5 V at tt, sf_hot and fs_hot, with nominal devices (``signoff sim -j 2 --out build/runs/edge_sweep --corner tt,sf_hot,fs_hot --at vhs=3.0,3.5,4.0,4.5,5.0,5.5 --samples 0 signoff/tusk.toml edge``). Both edges are taken at all three corners, sf_hot being the worst for the rise and fs_hot for the fall. scripts/plot_edge_sweep.py reads the run's table of values and draws doc/edge_vhs.png, and it stops when a corner or a supply is missing or when a run did not simulate the extracted channel. Times are 10 to 90% at the row line, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -133,49 +133,49 @@ Edge time against high-side supply
      - rise, fs_hot
      - fall, fs_hot
    * - 3.0
-     - 15.95
-     - 12.72
-     - 19.30
-     - 14.69
-     - 17.49
-     - 16.17
+     - 15.92
+     - 12.65
+     - 19.21
+     - 14.50
+     - 17.42
+     - 15.99
    * - 3.5
-     - 14.16
-     - 11.79
-     - 17.01
-     - 13.62
-     - 15.76
-     - 14.71
+     - 14.12
+     - 11.72
+     - 16.92
+     - 13.44
+     - 15.68
+     - 14.54
    * - 4.0
-     - 13.02
-     - 11.18
-     - 15.49
-     - 12.90
-     - 14.55
-     - 13.75
-   * - 4.5
-     - 12.21
-     - 10.75
-     - 14.41
-     - 12.37
-     - 13.68
-     - 13.07
-   * - 5.0
-     - 11.62
-     - 10.45
-     - 13.60
-     - 11.97
-     - 13.01
-     - 12.57
-   * - 5.5
-     - 11.17
-     - 10.21
      - 12.97
-     - 11.67
-     - 12.48
-     - 12.19
+     - 11.10
+     - 15.40
+     - 12.73
+     - 14.48
+     - 13.59
+   * - 4.5
+     - 12.17
+     - 10.68
+     - 14.32
+     - 12.21
+     - 13.60
+     - 12.92
+   * - 5.0
+     - 11.58
+     - 10.37
+     - 13.51
+     - 11.82
+     - 12.93
+     - 12.43
+   * - 5.5
+     - 11.12
+     - 10.14
+     - 12.88
+     - 11.53
+     - 12.40
+     - 12.05
 
-Every point meets the 60 ns limit and the 40 ns stretch. The rise is the slower edge at every point, by between 0.3 ns (fs_hot, 5.5 V) and 4.6 ns (sf_hot, 3.0 V). The worst rise and fall, at 3.0 V, are the figures of the rise_time and fall_time rows. The run was made on the core with the ratioed gate sensing and the redrawn output pair (extracted core, capacitance only).
+Every point meets the 60 ns limit and the 40 ns stretch. The rise is the slower edge at every point, by between 0.35 ns (fs_hot, 5.5 V) and 4.71 ns (sf_hot, 3.0 V). The worst rise and fall, at 3.0 V, are the figures of the rise_time and fall_time rows. The run was made on the core with the buffered gate sensing and the vss shield between pg_n and ng, with the edge bench's 0.025 ns step (extracted core, capacitance only); the 18 runs took about 6 minutes on two cores.
 
 Edge time with wire resistance
 ------------------------------
