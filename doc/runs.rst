@@ -413,7 +413,7 @@ No figure moves by more than 0.26%. The same target with the earlier largest ste
 Row-line peak against pulse width
 ---------------------------------
 
-``make pulse-sweep`` adds the pulse-sweep bench (benches/pulse_sweep.sp, pulses of 2 to 60 ns on d) to a copy of the models configuration and runs it on the extracted core at sf_hot, fs_hot and ss_cold, the corners of the slowest edges, at vhs 3.0 V. scripts/plot_pulse_sweep.py draws doc/pulse_peak.png from the run's tables and stops when a corner or a width is missing. Peaks are in percent of vhs; the run was made on the layout with the buffered gate sensing and the vss shield.
+``make pulse-sweep`` adds the pulse-sweep bench (benches/pulse_sweep.sp, pulses of 2 to 60 ns on d) to a copy of the models configuration and runs it on the extracted core at sf_hot, fs_hot and ss_cold, the corners of the slowest edges, at vhs 3.0 V. scripts/plot_pulse_sweep.py draws doc/pulse_peak.png from the run's tables, one curve for each corner that the run holds; it stops when a run has no table, when its pulses on d are not the sweep's widths, or when it did not simulate the extracted channel. It does not check that all three corners are there. Peaks are in percent of vhs; the run was made on the layout with the buffered gate sensing and the vss shield.
 
 .. list-table::
    :header-rows: 1
