@@ -13,8 +13,9 @@ from measure import MeasureError, crossing, read_table, transition  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "channel_fixture.sp"
-MODEL = ROOT / "model" / "tusk_channel_rn.sv"
-MODEL_BENCH = ROOT / "model" / "tusk_channel_rn_edge.sv"
+MODEL_DIR = ROOT / "model"
+MODEL = MODEL_DIR / "tusk_channel_rn.sv"
+MODEL_BENCH = MODEL_DIR / "tusk_channel_rn_edge.sv"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__buf_2"
 
@@ -236,11 +237,13 @@ def params_include(source, curves, delays):
     return "\n".join(lines)
 
 
-def run_model(folder, vhs):
-    """Compile and run the model's edge in Icarus with the include in folder; returns its table."""
+def run_model(folder, vhs, include_dir=None):
+    """Compile and run the model's edge in Icarus in folder, with the include from include_dir (folder if not
+    given); returns its table. Icarus looks in its working folder first, so folder must hold no other include."""
     timing = {"STEP_NS": STEP_NS, "RISE_NS": EDGE_RISE * 1e9, "FALL_NS": EDGE_FALL * 1e9, "STOP_NS": EDGE_STOP * 1e9}
     overrides = [f"-Ptusk_channel_rn_edge.{name}={value:.6g}" for name, value in timing.items()]
-    run(["iverilog", "-g2012", "-I", str(folder), *overrides, "-o", "model.vvp", str(MODEL), str(MODEL_BENCH)],
+    include_dir = folder if include_dir is None else include_dir
+    run(["iverilog", "-g2012", "-I", str(include_dir), *overrides, "-o", "model.vvp", str(MODEL), str(MODEL_BENCH)],
         folder, "iverilog.log")
     run(["vvp", "-n", "model.vvp", f"+vhs={vhs}", "+table=model.txt"], folder, "vvp.log")
     return read_columns(Path(folder) / "model.txt", "time", EDGE_STOP - 2 * STEP_NS * 1e-9)
@@ -292,11 +295,16 @@ def main():
     spice(folder, "edge.sp", edge_deck(environment))
     transistors = edge_figures(read_columns(folder / "edge.txt", "time", EDGE_STOP), vhs, environment["vdd"])
     model = edge_figures(run_model(folder, vhs), vhs)
+    shipped_folder = folder / "shipped"
+    shipped_folder.mkdir(exist_ok=True)
+    shipped = edge_figures(run_model(shipped_folder, vhs, MODEL_DIR), vhs)
 
     pmos, nmos = curves[vhs]
     figures = {
         "rise_error_pct": error_pct(model["rise"], transistors["rise"]),
         "fall_error_pct": error_pct(model["fall"], transistors["fall"]),
+        "shipped_rise_error_pct": error_pct(shipped["rise"], transistors["rise"]),
+        "shipped_fall_error_pct": error_pct(shipped["fall"], transistors["fall"]),
         "pmos_current_ma": pmos[0] * 1e3,
         "nmos_current_ma": nmos[-1] * 1e3,
         "delay_rise_ns": delays[vhs][0] * 1e9,

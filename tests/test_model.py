@@ -226,3 +226,15 @@ def test_model_holds_through_unknown_and_short_drive(tmp_path):
               tmp_path, "iverilog.log")
     model.run(["vvp", "-n", "hold.vvp"], tmp_path, "vvp.log")
     assert "model_hold passed" in (tmp_path / "vvp.log").read_text()
+
+
+def test_model_takes_its_include_from_the_given_folder(tmp_path):
+    """The include folder's 80 ohm pull-up sets the rise, and a folder with no include fails."""
+    includes, work = tmp_path / "includes", tmp_path / "work"
+    includes.mkdir()
+    work.mkdir()
+    (includes / "tusk_channel_rn_params.svh").write_text(resistor_include(80.0, 30.0, 4.0, 6.0))
+    figures = model.edge_figures(model.run_model(work, 3.0, includes), 3.0)
+    assert figures["rise"] == pytest.approx(100.0 * ROW_FARAD * math.log(9), rel=0.01)
+    with pytest.raises(model.BenchError):
+        model.run_model(work, 3.0, tmp_path / "nokit")
