@@ -295,11 +295,11 @@ Extracted means that tusk_channel and tusk_bias are simulated from their extract
      - 0.09 uA
      - sf_hot, 125 C, 5.5 V
      - idle bench, sign-off run, extracted
-   * - model_rise, model against transistors, 3.0 and 5.5 V
+   * - model_rise, model against transistors, 3.0 and 5.5 V, with the committed include of each corner (model/tusk_channel_rn_params_CORNER.svh, chosen at compile time by the define TUSK_CORNER_SS_COLD, _FF_COLD, _SF_HOT or _FS_HOT, tt without one)
      - ±15%
-     - -0.25%
+     - -0.25% (-0.11 to -0.25% over the five corners)
      - sf_hot, 3.0 V
-     - model bench, ``signoff sim signoff/tusk.toml model`` at each corner, model against extracted
+     - model bench, sign-off run, ``signoff sim signoff/tusk.toml model`` at each corner, model against extracted
    * - logic_bench, failed checks
      - 0
      - 0 of 517

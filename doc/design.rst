@@ -155,7 +155,7 @@ The copy inverters take the kick that the sense nodes took before. On the rise o
 Real-number model
 -----------------
 
-model/tusk_channel_rn.sv stands in for one channel in the chip's logic simulations. It steps on each rising edge of tick, whose period is its parameter STEP_NS (0.1 ns by default), and holds its tables and delays in the include tusk_channel_rn_params.svh, one file a corner.
+model/tusk_channel_rn.sv stands in for one channel in the chip's logic simulations. It steps on each rising edge of tick, whose period is its parameter STEP_NS (0.1 ns by default), and takes its tables and delays from one parameter include a corner, model/tusk_channel_rn_params_CORNER.svh for tt, ss_cold, ff_cold, sf_hot and fs_hot. The corner is chosen when the model is compiled, by defining TUSK_CORNER_SS_COLD, TUSK_CORNER_FF_COLD, TUSK_CORNER_SF_HOT or TUSK_CORNER_FS_HOT (``iverilog -I model -DTUSK_CORNER_FF_COLD``, for instance); with none of these defined it takes tt. A define of any other name is not seen, and the model then takes tt as well.
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +200,9 @@ Each curve is tabled at 41 points of out from 0 V to vhs, for vhs from 3.0 to 5.
 
 The model switches its device on as a step, and a step that carries the same charge as a linear turn-on sits at its middle, which is why the turn-on is taken at half the current. No rise or fall time of the row line enters the model.
 
-The model bench (benches/model.py, a command bench with the bias and the channel as its cells) runs these decks over the supply grid, writes the include into its run folder, compiles the model with Icarus and runs it on the edge bench's stimulus (model/tusk_channel_rn_edge.sv), and simulates the transistors' edge in the same run. It prints rise_error_pct and fall_error_pct, the model's 10 to 90% time less that of the transistors over that of the transistors, beside the DC currents at full swing (pmos_current_ma, nmos_current_ma) and the turn-on delays at the run's vhs, which a change of the output pair moves. ``make model-params`` writes the typical set, model/tusk_channel_rn_params.svh, from the bench's run at tt and 5.0 V.
+The model bench (benches/model.py, a command bench with the bias and the channel as its cells) runs these decks over the supply grid and writes a fresh include of its corner into its run folder. It then compiles the model as it ships, from the model folder with the define of its corner, so that it reads the committed include of that corner, runs it in Icarus on the edge bench's stimulus (model/tusk_channel_rn_edge.sv), and simulates the transistors' edge in the same run. It prints rise_error_pct and fall_error_pct, the model's 10 to 90% time less that of the transistors over that of the transistors (the rows model_rise and model_rise_shipped judge rise_error_pct), beside the DC currents at full swing (pmos_current_ma, nmos_current_ma) and the turn-on delays at the run's vhs, which a change of the output pair moves. ``make model-params`` runs the bench at each of the five corners at vhs 5.0 V and copies each fresh include into the model folder; each include covers the whole supply grid, so the vhs of the run changes only its first line, which names the corner and the run.
 
-The table below compares the model with the extracted core (model bench of the sign-off run, ``signoff run signoff/tusk.toml``, capacitance-only extraction). The model's 50% delays of the row line are 0 to 0.16 ns later than the transistors' at every corner and supply, most on the rise at ss_cold and 3.0 V. A model run of the edge stimulus (700 ns in 0.1 ns ticks) takes 0.22 s in Icarus.
+The table below compares the model, with the committed include of each corner, with the extracted core (model bench, ``signoff sim signoff/tusk.toml model --samples 0`` at the five corners and vhs 3.0 and 5.5 V, capacitance-only extraction). The model's 50% delays of the row line are 0 to 0.16 ns later than the transistors' at every corner and supply, most on the rise at ss_cold and 3.0 V. A model run of the edge stimulus (700 ns in 0.1 ns ticks) takes 0.22 s in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ The table below compares the model with the extracted core (model bench of the s
      - -0.22
      - 73.9
 
-The planted fault outp_finger_width enters the width of one of five fingers (40 um) where the output PMOS's total of 200 um belongs, in the schematic and in the drawn channel. On a patched copy at sf_hot and 3.0 V the edge bench reads a rise of 84.4 ns against the limit of 60 ns, and the model bench reads pmos_current_ma at 4.36 mA instead of 21.9 mA, with the model's rise still within 0.06% of the transistors' (extracted core, ``signoff sim signoff/tusk.toml edge --corner sf_hot --at vhs=3.0 --samples 0`` and the model bench at the same corner).
+The planted fault outp_finger_width enters the width of one of five fingers (40 um) where the output PMOS's total of 200 um belongs, in the schematic and in the drawn channel. On a patched copy at sf_hot and 3.0 V the edge bench reads a rise of 84.4 ns against the limit of 60 ns, and the model bench reads pmos_current_ma at 4.36 mA instead of 21.9 mA (extracted core, ``signoff sim signoff/tusk.toml edge --corner sf_hot --at vhs=3.0 --samples 0`` and the model bench at the same corner). The committed model of sf_hot keeps its rise of 19.17 ns against the transistors' 84.36 ns, a rise error of -77.28%, and -76.66% at tt and 3.0 V, so the fault fails model_rise too (model bench, ``signoff sim signoff/tusk.toml model --corner sf_hot,tt --at vhs=3.0 --samples 0`` on a patched copy); the sign-off run plants it for that row as the entry outp_finger_width_model.
 
 Layout
 ------

@@ -136,7 +136,7 @@ The slice as it first landed, with every row met on the schematic at the five co
 Review of the drawn core
 ------------------------
 
-The core with its repairs, the drawn channel and bias, the model, the logic's sign-off and the datasheet were read again from their netlists, layout scripts and GDS, and copies of the benches were simulated with more probes, one corner at a time, on the extracted core unless a case says otherwise. The cases below could damage a device, hide a slip from every row or make a published figure wrong. U6 to U9 concern the model and the routed register and are taken up by the work on the model that follows.
+The core with its repairs, the drawn channel and bias, the model, the logic's sign-off and the datasheet were read again from their netlists, layout scripts and GDS, and copies of the benches were simulated with more probes, one corner at a time, on the extracted core unless a case says otherwise. The cases below could damage a device, hide a slip from every row or make a published figure wrong. U6 to U9 concern the model and the routed register; U6 is closed, and U7 to U9 are taken up by the work on the model that follows.
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +175,8 @@ The core with its repairs, the drawn channel and bias, the model, the logic's si
    * - U6
      - The model row judged a model refitted in every run, while the shipped parameter include holds the typical corner alone (-17.3% on the rise at sf_hot, +18.4% at ff_cold, against the transistors at 3.0 V), so outp_finger_width moved no model figure.
      - serious
-     - One parameter include a corner, written by the model bench and compared with the committed one in every run.
-     - Open, for the work on the model that follows.
+     - One include a corner from ``make model-params``, chosen by a define of its name; the bench compiles the committed include of its corner.
+     - model_rise and model_rise_shipped at each corner and supply; outp_finger_width_model fails model_rise.
    * - U7
      - The model held its last state for an unknown d, powered up low although the channel follows its latch until vdd and ibias are present, and gave no runt for a 3 ns pulse, where the transistors reach 39% of vhs.
      - moderate

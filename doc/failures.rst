@@ -201,3 +201,8 @@ Output gate beside a sense output
 ---------------------------------
 
 After the buffer, the extracted core still held 4.66 fF between the ng track and the pg_n track, which ran side by side for 27.6 um on metal4. A vss track between them, tied to the west vss strap, cut that coupling to 1.69 fF, the rest lying in the metal3 drops that cross. The channel grew by one track pitch, 0.7 um.
+
+Model shipped with the typical parameter set alone
+--------------------------------------------------
+
+The model bench wrote a fresh parameter include from its own runs at each corner and judged that fit, so model_rise held at every corner (-0.25% at worst), while the one include that shipped held the typical corner alone. Compiled as it shipped and compared with the extracted core, the model read +18.38% on the rise at ff_cold and 3.0 V, -17.34% at sf_hot and 3.0 V, and +13.74% and -13.77% at 5.5 V (model bench with a figure for the committed include, ``signoff sim signoff/tusk.toml model --corner ff_cold,sf_hot --at vhs=3.0,5.5 --samples 0``). For the same reason the planted fault outp_finger_width, which slows the transistors' rise, moved no model row. The model now ships one include a corner, each from ``make model-params`` at its corner and chosen by a define of the corner's name with tt as the default, and the bench compiles the model as it ships, so the committed include of each corner is what model_rise and model_rise_shipped judge: -0.11 to -0.25% on the rise at the five corners and 3.0 and 5.5 V (the same model bench at every corner).

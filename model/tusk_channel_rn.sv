@@ -7,8 +7,19 @@ module tusk_channel_rn #(
     output real  row
 );
 
-  // tables, delays and grids of one corner
-  `include "tusk_channel_rn_params.svh"
+  // tables, delays and grids of one corner, chosen by a define of its name:
+  // TUSK_CORNER_SS_COLD, _FF_COLD, _SF_HOT or _FS_HOT, and tt without one
+`ifdef TUSK_CORNER_SS_COLD
+  `include "tusk_channel_rn_params_ss_cold.svh"
+`elsif TUSK_CORNER_FF_COLD
+  `include "tusk_channel_rn_params_ff_cold.svh"
+`elsif TUSK_CORNER_SF_HOT
+  `include "tusk_channel_rn_params_sf_hot.svh"
+`elsif TUSK_CORNER_FS_HOT
+  `include "tusk_channel_rn_params_fs_hot.svh"
+`else
+  `include "tusk_channel_rn_params_tt.svh"
+`endif
 
   localparam real ROW_OHM = 20.0;
   localparam real ROW_FARAD = 100e-12;

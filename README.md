@@ -34,7 +34,7 @@ tusk_channel and tusk_bias are drawn in Magic (layout/, built by `make layout`),
 | width error at every corner | ±8 ns | -1.26 ns | sf_hot, 3.0 V | extracted, width bench |
 | supply power, 1 MHz, load energy excluded | 0.25 mW | 0.096 mW | tt, 5.0 V | extracted, power bench |
 | rise time (stretch) | 40 ns | 19.21 ns | sf_hot, 3.0 V | extracted, edge bench |
-| rise time of the real-number model against the transistors | ±15% | -0.25% | sf_hot, 3.0 V | model against extracted, model bench |
+| rise time of the real-number model against the transistors, with the committed include of each corner | ±15% | -0.25% | sf_hot, 3.0 V | model against extracted, model bench |
 | idle current on vhs, output high (stretch) | 2 uA | 0.22 uA | sf_hot, 125 C, 5.5 V | extracted, idle bench |
 | idle current on vhs, output low (stretch) | 2 uA | 0.09 uA | sf_hot, 125 C, 5.5 V | extracted, idle bench |
 | output PMOS saturation current, 3.0 V | 12 mA or more | 21.9 mA | sf_hot | schematic, drive bench |
@@ -66,7 +66,7 @@ The drawn cells are DRC clean in Magic's and KLayout's decks and match their sch
 
 The rows from the output PMOS saturation current on are the project's own, from the design reviews: the output pair's drive, the tail current at the headroom corner, the width error with mismatch at its worst corner, the shifter's delays and latch margins (with 30 mismatch samples at ff_cold and 5.5 V), the dead time between the output devices (timed between the gates' crossings of each device's 1 mA level), the delays' stretch rows of 16 ns that the buffered gate sensing aims at, the output paths (the metal from the contacts' li1 to each port, with the diffusion contacts printed beside it), the minimum input width of 30 ns, the neighbour channel's delay shift, and the device stress. The six stress rows on the edges of d are not met and are judged out of reach as worded: a node held at a rail crosses a limit equal to that rail on any kick, and the kit's own buffer takes d to about 2.00 V at ff_cold. They carry their three recorded attempts (doc/attempts/) and stay on the open-items list with their figures. The settled 5 V gate row is missed by 47 mV, where the mirror diodes and latch nodes return slowly to vhs after a branch is cut, and is listed with three recorded attempts.
 
-Faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners), and exchanging pol[1] and pol[2] in the drive of the token register's RTL gives 294 failed checks in the logic bench (caught by logic_bench, `signoff sim signoff/tusk.toml logic` on a patched copy). Dropping the output PMOS's gate to the ng track in place of the pg track in the channel's layout script is caught by LVS. Feeding every input of both final predrivers of tusk_buffer from pdrive, in the schematic and the layout script, bypasses the gate sensing and leaves the output devices overlapping by 0.13 to 0.41 ns (dead times of -0.13 to -0.41 ns, caught by dead_time_rise and dead_time_fall). Drawing the output pair's source straps one via high, so that each source stripe keeps a single via1 cut, is caught by path_current_125c. Entering one finger's width of the output PMOS where its total belongs, in the schematic and the layout script, takes the rise at sf_hot and 3.0 V to about 84 ns (caught by rise_time) and the model's PMOS current there from 21.9 to 4.36 mA (model bench on a patched copy). Sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so it is missed and listed.
+Faults are planted in copies of the project by the sign-off runs. Exchanging pol1 and pol2 where the slice connects the token register drops the walk to 0 good slots of 8 (caught by walk_corners), and exchanging pol[1] and pol[2] in the drive of the token register's RTL gives 294 failed checks in the logic bench (caught by logic_bench, `signoff sim signoff/tusk.toml logic` on a patched copy). Dropping the output PMOS's gate to the ng track in place of the pg track in the channel's layout script is caught by LVS. Feeding every input of both final predrivers of tusk_buffer from pdrive, in the schematic and the layout script, bypasses the gate sensing and leaves the output devices overlapping by 0.13 to 0.41 ns (dead times of -0.13 to -0.41 ns, caught by dead_time_rise and dead_time_fall). Drawing the output pair's source straps one via high, so that each source stripe keeps a single via1 cut, is caught by path_current_125c. Entering one finger's width of the output PMOS where its total belongs, in the schematic and the layout script, takes the rise at sf_hot and 3.0 V to about 84 ns (caught by rise_time) and, against the committed model, which keeps its 19.2 ns, to a rise error of -77.3% there (caught by model_rise, entry outp_finger_width_model; -77.28% at sf_hot and -76.66% at tt, 3.0 V, model bench on a patched copy). Sizing both pull-down mirrors for 200 uA is no slip for the repaired shifter, so it is missed and listed.
 
 ### Token register
 
@@ -110,7 +110,7 @@ The project needs these tools on the machine: ngspice 45, Yosys (with read_slang
 | cells/ | one hand-written SPICE subcircuit a block, with the reason for each size beside the device |
 | layout/ | Magic Tcl scripts of the drawn cells and their shared drawing procedures |
 | rtl/ | the token register in SystemVerilog |
-| model/ | the real-number model of one channel, its typical parameter set (generated by `make model-params`) and its edge bench for Icarus |
+| model/ | the real-number model of one channel, its edge bench for Icarus, and one parameter include a corner, `tusk_channel_rn_params_CORNER.svh` for tt, ss_cold, ff_cold, sf_hot and fs_hot, each generated by `make model-params` from the model bench's runs at that corner. The corner is chosen at compile time by defining `TUSK_CORNER_SS_COLD`, `TUSK_CORNER_FF_COLD`, `TUSK_CORNER_SF_HOT` or `TUSK_CORNER_FS_HOT` (for example `iverilog -I model -DTUSK_CORNER_FF_COLD`), and tt serves without a define. Each include agrees with the extracted channel at its corner within -0.11 to -0.25% on the rise at 3.0 and 5.5 V (model bench of the sign-off run, model against extracted) |
 | tb/ | the token register's self-checking bench and reset test, and `run.py`, which runs both in Icarus |
 | flow/ | the sky130hd flow of the token register: configuration, SDC, and `run.py`, which runs the flow and times it |
 | benches/ | plain ngspice decks, `measure.py`, which turns their tables into figures, and `model.py`, the model bench |
