@@ -135,7 +135,7 @@ Function
 
 While rst_n is low, the token register is cleared and every row line sits at the idle level set by its pol pin. After reset the register moves on each falling edge of clk. With dir at 0, channel 0 takes tok and the token walks from channel 0 to 3. With dir at 1, channel 3 takes tok_rev and the token walks from channel 3 to 0. The drive of channel i is d[i] = pol[i] xor (sel[i] and wid[i]), where sel is the one-hot token register. The selected row line therefore leaves its idle level while its wid pin is high, and the other three hold their idle levels. wid is a gate and is not sampled by clk, so the pulse on the row line is as wide as the wid pulse within the slot, and a glitch on wid reaches the row line of the selected channel.
 
-Slices are chained tok_out to tok of the next slice and tok_rev_out to tok_rev of the previous slice. The controller feeds tok of the first slice and tok_rev of the last. Both token outputs are register bits, so the next slice takes the token one slot after the end channel of this one, and a chain with dir at 1 walks from its last row line down to its first. On a single slice, tok_rev is tied to tok.
+Slices are chained tok_out to tok of the next slice and tok_rev_out to tok_rev of the previous slice. The flow times tok and tok_rev from the clk edge at the slice's own pin, so the clk edges of chained slices must arrive within 0.244 ns of each other, the hold slack of the routed register at the fast Liberty. The controller feeds tok of the first slice and tok_rev of the last. Both token outputs are register bits, so the next slice takes the token one slot after the end channel of this one, and a chain with dir at 1 walks from its last row line down to its first. On a single slice, tok_rev is tied to tok.
 
 The walk bench checks this on the whole slice. The token walks forward with pol[3:0] = 0011 and back with 0101, each wid pin carries a pulse of its own width (100, 150, 200 and 250 ns), and a slot counts as good only when the selected row line pulses at its polarity with its own width and the other three hold their idle levels.
 
